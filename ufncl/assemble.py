@@ -326,6 +326,16 @@ def _logic(source, rules):
         chosen[segment] = drawn
         return True
 
+    for group in (t.gap_tracks, t.n_row_tracks, t.p_row_tracks):
+        members = {net: by_net[net] for net in by_net if allowed[net] == list(group)}
+        crossings = [sorted(net for net, found in members.items()
+                            if min(f.column for f in found) <= column <= max(f.column for f in found)
+                            and len({f.column for f in found}) + any(f.side == "middle" for f in found) > 1)
+                     for column in range(count)]
+        densest = max(range(count), key=lambda column: (len(crossings[column]), -column))
+        if len(crossings[densest]) > len(group):
+            raise AssemblyError(f"{source.cell}: channel density {len(crossings[densest])} at column {densest} exceeds the "
+                                f"{len(group)} tracks (nets {', '.join(crossings[densest])})")
     tracks = sorted(set(t.gap_tracks) | set(t.n_row_tracks) | set(t.p_row_tracks), reverse=True)
     wired = {net for net, found in by_net.items() if len({terminal.column for terminal in found}) > 1
              or any(terminal.side == "middle" for terminal in found)}
@@ -350,7 +360,7 @@ def _logic(source, rules):
     density = 0
     for column in range(count):
         density = max(density, sum(1 for segment in segments if segment.track in t.gap_tracks and segment.left <= column <= segment.right))
-    layout.figures = {"sites": round(width / t.site_width), "width_um": width, "area_um2": round(width * t.height, 4),
+    layout.figures |= {"sites": round(width / t.site_width), "width_um": width, "area_um2": round(width * t.height, 4),
                       "transistors": devices, "tracks": used, "gap_density": density,
                       "gap_tracks_used": len([k for k in used if k in t.gap_tracks])}
     return layout

@@ -1,0 +1,43 @@
+# ufncl_thick: thick-oxide NCL threshold-gate cells for SKY130
+SHELL := /bin/bash
+PYTHON ?= python3
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS = $(basename $(notdir $(filter-out %.behaviour.toml,$(wildcard cells/ufncl_*.toml))))
+
+.PHONY: all cells views signoff pytest test clean
+
+all: cells
+
+# GDS, LEF, Verilog and figures under build/, then .mag read back by Magic
+cells:
+	$(PYTHON) -m ufncl.build
+	mkdir -p build/mag
+	cd build/mag && for cell in $(CELLS); do \
+	  printf 'gds read ../gds/%s.gds\nload %s\nsave %s\nquit -noprompt\n' $$cell $$cell $$cell > $$cell.tcl; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl > $$cell.magic.log 2>&1 || exit 1; \
+	  test -s $$cell.mag || { echo "Magic wrote no $$cell.mag"; exit 1; }; \
+	done
+
+# Copy the built views over the committed ones
+views: cells
+	mkdir -p lef models
+	cp build/lef/ufncl_*_1.lef lef/
+	cp build/verilog/ufncl_*_1.v models/
+
+signoff: cells
+	mkdir -p build
+	signoff run signoff/ufncl.toml | tee build/signoff_ufncl.txt; test $${PIPESTATUS[0]} -eq 0
+	@tail -n 1 build/signoff_ufncl.txt | grep -q -E '^SIGNOFF (PASS|OPEN)'
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+test:
+	@scripts/stage pytest $(MAKE) --no-print-directory pytest
+	@scripts/stage cells $(MAKE) --no-print-directory cells
+	@scripts/stage signoff $(MAKE) --no-print-directory signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
