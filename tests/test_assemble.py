@@ -144,7 +144,7 @@ def test_crowded_channel_names_cell_nets_and_column(tmp_path):
     path = tmp_path / "rules.toml"
     path.write_text(text)
     source = cell.load(ROOT / "cells" / "ufncl_th22_1.toml")
-    with pytest.raises(assemble.AssemblyError, match=r"ufncl_th22_1: channel density 4 at column \d+ exceeds the 1 tracks \(nets .*A.*B.*Y.*ZN"):
+    with pytest.raises(assemble.AssemblyError, match=r"ufncl_th22_1: channel density 4 at column \d+ exceeds the 1 track \(nets .*A.*B.*Y.*ZN"):
         assemble.build(source, rules.load(path))
 
 
@@ -155,3 +155,10 @@ def test_spacing_check_limits():
     assert spacing_faults([a, near], "li1", 0.17)
     assert not spacing_faults([a, far], "li1", 0.17)
     assert spacing_faults([far.with_net("A"), Rect("li1", 0.0, 0.0, 0.34, 1.0, "B")], "li1", 0.17)
+
+
+@pytest.mark.xfail(strict=True, reason="listed as miss:router:dogleg_cell in signoff/pending")
+def test_cycle_cell_is_drawn_with_a_dogleg():
+    source = cell.load(ROOT / "tests" / "cases" / "cells" / "ufncl_dogleg_1.toml")
+    layout = assemble.build(source, TABLE)
+    assert layout.figures["doglegs"] == ["P"]

@@ -257,3 +257,15 @@ def test_same_input_gives_same_segments():
     first = route("again", terminals, tracks(6))
     assert route("again", terminals, tracks(6)) == first
     assert route("again", list(reversed(terminals)), tracks(6)) == first
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_density_within_an_allowed_group(mirrored):
+    # Three nets kept to two tracks overflow them, though the channel has four.
+    terminals = channel("A B C A B . . D", ". . . . C . . D")
+    if mirrored:
+        terminals = mirror(terminals)
+    allowed = {"A": [2, 1], "B": [2, 1], "C": [2, 1]}
+    column = 4 if mirrored else 2
+    with pytest.raises(RoutingError, match=rf"g: channel density 3 at column {column} exceeds the 2 tracks \(nets A, B, C\)"):
+        route("g", terminals, [4, 3, 2, 1], allowed=allowed)

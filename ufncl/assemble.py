@@ -272,10 +272,13 @@ def _logic(source, rules):
             return pads[terminal.column]
         return strips[(terminal.column, terminal.side)]
 
-    def realise(segment, placed_shapes):
+    def realise(segment, placed_shapes, placed):
         y = t.track_y(segment.track)
         found = [terminal for terminal in by_net[segment.net] if segment.left <= terminal.column <= segment.right]
-        columns = sorted({terminal.column for terminal in found})
+        own = {terminal.column for terminal in by_net[segment.net]}
+        # A dogleg joint lies in a free column at an end of the piece.
+        joints = {column for column in (segment.left, segment.right) if column not in own}
+        columns = sorted({terminal.column for terminal in found} | joints)
         drawn = []
         trunk = Rect("met1", snap(slot_x(t, columns[0]) - 0.07), snap(y - rules.relaxed("m1.1") / 2),
                      snap(slot_x(t, columns[-1]) + 0.07), snap(y + rules.relaxed("m1.1") / 2), segment.net)
@@ -288,9 +291,12 @@ def _logic(source, rules):
             x = slot_x(t, column)
             if (segment.net, column) in straight:
                 anchors = [strips[(column, "bottom")]]
+            elif column in joints:
+                anchors = [joint_li[(other, column)] for other in placed
+                           if other.net == segment.net and (other, column) in joint_li]
             else:
                 anchors = [source_of(terminal) for terminal in here]
-            placed = False
+            done = False
             upright = [("upright", 0.0, shift) for shift in SHIFTS]
             flat = [("flat", offset, 0.0) for offset in OFFSETS
                     if in_row or all(neighbour not in busy for neighbour in (column - 1, column + 1)
@@ -310,46 +316,41 @@ def _logic(source, rules):
                 if any(clashes(piece, placed_shapes + drawn, rules) for piece in pieces):
                     continue
                 drawn += pieces
-                placed = True
+                if column in joints:
+                    found_joints[column] = li
+                done = True
                 break
-            if not placed:
+            if not done:
                 return None
         return drawn
+
+    joint_li = {}
+    found_joints = {}
 
     def fits(segment, placed):
         shapes = list(layout.shapes)
         for other in placed:
             shapes += chosen[other]
-        drawn = realise(segment, shapes)
+        found_joints.clear()
+        drawn = realise(segment, shapes, placed)
         if drawn is None:
             return False
         chosen[segment] = drawn
+        joint_li.update({(segment, column): li for column, li in found_joints.items()})
         return True
 
-    for group in (t.gap_tracks, t.n_row_tracks, t.p_row_tracks):
-        members = {net: by_net[net] for net in by_net if allowed[net] == list(group)}
-        crossings = [sorted(net for net, found in members.items()
-                            if min(f.column for f in found) <= column <= max(f.column for f in found)
-                            and len({f.column for f in found}) + any(f.side == "middle" for f in found) > 1)
-                     for column in range(count)]
-        densest = max(range(count), key=lambda column: (len(crossings[column]), -column))
-        if len(crossings[densest]) > len(group):
-            raise AssemblyError(f"{source.cell}: channel density {len(crossings[densest])} at column {densest} exceeds the "
-                                f"{len(group)} tracks (nets {', '.join(crossings[densest])})")
     tracks = sorted(set(t.gap_tracks) | set(t.n_row_tracks) | set(t.p_row_tracks), reverse=True)
-    wired = {net for net, found in by_net.items() if len({terminal.column for terminal in found}) > 1
-             or any(terminal.side == "middle" for terminal in found)}
+    # A net within one column is wired already, by its straight branch or its gate pad.
+    wired = {net for net, found in by_net.items() if len({terminal.column for terminal in found}) > 1}
     try:
         segments = route(source.cell, [terminal for terminal in terminals if terminal.net in wired], tracks,
-                         allowed={net: allowed[net] for net in wired}, fits=fits)
+                         allowed={net: allowed[net] for net in wired}, fits=fits,
+                         busy={index for index, _ in strips} | set(gates))
     except RoutingError as error:
         raise AssemblyError(str(error)) from error
     pieces = {}
     for segment in segments:
         pieces.setdefault(segment.net, []).append(segment)
-    if doglegged := sorted(net for net, found in pieces.items() if len(found) > 1):
-        raise AssemblyError(f"{source.cell}: nets {', '.join(doglegged)} need a dogleg, which the cell wiring does not draw; "
-                            "change the placement hints")
     for segment in segments:
         layout.shapes += chosen[segment]
     check_all(source.cell, layout.shapes, rules)
@@ -362,7 +363,8 @@ def _logic(source, rules):
         density = max(density, sum(1 for segment in segments if segment.track in t.gap_tracks and segment.left <= column <= segment.right))
     layout.figures |= {"sites": round(width / t.site_width), "width_um": width, "area_um2": round(width * t.height, 4),
                       "transistors": devices, "tracks": used, "gap_density": density,
-                      "gap_tracks_used": len([k for k in used if k in t.gap_tracks])}
+                      "gap_tracks_used": len([k for k in used if k in t.gap_tracks]),
+                      "doglegs": sorted(net for net, found in pieces.items() if len(found) > 1)}
     return layout
 
 
@@ -382,6 +384,8 @@ def _pins(source, rules, layout, by_net, pads, straight, spans, strips):
         if net in source.outputs:
             columns = sorted(column for name, column in straight if name == net)
             choices = [(column, side) for column in columns for side in ("bottom", "top")]
+            choices += sorted((terminal.column, terminal.side) for terminal in found
+                              if terminal.side != "middle" and terminal.column not in columns)
         else:
             columns = sorted({terminal.column for terminal in found if terminal.side == "middle"})
             choices = [(column, side) for side in ("bottom", "top") for column in columns]
@@ -390,9 +394,11 @@ def _pins(source, rules, layout, by_net, pads, straight, spans, strips):
                 continue
             x = slot_x(t, column)
             tracks = t.n_row_tracks if side == "bottom" else t.p_row_tracks
-            if net in source.outputs:
+            if net in source.outputs and (net, column) in straight:
                 lower, upper = strips[(column, "bottom")], strips[(column, "top")]
                 stripe = Rect("li1", lower.x0, lower.y0, lower.x1, upper.y1, net)
+            elif net in source.outputs:
+                stripe = strips[(column, side)]
             else:
                 pad = pads[column]
                 y0, y1 = (snap(low_end), pad.y1) if side == "bottom" else (pad.y0, snap(high_end))
@@ -405,6 +411,8 @@ def _pins(source, rules, layout, by_net, pads, straight, spans, strips):
                 continue
             if net not in source.outputs:
                 layout.shapes.append(stripe)
+            elif (net, column) not in straight:
+                stripe = [stripe]
             else:
                 stripe = [shape for shape in layout.shapes if shape.layer == "li1" and shape.net == net and shape.x0 <= x <= shape.x1]
             # The access boxes are kept out of cell met1 while routing, then dropped.

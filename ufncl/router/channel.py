@@ -75,7 +75,7 @@ _REASONS = {
 
 def route(cell: str, terminals: list[Terminal], tracks: list[int], *,
           allowed: dict[str, list[int]] | None = None,
-          fits: Fits | None = None) -> list[Segment]:
+          fits: Fits | None = None, busy: Iterable[int] = ()) -> list[Segment]:
     """Assign every trunk of a channel to a track.
 
     | Argument  | Meaning                                                  |
@@ -85,6 +85,7 @@ def route(cell: str, terminals: list[Terminal], tracks: list[int], *,
     | tracks    | Track numbers from the top of the channel to the bottom. |
     | allowed   | Optional map from a net to the tracks it may use.        |
     | fits      | Optional predicate fits(candidate, placed) -> bool.      |
+    | busy      | Columns that hold no dogleg, beside the terminal ones.   |
 
     The result holds one Segment per trunk, or two for a doglegged net,
     ordered by track from the top and then by left column. A net whose
@@ -101,9 +102,12 @@ def route(cell: str, terminals: list[Terminal], tracks: list[int], *,
     _check_tracks(cell, tracks)
     permitted = _check_allowed(cell, allowed, tracks)
     tops, bottoms, occupied, spans = _collect(cell, terminals)
+    occupied = occupied | set(busy)
 
     trunks = sorted(_Trunk(left, net, right) for net, (left, right) in spans.items())
     _check_density(cell, trunks, len(tracks))
+    for group in sorted(filter(None, set(permitted.values())), key=sorted):
+        _check_density(cell, [trunk for trunk in trunks if permitted.get(trunk.net) == group], len(group))
     trunks = _break_cycles(cell, trunks, tops, bottoms, occupied)
     graph = _constraint_graph(trunks, tops, bottoms)
     return _left_edge(cell, trunks, graph, tracks, permitted, fits)
