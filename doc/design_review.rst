@@ -77,3 +77,18 @@ This table lists every finding of the design review and every case found after i
      - High
      - The behaviour file states the set condition as a Boolean expression (``set = "..."``). Threshold and weights stay as a short form that must agree with it, and ``ufncl/behaviour.py`` refuses a file whose two forms disagree.
      - ``tests/test_behaviour.py`` (the TH24comp expression and threshold cases, and the case of a set expression that disagrees with its threshold).
+   * - B1\. Stack pads block the neighbouring tracks
+     - An upright two-cut stack has a met1 pad 0.65 um tall on tracks 0.37 um apart, so it reaches the trunk of the track above or below at any position. With every gap stack upright, TH22's four gap nets need seven tracks.
+     - High
+     - The gate pitch is 0.96 um, so every gate and S/D column lies on a vertical track and a column's neighbours are 0.48 um away. The cell wiring first shifts a stack up by 0.185 um, where it blocks only the track above, which is already filled and checked. It then tries a flat stack beside a column that holds no li1 in the gap, and shifts down last.
+     - ``test_th22_stacks_keep_adjacent_tracks`` and ``test_th22_meets_relaxed_spacing`` in ``tests/test_assemble.py``, and drc on ``ufncl_th22_1`` in ``signoff run signoff/ufncl.toml``.
+   * - B2\. The tap's n-tap lacks n-well at the end of a row
+     - The n-tap of a two-site tap cell has only 0.155 um of n-well beside it. In a row its neighbours' wells cover that, but at the end of a row Magic reports diff/tap.19 (0.33 um).
+     - Medium
+     - The tap cell is three sites wide, which leaves 0.395 um of n-well on each side of its two-contact tap.
+     - ``test_tap_cell`` in ``tests/test_assemble.py``, and drc and abutment in ``signoff run signoff/ufncl.toml``.
+   * - B3\. A channel with a vertical constraint cycle
+     - The router breaks a cycle with a dogleg at a free column, and the cell wiring draws the joint. In the small cycle cell ``tests/cases/cells/ufncl_dogleg_1.toml`` the two stacks of a top and a bottom net in one column need tracks two apart, so the three trunk pieces do not fit in four gap tracks.
+     - Medium
+     - None yet. A cell that meets this changes its placement hints, as the architecture asks.
+     - ``test_cycle_cell_is_drawn_with_a_dogleg`` in ``tests/test_assemble.py`` fails as expected and stands in ``signoff/pending`` as ``miss:router:dogleg_cell``.

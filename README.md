@@ -22,7 +22,9 @@ The project needs the `signoff` command of this machine's image. Its last line i
 | `ufncl_th22_1` | Y asserts when A and B are asserted and deasserts when both are deasserted | 15 sites (7.2 um) | built, 12 transistors |
 | `ufncl_tap_1` | n-well and substrate taps for the tapless row cells | 3 sites (1.44 um) | built |
 
-The remaining cells of the library stand in `signoff/pending`. The site is `ufncl_site` (0.48 by 4.07 um, `lef/ufncl_site.lef`).
+The widths are those that `make cells` writes into `build/reports/<cell>.json`. The remaining cells of the library stand in `signoff/pending`. The site is `ufncl_site` (0.48 by 4.07 um, `lef/ufncl_site.lef`).
+
+Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gate pitch of 0.96 um. An input pin is the li1 of one of its gates, stretched over the N row, and an output pin is the li1 of its S/D column. Each pin keeps two met1 access points free of cell met1.
 
 ## Layout
 
