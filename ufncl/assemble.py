@@ -2,7 +2,6 @@
 
 from dataclasses import dataclass, field
 
-from .cell import SUPPLIES
 from .geometry import Rect, rect, snap, spacing_faults, touches, gap
 from .primitives.fet import contact_column, gate_contact
 from .primitives.tap import tap as draw_tap

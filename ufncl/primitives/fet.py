@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass, field
 
-from ..geometry import Rect, rect, snap
+from ..geometry import Rect, snap
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
 

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from ..geometry import Rect, rect
+from ..geometry import rect
 
 ORIENTATIONS = ("upright", "flat")
 
