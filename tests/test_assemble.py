@@ -96,11 +96,8 @@ def test_lef_of_th22(th22, tmp_path):
     assert "ANTENNAGATEAREA 2.1000" in text.split("PIN A")[1].split("END A")[0]
 
 
-def source_text(**changes):
-    text = (ROOT / "cells" / "ufncl_th22_1.toml").read_text()
-    for old, new in changes.items():
-        text = text.replace(old.replace("_", " "), new)
-    return text
+def source_text():
+    return (ROOT / "cells" / "ufncl_th22_1.toml").read_text()
 
 
 def write_source(tmp_path, text):

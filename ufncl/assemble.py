@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from .geometry import Rect, rect, snap, spacing_faults, touches, gap
+from .geometry import Rect, pair_fault, rect, snap, spacing_faults
 from .primitives.fet import contact_column, gate_contact
 from .primitives.tap import tap as draw_tap
 from .primitives.via import via_stack
@@ -92,15 +92,9 @@ def clashes(candidate, shapes, rules):
     limit = space.get(candidate.layer)
     if limit is None:
         return False
-    for shape in shapes:
-        if shape.layer != candidate.layer or shape.net == candidate.net:
-            continue
-        if touches(candidate, shape):
-            if shape.net != candidate.net:
-                return True
-        elif gap(candidate, shape) < limit - 1e-6:
-            return True
-    return False
+    # Shapes of one net are taken as joined here; check_all judges the whole cell afterwards.
+    return any(pair_fault(candidate, shape, limit) for shape in shapes
+               if shape.layer == candidate.layer and shape.net != candidate.net)
 
 
 def check_all(cell, shapes, rules):
@@ -272,17 +266,18 @@ def _logic(source, rules):
         return strips[(terminal.column, terminal.side)]
 
     def realise(segment, placed_shapes, placed):
+        """The shapes of one trunk piece and the li1 of its dogleg joints, or None when it does not fit."""
         y = t.track_y(segment.track)
         found = [terminal for terminal in by_net[segment.net] if segment.left <= terminal.column <= segment.right]
         own = {terminal.column for terminal in by_net[segment.net]}
         # A dogleg joint lies in a free column at an end of the piece.
         joints = {column for column in (segment.left, segment.right) if column not in own}
         columns = sorted({terminal.column for terminal in found} | joints)
-        drawn = []
+        drawn, joined = [], {}
         trunk = Rect("met1", snap(slot_x(t, columns[0]) - 0.07), snap(y - rules.relaxed("m1.1") / 2),
                      snap(slot_x(t, columns[-1]) + 0.07), snap(y + rules.relaxed("m1.1") / 2), segment.net)
         if clashes(trunk, placed_shapes, rules):
-            return None
+            return None, {}
         drawn.append(trunk)
         in_row = segment.track not in t.gap_tracks
         for column in columns:
@@ -316,26 +311,24 @@ def _logic(source, rules):
                     continue
                 drawn += pieces
                 if column in joints:
-                    found_joints[column] = li
+                    joined[(segment, column)] = li
                 done = True
                 break
             if not done:
-                return None
-        return drawn
+                return None, {}
+        return drawn, joined
 
     joint_li = {}
-    found_joints = {}
 
     def fits(segment, placed):
         shapes = list(layout.shapes)
         for other in placed:
             shapes += chosen[other]
-        found_joints.clear()
-        drawn = realise(segment, shapes, placed)
+        drawn, joined = realise(segment, shapes, placed)
         if drawn is None:
             return False
         chosen[segment] = drawn
-        joint_li.update({(segment, column): li for column, li in found_joints.items()})
+        joint_li.update(joined)
         return True
 
     tracks = sorted(set(t.gap_tracks) | set(t.n_row_tracks) | set(t.p_row_tracks), reverse=True)
@@ -396,12 +389,15 @@ def _pins(source, rules, layout, by_net, pads, straight, spans, strips):
             if net in source.outputs and (net, column) in straight:
                 lower, upper = strips[(column, "bottom")], strips[(column, "top")]
                 stripe = Rect("li1", lower.x0, lower.y0, lower.x1, upper.y1, net)
+                shapes = [shape for shape in layout.shapes if shape.layer == "li1" and shape.net == net and shape.x0 <= x <= shape.x1]
             elif net in source.outputs:
                 stripe = strips[(column, side)]
+                shapes = [stripe]
             else:
                 pad = pads[column]
                 y0, y1 = (snap(low_end), pad.y1) if side == "bottom" else (pad.y0, snap(high_end))
                 stripe = Rect("li1", pad.x0, y0, pad.x1, y1, net)
+                shapes = [stripe]
             points = [k for k in tracks if stripe.y0 + 0.085 <= t.track_y(k) <= stripe.y1 - 0.085][:2]
             if len(points) < 2:
                 continue
@@ -410,13 +406,9 @@ def _pins(source, rules, layout, by_net, pads, straight, spans, strips):
                 continue
             if net not in source.outputs:
                 layout.shapes.append(stripe)
-            elif (net, column) not in straight:
-                stripe = [stripe]
-            else:
-                stripe = [shape for shape in layout.shapes if shape.layer == "li1" and shape.net == net and shape.x0 <= x <= shape.x1]
             # The access boxes are kept out of cell met1 while routing, then dropped.
             layout.shapes += [Rect("met1", box.x0, box.y0, box.x1, box.y1, f"{net}@access") for box in keep]
-            layout.pins[net] = stripe if isinstance(stripe, list) else [stripe]
+            layout.pins[net] = shapes
             layout.labels.append((net, "li1", x, t.track_y(points[0])))
             layout.figures.setdefault("access", {})[net] = [(x, t.track_y(k)) for k in points]
             placed = True

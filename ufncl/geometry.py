@@ -70,15 +70,18 @@ def touches(a, b):
     return a.x0 <= b.x1 + 1e-9 and b.x0 <= a.x1 + 1e-9 and a.y0 <= b.y1 + 1e-9 and b.y0 <= a.y1 + 1e-9
 
 
+def pair_fault(a, b, space):
+    """Why two shapes of one layer break its spacing, or None."""
+    if touches(a, b):
+        if a.net and b.net and a.net != b.net:
+            return f"{a.layer} of {a.net} touches {b.net}"
+        return None
+    if gap(a, b) < space - 1e-6:
+        return f"{a.layer} of {a.net or 'a shape'} and {b.net or 'a shape'} are {gap(a, b):.3f} apart, under {space}"
+    return None
+
+
 def spacing_faults(shapes, layer, space):
     """Pairs on one layer that are closer than space, or that touch while on different nets."""
-    faults = []
     mine = [shape for shape in shapes if shape.layer == layer]
-    for i, a in enumerate(mine):
-        for b in mine[i + 1:]:
-            if touches(a, b):
-                if a.net and b.net and a.net != b.net:
-                    faults.append((a, b, f"{layer} of {a.net} touches {b.net}"))
-            elif gap(a, b) < space - 1e-6:
-                faults.append((a, b, f"{layer} of {a.net or 'a shape'} and {b.net or 'a shape'} are {gap(a, b):.3f} apart, under {space}"))
-    return faults
+    return [(a, b, text) for i, a in enumerate(mine) for b in mine[i + 1:] if (text := pair_fault(a, b, space))]
