@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 11 keep the numbers of the design review, and rows R2.1 and R2.2 come from a second reading of the plan.
+This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell and rows C1 to C6 from the work on the whole-cell channel.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +80,8 @@ This table lists every finding of the design review and every case found after i
    * - B1\. Stack pads block the neighbouring tracks
      - An upright two-cut stack has a met1 pad 0.65 um tall on tracks 0.37 um apart, so it reaches the trunk of the track above or below at any position. With every gap stack upright, TH22's four gap nets need seven tracks.
      - High
-     - The gate pitch is 0.96 um, so every gate and S/D column lies on a vertical track and a column's neighbours are 0.48 um away. The cell wiring first shifts a stack up by 0.185 um, where it blocks only the track above, which is already filled and checked. It then tries a flat stack beside a column that holds no li1 in the gap, and shifts down last.
-     - ``test_th22_stacks_keep_adjacent_tracks`` and ``test_th22_meets_relaxed_spacing`` in ``tests/test_assemble.py``, and drc on ``ufncl_th22_1`` in ``signoff run signoff/ufncl.toml``.
+     - The gate pitch is 0.96 um, so every gate and S/D column lies on a vertical track and a column's neighbours are 0.48 um away. Since the whole-cell channel (findings 12 to 17), a stack is shifted by half a track up or down and covers its own track and one beside it, and the density check counts it as two tracks. A flat stack covers one track and is drawn only beside an empty column.
+     - ``test_stack_figures_against_hand_count`` in ``tests/test_wiring.py``, ``test_th22_stacks_keep_adjacent_tracks`` and ``test_th22_meets_relaxed_spacing`` in ``tests/test_assemble.py``, and drc on every cell in ``signoff run signoff/ufncl.toml``.
    * - B2\. The tap's n-tap lacks n-well at the end of a row
      - The n-tap of a two-site tap cell has only 0.155 um of n-well beside it. In a row its neighbours' wells cover that, but at the end of a row Magic reports diff/tap.19 (0.33 um).
      - Medium
@@ -90,5 +90,65 @@ This table lists every finding of the design review and every case found after i
    * - B3\. A channel with a vertical constraint cycle
      - The router breaks a cycle with a dogleg at a free column, and the cell wiring draws the joint. In the small cycle cell ``tests/cases/cells/ufncl_dogleg_1.toml`` the two stacks of a top and a bottom net in one column need tracks two apart, so the three trunk pieces do not fit in four gap tracks.
      - Medium
-     - None yet. A cell that meets this changes its placement hints, as the architecture asks.
-     - ``test_cycle_cell_is_drawn_with_a_dogleg`` in ``tests/test_assemble.py`` fails as expected and stands in ``signoff/pending`` as ``miss:router:dogleg_cell``.
+     - Fixed by the whole-cell channel. Each dogleg piece takes the window of its own terminals, and a flat stack no longer reaches into a column that holds a joint. The cell routes with P doglegged at the empty column 3, and ``miss:router:dogleg_cell`` is dropped from ``signoff/pending``.
+     - ``test_cycle_cell_is_drawn_with_a_dogleg`` in ``tests/test_assemble.py`` (now strict) and ``test_terminal_windows_meet_in_the_trunk`` in ``tests/test_channel.py``.
+   * - 12\. Gap tracks alone cannot hold three- and four-input gates
+     - A three-input gate whose inputs all carry pins, and every four-input gate, fail on the four gap tracks.
+     - High
+     - One channel over tracks 1 to 9. Every terminal reaches the tracks through li1 in its column, and a pin is every li1 and met1 shape of its net.
+     - ``ufncl_th23_1`` routed and signed off by ``signoff run signoff/ufncl.toml``. ``test_six_crossing_nets_route_on_nine_tracks`` and ``test_ten_crossing_nets_stop_with_the_density_error`` in ``tests/test_channel.py`` (cases ``six_nets`` and ``ten_nets`` in ``tests/cases/channels/``).
+   * - 13\. Track windows ignore the other row's strip
+     - An N net's stack on track 6 meets a P strip above it in its column, and a P net's stack on track 3 meets an N strip.
+     - High
+     - ``ufncl/wiring.py`` works out each terminal's window by drawing its stack on every track against the cell's shapes. The router gives each trunk piece the tracks that all its terminals reach, and its constraint graph holds a top and a bottom trunk of one column the stack gap apart (two tracks, worked out from the rule table).
+     - ``test_windows_against_hand_count``, ``test_th23_zn_reaches_only_tracks_4_and_5``, ``test_stack_figures_against_hand_count`` and ``test_contacts_of_two_nets_in_one_column_keep_the_gap`` in ``tests/test_wiring.py``. ``test_net_that_reaches_only_tracks_4_and_5`` and ``test_top_and_bottom_contacts_keep_the_stated_gap`` in ``tests/test_channel.py`` (cases ``window_4_5`` and ``stack_gap``).
+   * - 14\. A stack covers more than its track
+     - An upright pad also covers the next track, and a flat pad comes within 0.12 um of an upright pad on the next track in the next column.
+     - High
+     - The density check counts each stack by the tracks that it covers (two, or one where it may lie flat). Flat stacks are drawn only beside an empty column or the cell edge. The forms of the stacks of each column are solved together against every trunk that passes the column, and solved again when a new trunk passes it.
+     - ``test_stacks_make_the_densest_column`` (both orders) and ``test_flat_columns_count_one_track_a_stack`` in ``tests/test_channel.py`` (case ``stacks_densest``). ``test_stacks_in_neighbouring_columns_on_neighbouring_tracks`` and ``test_flat_stack_beside_an_upright_one_is_refused`` in ``tests/test_wiring.py``. drc on ``ufncl_th23_1``.
+   * - 15\. First fit from the top sends one-row nets to the far row
+     - An N-only net scanned from track 9 takes a track that the nets crossing the channel need.
+     - Medium
+     - A net whose S/D contacts all lie in the N row tries its tracks from track 1 upwards. Every other net tries from track 9 downwards.
+     - ``test_one_row_net_takes_a_row_track`` in ``tests/test_channel.py`` (case ``one_row``).
+   * - 16\. The final check rejects a net's own touching shapes
+     - TH22 on nine tracks puts ZN's stack li1 0.08 um from ZN's N strip, both inside ZN's straight li1, and the old check reported the pair.
+     - High
+     - ``geometry.merged_faults`` merges each net's touching shapes and reports two shapes of one net only where the merged shape leaves the gap between them open, which is a notch. The wiring runs the same check on the stacks of each column before it accepts them.
+     - ``test_shapes_joined_through_a_third_pass``, ``test_the_same_shapes_without_the_join_fail`` and ``test_a_notch_within_one_net_fails`` in ``tests/test_geometry.py`` (cases ``joined`` and ``notch`` in ``tests/cases/shapes/``), and ``test_th22_meets_relaxed_spacing`` in ``tests/test_assemble.py``.
+   * - 17\. The hints cannot set a device's orientation
+     - A lone device is laid with its source on the left, which can put two nets over each other in a column where they leave no track.
+     - Medium
+     - The placement hints take a ``flip`` list. A flipped device gets the sides that it would have had without the mark exchanged, and a flip that breaks the shared diffusion of its row stops with the device named.
+     - ``test_cell_routes_only_with_its_flip_mark`` in ``tests/test_wiring.py`` (case ``tests/cases/cells/ufncl_flip_1.toml``), and the flip cases in ``tests/test_placer.py``.
+   * - C1\. Stack forms fixed with their trunk block later trunks
+     - The first whole-cell router chose each stack's form when its trunk was placed. In TH23, ZN's stack in column 8 then covered track 3, which the inputs needed later, and the search could not move it.
+     - High
+     - The search places trunks only. The forms of all stacks of a column are chosen together whenever a trunk that ends in or passes the column is placed, and again after a backtrack.
+     - ``ufncl_th23_1`` routes (``make cells``). ``test_backtrack_moves_an_earlier_trunk`` in ``tests/test_channel.py``.
+   * - C2\. Flat stacks meet across an empty column
+     - In TH23 with many breaks, two stacks of one net lay flat into one empty column from both sides, 0.07 um apart. The spacing test during wiring skipped shapes of the same net, so only the final check caught it.
+     - Medium
+     - The column solve also sees the stacks two columns away, and it runs the merged check on its own stacks.
+     - A run of 100 random TH23 row orders (``/tmp`` script, not kept) ended in no final-check failure after the fix, against two before it. ``test_a_notch_within_one_net_fails`` in ``tests/test_geometry.py``.
+   * - C3\. A tap beside a cell of the next row leaves an hvntm notch
+     - The tap cell had no hvntm. With TH23 in the library, the abutment array put a tap diagonally beside a row cell's hvntm edge, 0.48 um apart where hvntm.2 asks 0.7 um.
+     - High
+     - The tap cell carries the same full-width hvntm strip as the row cells. The kit's hvntm.6a applies only to taps outside hvi, and Magic makes its own hvntm.
+     - abutment in ``signoff run signoff/ufncl.toml``, and ``test_tap_cell_carries_the_row_hvntm_strip`` in ``tests/test_assemble.py``.
+   * - C4\. The error text placed a blocker at its centre
+     - A probe with unseen gates found blockers placed at the middle of a rail or a long trunk, far from the column in question.
+     - Low
+     - The error places a blocking shape at its point nearest the refused shape, and it ends with the channel's density and its densest column.
+     - ``test_refused_trunk_names_each_track_and_its_blocker`` in ``tests/test_wiring.py`` (case ``tests/cases/cells/ufncl_refused_1.toml``).
+   * - C5\. The placement error named every device of a row
+     - A row order that breaks shared diffusion was reported with all the devices of the strip.
+     - Low
+     - The error names the pair where the chain breaks and the devices before it.
+     - ``test_order_without_shared_diffusion_fails`` in ``tests/test_assemble.py``.
+   * - C6\. TH34w2 placements fill all nine tracks
+     - A probe that wrote TH34w2 as a new user would found channel density 9 on nine tracks for every aligned placement with one break, and three tries did not route. TH24comp routed on its second try, and TH33, TH44, TH23w2, TH12, an inverter and a NOR2 routed on their first.
+     - High
+     - None in this change, because TH34w2 is drawn by a later issue. Its hints change first and then the gate pitch, as the plan says.
+     - Comes with TH34w2. The probe's sources were not kept in the project.

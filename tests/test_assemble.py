@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from ufncl import assemble, cell, lef, rules
-from ufncl.geometry import Rect, gap, spacing_faults
+from ufncl.geometry import Rect, gap, merged_faults, spacing_faults
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = rules.load()
@@ -25,8 +25,9 @@ def test_th22_figures_against_hand_count(th22):
     assert layout.width == pytest.approx(13 * 0.48 - 0.48 + 2 * 0.72)
     assert layout.figures["area_um2"] == pytest.approx(7.2 * 4.07)
     assert layout.figures["transistors"] == 12 == len(source.devices)
-    assert layout.figures["gap_density"] == 4
-    assert set(layout.figures["tracks"]) >= {3, 4, 5, 6}
+    # Column 4 holds the stacks of HN1 and HP1 (two tracks each) and the trunks of A and B.
+    assert (layout.figures["density"], layout.figures["densest_column"]) == (6, 4)
+    assert layout.figures["doglegs"] == []
 
 
 def test_th22_gates_and_diffusion(th22):
@@ -39,10 +40,12 @@ def test_th22_gates_and_diffusion(th22):
 
 
 def test_th22_meets_relaxed_spacing(th22):
+    # Shapes of one net are merged first: ZN's stack li1 lies 0.08 um from its strip, both inside ZN's straight li1.
     _, layout = th22
     for name, rule in (("li1", "li.3"), ("met1", "m1.2"), ("mcon", "ct.2")):
-        faults = spacing_faults(layout.shapes, name, TABLE.relaxed(rule))
+        faults = merged_faults(layout.shapes, name, TABLE.relaxed(rule))
         assert not faults, faults[:3]
+    assert spacing_faults(layout.shapes, "li1", TABLE.relaxed("li.3"))
 
 
 def test_th22_stacks_keep_adjacent_tracks(th22):
@@ -65,11 +68,21 @@ def test_th22_two_contacts_on_every_n_row_node(th22):
     assert columns and all(len(found) == 2 for found in columns.values())
 
 
-def test_th22_pins_have_two_access_points(th22):
+def test_th22_pins_have_two_landing_places(th22):
     _, layout = th22
     assert set(layout.figures["access"]) == {"A", "B", "Y"}
-    assert all(len(points) == 2 for points in layout.figures["access"].values())
+    assert all(len(points) >= 2 for points in layout.figures["access"].values())
+    grid = TABLE.template
+    for points in layout.figures["access"].values():
+        for x, y, place in points:
+            assert abs((x - grid.vertical_offset) / grid.vertical_pitch - round((x - grid.vertical_offset) / grid.vertical_pitch)) < 1e-6
+            assert place in ("li1", "met1")
     assert not [shape for shape in layout.shapes if shape.net.endswith("@access")]
+
+
+def test_tap_cell_carries_the_row_hvntm_strip():
+    layout = assemble.build(cell.load(ROOT / "cells" / "ufncl_tap_1.toml"), TABLE)
+    assert [(shape.x0, shape.y0, shape.x1, shape.y1) for shape in layout.layer("hvntm")] == [(0.0, 0.0, layout.width, TABLE.template.hvntm_top)]
 
 
 def test_tap_cell(tmp_path):
@@ -124,7 +137,7 @@ def test_garbled_source_fails(tmp_path):
 def test_order_without_shared_diffusion_fails(tmp_path):
     text = source_text().replace('n_row = ["MN5", "MN4", "MN3", "MN1", "MN2", "MN6"]', 'n_row = ["MN5", "MN2", "MN3", "MN1", "MN4", "MN6"]')
     source = cell.load(write_source(tmp_path, text))
-    with pytest.raises(assemble.AssemblyError, match="ufncl_th22_1: .* share no S/D nets"):
+    with pytest.raises(assemble.AssemblyError, match="ufncl_th22_1: MN2 and MN3 share no S/D net after MN5 MN2; add a break"):
         assemble.build(source, TABLE)
 
 
@@ -136,12 +149,12 @@ def test_two_gate_nets_in_one_column_fails(tmp_path):
 
 
 def test_crowded_channel_names_cell_nets_and_column(tmp_path):
-    # With one gap track the four gap nets of TH22 cannot fit.
-    text = rules.DEFAULT.read_text().replace("gap_tracks = [3, 4, 5, 6]", "gap_tracks = [6]")
+    # With five tracks the load of 6 in column 4 cannot fit.
+    text = rules.DEFAULT.read_text().replace("gap_tracks = [3, 4, 5, 6]", "gap_tracks = [3, 4]").replace("p_row_tracks = [7, 8, 9]", "p_row_tracks = [9]")
     path = tmp_path / "rules.toml"
     path.write_text(text)
     source = cell.load(ROOT / "cells" / "ufncl_th22_1.toml")
-    with pytest.raises(assemble.AssemblyError, match=r"ufncl_th22_1: channel density 4 at column \d+ exceeds the 1 track \(nets .*A.*B.*Y.*ZN"):
+    with pytest.raises(assemble.AssemblyError, match=r"^ufncl_th22_1: channel density 6 at column 4 exceeds the 5 tracks \(nets A, B, HN1, HP1\)$"):
         assemble.build(source, rules.load(path))
 
 
@@ -154,8 +167,18 @@ def test_spacing_check_limits():
     assert spacing_faults([far.with_net("A"), Rect("li1", 0.0, 0.0, 0.34, 1.0, "B")], "li1", 0.17)
 
 
-@pytest.mark.xfail(strict=True, reason="listed as miss:router:dogleg_cell in signoff/pending")
 def test_cycle_cell_is_drawn_with_a_dogleg():
     source = cell.load(ROOT / "tests" / "cases" / "cells" / "ufncl_dogleg_1.toml")
     layout = assemble.build(source, TABLE)
     assert layout.figures["doglegs"] == ["P"]
+    # The joint lies in the empty column 3, where li1 of P joins its two trunk pieces.
+    joint = [shape for shape in layout.layer("li1") if shape.net == "P" and shape.x0 < 2.16 < shape.x1]
+    assert joint
+
+
+def test_lef_keeps_one_of_each_held_rectangle():
+    outer = Rect("li1", 0.0, 0.0, 1.0, 1.0, "A")
+    inner = Rect("li1", 0.2, 0.2, 0.5, 0.5, "A")
+    apart = Rect("li1", 2.0, 0.0, 3.0, 1.0, "A")
+    assert lef.kept([inner, outer, apart, outer]) == [outer, apart]
+    assert lef.kept([]) == []

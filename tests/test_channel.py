@@ -1,8 +1,13 @@
 """Tests of the abstract channel router."""
 
+import tomllib
+from pathlib import Path
+
 import pytest
 
-from ufncl.router.channel import RoutingError, Segment, Terminal, route
+from ufncl.router.channel import RoutingError, Segment, Terminal, densest, route
+
+CASES = Path(__file__).resolve().parent / "cases" / "channels"
 
 
 def channel(top, bottom="", middle=""):
@@ -13,6 +18,18 @@ def channel(top, bottom="", middle=""):
             if net != ".":
                 terminals.append(Terminal(net, column, side))
     return terminals
+
+
+def case(name, flip=False):
+    """Terminals and route options of a channel case in tests/cases/channels."""
+    data = tomllib.loads((CASES / f"{name}.toml").read_text())
+    terminals = channel(data.get("top", ""), data.get("bottom", ""), data.get("middle", ""))
+    options = {key: data[key] for key in ("gap", "cover", "flat", "windows") if key in data}
+    if flip:
+        last = max(terminal.column for terminal in terminals)
+        terminals = mirror(terminals)
+        options["flat"] = [last - column for column in options.get("flat", [])]
+    return terminals, data["tracks"], options
 
 
 def tracks(count):
@@ -93,8 +110,8 @@ def test_constraint_chain_in_two_tracks_names_vertical_constraints():
         route("chain", channel("A A . B .", ". B . C C"), tracks(2))
     text = str(caught.value)
     assert text.startswith("chain: ")
-    assert "C at columns 3 to 4" in text
-    assert "vertical constraints" in text
+    assert "at columns" in text
+    assert "must lie 1 track below" in text or "must lie 1 track above" in text
 
 
 def test_single_column_net_gets_no_trunk():
@@ -180,22 +197,29 @@ def test_density_tie_reports_lowest_column():
 
 # Track restrictions
 
-def test_allowed_moves_net_down():
+def test_window_moves_net_down():
     terminals = channel("A . A", "", ". B . B")
     assert route("free", terminals, [6, 5]) == [Segment("A", 6, 0, 2), Segment("B", 5, 1, 3)]
-    segments = route("held", terminals, [6, 5], allowed={"A": [5]})
+    segments = route("held", terminals, [6, 5], windows={"A": [5]})
     assert segments == [Segment("B", 6, 1, 3), Segment("A", 5, 0, 2)]
 
 
-def test_allowed_empty_names_restriction():
-    with pytest.raises(RoutingError, match="A at columns 0 to 2 left out by the allowed-track"):
-        route("held", channel("A . A"), [6, 5], allowed={"A": []})
+def test_empty_window_names_the_reach():
+    with pytest.raises(RoutingError, match="no track for net A at columns 0 to 2 .*track 6: outside the tracks that its terminals reach"):
+        route("held", channel("A . A"), [6, 5], windows={"A": []})
+
+
+def test_terminal_windows_meet_in_the_trunk():
+    # Column 0 reaches tracks 3 to 5 and column 2 tracks 1 to 3, so the trunk can only take track 3.
+    terminals = channel("A . A")
+    segments = route("meet", terminals, [5, 4, 3, 2, 1], windows={("A", 0): [5, 4, 3], ("A", 2): [3, 2, 1]})
+    assert segments == [Segment("A", 3, 0, 2)]
 
 
 def test_fits_moves_net_down():
     terminals = channel("A . A", "", ". . . . B B")
     segments = route("fits", terminals, [6, 5],
-                     fits=lambda candidate, placed: (candidate.net, candidate.track) != ("A", 6))
+                     fits=lambda candidate, placed: "blocked" if (candidate.net, candidate.track) == ("A", 6) else None)
     assert Segment("A", 5, 0, 2) in segments
     assert Segment("B", 6, 4, 5) in segments
 
@@ -203,8 +227,9 @@ def test_fits_moves_net_down():
 def test_fits_sees_placed_segments():
     # B may not sit on or next to the track of A.
     def fits(candidate, placed):
-        return not (candidate.net == "B" and any(s.net == "A" and abs(s.track - candidate.track) <= 1
-                                       for s in placed))
+        if candidate.net == "B" and any(s.net == "A" and abs(s.track - candidate.track) <= 1 for s in placed):
+            return "too close to A"
+        return None
 
     terminals = channel("A . A", "", ". . . . B B")
     segments = route("fits", terminals, [3, 2, 1], fits=fits)
@@ -216,20 +241,48 @@ def test_fits_called_only_after_overlap_and_constraints_pass():
 
     def fits(candidate, placed):
         calls.append((candidate.net, candidate.track))
-        return True
+        return None
 
     # C overlaps A and B, and A lies above B.
     route("calls", channel("A A .", ". B B", "C C ."), [3, 2, 1], fits=fits)
     assert calls == [("A", 3), ("C", 2), ("B", 1)]
 
 
-def test_fits_refusing_every_track_names_net():
+def test_fits_refusing_every_track_names_net_and_reason():
     with pytest.raises(RoutingError) as caught:
         route("ufncl_x_1", channel("A . A . B B"), [2, 1],
-              fits=lambda candidate, placed: candidate.net != "A")
+              fits=lambda candidate, placed: "met1 of Q at (1.000, 2.000)" if candidate.net == "A" else None)
     text = str(caught.value)
-    assert text.startswith("ufncl_x_1: no track left for nets A from column 0")
-    assert "fits predicate" in text
+    assert text.startswith("ufncl_x_1: no track for net A at columns 0 to 2 (")
+    assert "track 2: met1 of Q at (1.000, 2.000); track 1: met1 of Q at (1.000, 2.000)" in text
+    assert "channel density 1 at column 0 on 2 tracks" in text
+
+
+def test_backtrack_moves_an_earlier_trunk():
+    # A is placed first and takes track 2, which leaves B nothing, so the search moves A to track 1.
+    def fits(candidate, placed):
+        if candidate.net == "B" and candidate.track == 1:
+            return "blocked"
+        return None
+
+    segments = route("back", channel("A A", ". .", ". . ") + [Terminal("B", 1, "middle"), Terminal("B", 2, "middle")],
+                     [2, 1], windows={"A": [2, 1]}, fits=fits)
+    assert Segment("A", 1, 0, 1) in segments and Segment("B", 2, 1, 2) in segments
+
+
+def test_search_stops_after_its_tries():
+    refuse = lambda candidate, placed: "blocked"
+    with pytest.raises(RoutingError, match="after the search ran out of tries"):
+        route("tries", channel("A . A"), [3, 2, 1], fits=refuse, tries=2)
+    with pytest.raises(RoutingError) as caught:
+        route("tries", channel("A . A"), [3, 2, 1], fits=refuse, tries=3)
+    assert "ran out of tries" not in str(caught.value)
+
+
+@pytest.mark.parametrize("name, value", [("gap", 0), ("cover", 0), ("tries", 0), ("gap", 1.5), ("cover", True)])
+def test_bad_search_options_fail(name, value):
+    with pytest.raises(ValueError, match=f"^bad: {name} must be a whole number"):
+        route("bad", channel("A . A"), [1], **{name: value})
 
 
 # Bad input
@@ -240,12 +293,13 @@ def test_fits_refusing_every_track_names_net():
     ([Terminal("A", 0, "top"), Terminal("A", 2, "top")], [], None),
     ([Terminal("A", 0, "top"), Terminal("A", 2, "top")], [2, 1, 2], None),
     ([Terminal("A", 0, "top"), Terminal("A", 2, "top")], [2, 1], {"A": [3]}),
+    ([Terminal("A", 0, "top"), Terminal("A", 2, "top")], [2, 1], {("A", 2): [3]}),
     ([Terminal("A", 0, "top"), Terminal("B", 0, "top")], [2, 1], None),
 ], ids=["unknown side", "negative column", "no tracks", "duplicate track",
-        "allowed unknown track", "two nets on one top"])
+        "window unknown track", "terminal window unknown track", "two nets on one top"])
 def test_bad_input_raises(terminals, order, allowed):
     with pytest.raises((RoutingError, ValueError), match="^bad: "):
-        route("bad", terminals, order, allowed=allowed)
+        route("bad", terminals, order, windows=allowed)
 
 
 # Determinism
@@ -268,4 +322,68 @@ def test_density_within_an_allowed_group(mirrored):
     allowed = {"A": [2, 1], "B": [2, 1], "C": [2, 1]}
     column = 4 if mirrored else 2
     with pytest.raises(RoutingError, match=rf"g: channel density 3 at column {column} exceeds the 2 tracks \(nets A, B, C\)"):
-        route("g", terminals, [4, 3, 2, 1], allowed=allowed)
+        route("g", terminals, [4, 3, 2, 1], windows=allowed)
+
+
+# Cases of the whole-cell channel
+
+def test_net_that_reaches_only_tracks_4_and_5():
+    terminals, order, options = case("window_4_5")
+    segments = route("window", terminals, order, **options)
+    assert [s.track for s in segments if s.net == "X"] in ([4], [5])
+    check(terminals, segments, order)
+
+
+@pytest.mark.parametrize("gap", [1, 2, 3])
+def test_top_and_bottom_contacts_keep_the_stated_gap(gap):
+    terminals, order, options = case("stack_gap")
+    segments = route("gap", terminals, order, **(options | {"gap": gap}))
+    track = {s.net: s.track for s in segments}
+    assert track["U"] - track["L"] >= gap
+    assert track["U"] - track["L"] == gap or track["L"] == 1
+
+
+def test_stack_gap_past_the_tracks_fails():
+    terminals, _, options = case("stack_gap")
+    with pytest.raises(RoutingError, match="no track for net"):
+        route("gap", terminals, [2, 1], **(options | {"cover": 1}))
+    assert route("gap", terminals, [3, 2, 1], **(options | {"cover": 1}))
+
+
+def test_one_row_net_takes_a_row_track():
+    terminals, order, options = case("one_row")
+    segments = route("one_row", terminals, order, **options)
+    track = {s.net: s.track for s in segments}
+    assert track["H"] == 1
+    assert track["Z"] > track["H"]
+
+
+def test_six_crossing_nets_route_on_nine_tracks():
+    terminals, order, options = case("six_nets")
+    segments = route("six", terminals, order, **options)
+    assert len({s.track for s in segments}) == 6
+    # Column 6 holds the six trunks alone, column 5 five of them and the two-track stack of F.
+    assert densest(terminals, cover=options["cover"]) == (7, 5, ["A", "B", "C", "D", "E", "F"])
+
+
+def test_ten_crossing_nets_stop_with_the_density_error():
+    terminals, order, options = case("ten_nets")
+    with pytest.raises(RoutingError) as caught:
+        route("ufncl_ten_1", terminals, order, **options)
+    assert str(caught.value) == (
+        "ufncl_ten_1: channel density 11 at column 9 exceeds the 9 tracks "
+        "(nets N0, N1, N2, N3, N4, N5, N6, N7, N8, N9)")
+
+
+@pytest.mark.parametrize("flip, column", [(False, 0), (True, 7)])
+def test_stacks_make_the_densest_column(flip, column):
+    # Column 5 has the most nets, but two stacks cover more tracks.
+    terminals, order, options = case("stacks_densest", flip)
+    assert densest(terminals, cover=2, flat=options["flat"]) == (4, column, ["P", "Q"])
+    with pytest.raises(RoutingError, match=rf"channel density 4 at column {column} exceeds the 3 tracks \(nets P, Q\)"):
+        route("stacks", terminals, order, **options)
+
+
+def test_flat_columns_count_one_track_a_stack():
+    terminals, _, options = case("stacks_densest")
+    assert densest(terminals, cover=2, flat=options["flat"] + [0, 1])[0] == 3

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 from ufncl.behaviour import load
 from ufncl.verilog import model_text, write_model
 
@@ -43,13 +45,15 @@ def test_th22_has_timescale_and_no_specify():
     assert "specify" not in text
 
 
-def test_th22_simulates_null_data_cycle(tmp_path):
+@pytest.mark.parametrize("name", ["ufncl_th22_1", "ufncl_th23_1"])
+def test_model_simulates_null_data_cycle(tmp_path, name):
     assert shutil.which("iverilog"), "iverilog is not on PATH"
     assert shutil.which("vvp"), "vvp is not on PATH"
-    model = write_model(load(CELLS / "ufncl_th22_1.behaviour.toml"), tmp_path / "ufncl_th22_1.v")
+    model = write_model(load(CELLS / f"{name}.behaviour.toml"), tmp_path / f"{name}.v")
+    testbench = TESTBENCH.with_name(f"{name}_tb.v")
     simulation = tmp_path / "simulation"
     subprocess.run(
-        ["iverilog", "-g2012", "-o", str(simulation), str(model), str(TESTBENCH)],
+        ["iverilog", "-g2012", "-o", str(simulation), str(model), str(testbench)],
         check=True, capture_output=True, text=True,
     )
     result = subprocess.run(

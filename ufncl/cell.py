@@ -8,6 +8,7 @@ from .primitives.fet import MODELS
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 CELL_KEYS = {"cell", "ports", "inputs", "outputs", "device", "placement", "sites", "tap"}
+PLACEMENT_KEYS = {"n_row", "p_row", "flip"}
 DEVICE_KEYS = {"name", "type", "drain", "gate", "source", "body", "w", "l", "fingers"}
 
 
@@ -37,6 +38,7 @@ class Source:
     devices: dict = field(default_factory=dict)
     n_row: list = field(default_factory=list)
     p_row: list = field(default_factory=list)
+    flip: list = field(default_factory=list)
     taps: list = field(default_factory=list)
     sites: int = 0
     path: Path = None
@@ -81,6 +83,8 @@ def load(path):
             raise SourceError(f"{where}: name given twice")
         source.devices[device.name] = device
     placement = data.get("placement", {})
+    if unknown := set(placement) - PLACEMENT_KEYS:
+        raise SourceError(f"{path}: unknown placement keys {sorted(unknown)}")
     source.n_row = list(placement.get("n_row", []))
     source.p_row = list(placement.get("p_row", []))
     for row, kind in ((source.n_row, "nfet"), (source.p_row, "pfet")):
@@ -95,5 +99,11 @@ def load(path):
     if sorted(placed) != sorted(source.devices):
         missing = sorted(set(source.devices) - set(placed))
         raise SourceError(f"{path}: every device must be placed exactly once (missing {missing})")
+    source.flip = list(placement.get("flip", []))
+    for name in source.flip:
+        if name not in placed:
+            raise SourceError(f"{path}: flip names {name}, which is no placed device")
+    if len(set(source.flip)) != len(source.flip):
+        raise SourceError(f"{path}: flip names a device twice")
     source.taps = list(data.get("tap", []))
     return source

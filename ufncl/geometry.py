@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+import gdstk
+
 # GDS layer and datatype of each drawn layer
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -72,7 +74,11 @@ def touches(a, b):
 
 def pair_fault(a, b, space):
     """Why two shapes of one layer break its spacing, or None."""
-    if touches(a, b):
+    dx = max(a.x0 - b.x1, b.x0 - a.x1)
+    dy = max(a.y0 - b.y1, b.y0 - a.y1)
+    if dx >= space - 1e-6 or dy >= space - 1e-6:
+        return None
+    if dx <= 1e-9 and dy <= 1e-9:
         if a.net and b.net and a.net != b.net:
             return f"{a.layer} of {a.net} touches {b.net}"
         return None
@@ -85,3 +91,53 @@ def spacing_faults(shapes, layer, space):
     """Pairs on one layer that are closer than space, or that touch while on different nets."""
     mine = [shape for shape in shapes if shape.layer == layer]
     return [(a, b, text) for i, a in enumerate(mine) for b in mine[i + 1:] if (text := pair_fault(a, b, space))]
+
+
+def _between(a, b):
+    """The rectangle that spans the gap between two shapes that do not touch."""
+    x0, x1 = (max(a.x0, b.x0), min(a.x1, b.x1)) if a.x0 < b.x1 and b.x0 < a.x1 else (min(a.x1, b.x1), max(a.x0, b.x0))
+    y0, y1 = (max(a.y0, b.y0), min(a.y1, b.y1)) if a.y0 < b.y1 and b.y0 < a.y1 else (min(a.y1, b.y1), max(a.y0, b.y0))
+    return x0, y0, x1, y1
+
+
+def merged_faults(shapes, layer, space):
+    """Spacing faults on one layer with the shapes of each net merged first.
+
+    Two shapes of one net that are close count only where the merged shape
+    leaves the gap between them open, which is a notch.
+    """
+    mine = [shape for shape in shapes if shape.layer == layer]
+    parent = list(range(len(mine)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    for i, a in enumerate(mine):
+        for j in range(i + 1, len(mine)):
+            b = mine[j]
+            if a.net == b.net and touches(a, b):
+                parent[root(i)] = root(j)
+    groups = {}
+    for i, shape in enumerate(mine):
+        groups.setdefault(root(i), []).append(shape)
+    faults = []
+    for i, a in enumerate(mine):
+        for j in range(i + 1, len(mine)):
+            b = mine[j]
+            text = pair_fault(a, b, space)
+            if not text:
+                continue
+            if a.net and a.net == b.net and root(i) == root(j):
+                x0, y0, x1, y1 = _between(a, b)
+                if x1 - x0 < 1e-9 or y1 - y0 < 1e-9:
+                    continue
+                gap_box = gdstk.rectangle((x0, y0), (x1, y1))
+                group = [gdstk.rectangle((s.x0, s.y0), (s.x1, s.y1)) for s in groups[root(i)]]
+                if not gdstk.boolean(gap_box, group, "not", precision=1e-4):
+                    continue
+                text = f"{layer} of {a.net} leaves a notch {gap(a, b):.3f} wide, under {space}"
+            faults.append((a, b, text))
+    return faults

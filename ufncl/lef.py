@@ -10,6 +10,18 @@ def number(value):
     return f"{snap(value):.3f}".rstrip("0").rstrip(".") if value else "0"
 
 
+def kept(shapes):
+    """The shapes that another shape of the list does not already hold."""
+    out = []
+    for index, shape in enumerate(shapes):
+        inside = any(other.x0 <= shape.x0 and other.y0 <= shape.y0 and shape.x1 <= other.x1 and shape.y1 <= other.y1
+                     and (other != shape or later < index)
+                     for later, other in enumerate(shapes) if later != index)
+        if not inside:
+            out.append(shape)
+    return out
+
+
 def rect_line(shape):
     return f"        RECT {number(shape.x0)} {number(shape.y0)} {number(shape.x1)} {number(shape.y1)} ;\n"
 
@@ -41,7 +53,7 @@ def macro_text(layout, source, site="ufncl_site"):
             lines += ["      LAYER pwell ;\n", f"        RECT 0 0 {number(layout.width)} {number(well.y0)} ;\n"]
         else:
             for layer in ("li1", "met1"):
-                shapes = [shape for shape in pins.get(name, []) if shape.layer == layer]
+                shapes = kept([shape for shape in pins.get(name, []) if shape.layer == layer])
                 if shapes:
                     lines.append(f"      LAYER {layer} ;\n")
                     lines += [rect_line(shape) for shape in shapes]
@@ -51,7 +63,7 @@ def macro_text(layout, source, site="ufncl_site"):
     if obstructions:
         lines.append("  OBS\n")
         for layer in ("li1", "met1"):
-            shapes = [shape for shape in obstructions if shape.layer == layer]
+            shapes = kept([shape for shape in obstructions if shape.layer == layer])
             if shapes:
                 lines.append(f"      LAYER {layer} ;\n")
                 lines += [rect_line(shape) for shape in shapes]

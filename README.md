@@ -17,14 +17,19 @@ The project needs the `signoff` command of this machine's image. Its last line i
 
 ## Cells
 
-| cell | function | width | state |
-|---|---|---|---|
-| `ufncl_th22_1` | Y asserts when A and B are asserted and deasserts when both are deasserted | 15 sites (7.2 um) | built, 12 transistors |
-| `ufncl_tap_1` | n-well and substrate taps for the tapless row cells | 3 sites (1.44 um) | built |
+| cell | function | width | channel density | tracks used | transistors |
+|---|---|---|---|---|---|
+| `ufncl_th22_1` | Y asserts when A and B are asserted and deasserts when both are deasserted | 15 sites (7.2 um) | 6, at column 4 | 1, 4, 6, 7, 9 | 12 |
+| `ufncl_th23_1` | Y asserts when two of A, B and C are asserted and deasserts when all three are deasserted | 25 sites (12.0 um) | 8, at column 8 | 1, 2, 3, 5, 6, 7, 9 | 22 |
+| `ufncl_tap_1` | n-well and substrate taps for the tapless row cells | 3 sites (1.44 um) | | | 0 |
 
-The widths are those that `make cells` writes into `build/reports/<cell>.json`. The remaining cells of the library stand in `signoff/pending`. The site is `ufncl_site` (0.48 by 4.07 um, `lef/ufncl_site.lef`).
+The figures are those that the `make cells` run of `.ci/run` on a clean clone of this change wrote into `build/reports/<cell>.json`. The channel density of a column counts each trunk that passes it as one track and each stack in it as the two tracks that it covers. The remaining cells of the library stand in `signoff/pending`. The site is `ufncl_site` (0.48 by 4.07 um, `lef/ufncl_site.lef`).
 
-Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gate pitch of 0.96 um. An input pin is the li1 of one of its gates, stretched over the N row, and an output pin is the li1 of its S/D column. Each pin keeps two met1 access points free of cell met1.
+The placement hints of a cell source give the left-to-right device order of each row, with `"|"` for a diffusion break, and a `flip` list of devices whose source and drain sides are exchanged. When a cell does not route, the error names the net, its columns and, for each track, what refused it, so the hints can be changed without reading the code.
+
+TH23 takes its set network as three series pairs (AB, AC and BC) and its hold0 network as their dual, so neither network has an internal node shared by three devices. Both rows then share diffusion from end to end with their gates in the same order.
+
+Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gate pitch of 0.96 um. A pin is every li1 and met1 shape of its net, and the LEF lists those under its PIN and only other nets' shapes under OBS. The rails are pins on met1, and their li1 is an obstruction. Each pin offers at least two landing places on the vertical tracks, either on its met1 with room for a via from met2 or on its li1 with room for an mcon and its met1 pad. A pin that is wired within one column (an inverter's input) gets li1 over a row with two such places kept free while the channel is routed.
 
 ## Layout
 
@@ -32,8 +37,11 @@ Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gat
 |---|---|
 | `rules/sky130_thick.toml` | rule table with the kit minimum, our relaxed value and the kit's rule name, and the cell template |
 | `ufncl/primitives/` | fingered FET, taps and the two-cut via stack |
-| `ufncl/router/channel.py` | left-edge channel router with its vertical constraint graph and doglegs |
-| `ufncl/assemble.py` | placer and cell wiring, which checks every stack against the rule table while it assigns tracks |
+| `ufncl/placer.py` | the rows of a cell source as columns, with shared diffusion, breaks and flip marks |
+| `ufncl/devices.py` | rails, wells, implants, diffusion, contacts and gates of the placed columns |
+| `ufncl/router/channel.py` | left-edge channel router with track windows, a weighted vertical constraint graph, doglegs and a search bounded by a count of tries |
+| `ufncl/wiring.py` | the channel over tracks 1 to 9: track windows, stack forms solved column by column, trunks and pin landing places |
+| `ufncl/assemble.py` | the three steps in turn, then the check of the whole cell with each net's shapes merged |
 | `cells/` | cell sources, hand-written CDL schematics and behaviour tables |
 | `lef/`, `models/` | committed LEF and Verilog views, each generated and copied by `make views` |
 | `doc/design_review.rst` | the project's review table |
