@@ -150,5 +150,5 @@ This table lists every finding of the design review and every case found after i
    * - C6\. TH34w2 placements fill all nine tracks
      - A probe that wrote TH34w2 as a new user would found channel density 9 on nine tracks for every aligned placement with one break, and three tries did not route. TH24comp routed on its second try, and TH33, TH44, TH23w2, TH12, an inverter and a NOR2 routed on their first.
      - High
-     - None in this change, because TH34w2 is drawn by a later issue. Its hints change first and then the gate pitch, as the plan says.
+     - None in this change, because TH34w2 is drawn by a later issue. Its hints change first and then the gate pitch, as the Risks section of the architecture asks.
      - Comes with TH34w2. The probe's sources were not kept in the project.

@@ -61,7 +61,9 @@ def test_th23_figures_against_hand_count(th23):
     # Column 8 holds the stacks of ZN and HP1 (two tracks each) and the trunks of A, B, C and Y.
     _, result = th23
     assert (result.figures["density"], result.figures["densest_column"]) == (8, 8)
+    # Eleven devices a row give 23 columns 0.48 um apart and 0.72 um at each end: 12.0 um, or 25 sites.
     layout = assemble.build(cell.load(ROOT / "cells" / "ufncl_th23_1.toml"), TABLE)
+    assert layout.width == pytest.approx(22 * 0.48 + 2 * 0.72)
     assert layout.figures["sites"] == 25 and layout.figures["transistors"] == 22
 
 

@@ -111,10 +111,13 @@ class Wiring:
         sides = self.roles[(net, column)]
         return "straight" if len(sides) > 1 else next(iter(sides))
 
+    def free(self, index, taken=()):
+        """Whether a flat stack may reach into this column: it is empty or beyond the cell, and holds no joint."""
+        return index not in taken and (index < 0 or index >= len(self.columns) or self.columns[index].kind == "empty")
+
     def roomy(self, column):
-        """Whether a stack in this column may lie flat: a neighbour column is empty or beyond the cell."""
-        beside = [column - 1, column + 1]
-        return any(index < 0 or index >= len(self.columns) or self.columns[index].kind == "empty" for index in beside)
+        """Whether a stack in this column may lie flat."""
+        return self.free(column - 1) or self.free(column + 1)
 
     # Stacks
 
@@ -133,8 +136,7 @@ class Wiring:
             pad = self.pads[column]
             order = [down, up] if self.template.track_y(track) > (pad.y0 + pad.y1) / 2 else [up, down]
         flat = []
-        left = column - 1 not in taken and (column - 1 < 0 or self.columns[column - 1].kind == "empty")
-        right = column + 1 not in taken and (column + 1 >= len(self.columns) or self.columns[column + 1].kind == "empty")
+        left, right = self.free(column - 1, taken), self.free(column + 1, taken)
         if left and right:
             flat.append(("flat", 0.0, 0.0))
         if right:
@@ -283,14 +285,16 @@ class Wiring:
     def _refresh(self, placed):
         """Solve again each column whose stacks changed since it was last solved, as after a backtrack."""
         trunks = [self.trunk(other) for other in placed]
-        for column in range(len(self.columns)):
-            key = self._key(column, placed)
-            if column in self.cache and self.cache[column][0] == key:
-                continue
+        keys = {column: self._key(column, placed) for column in range(len(self.columns))}
+        stale = [column for column, key in keys.items() if column not in self.cache or self.cache[column][0] != key]
+        # Stale shapes must not stand beside the columns solved again.
+        for column in stale:
+            self.cache.pop(column, None)
+        for column in stale:
             result = self.solve(column, placed, trunks, self._beside(column, {}))
             if isinstance(result, tuple):
                 raise WiringError(f"{self.cell}: column {column} no longer solves after a backtrack: {result[1]}")
-            self.cache[column] = (key, result)
+            self.cache[column] = (keys[column], result)
 
     # The whole channel
 
