@@ -74,6 +74,9 @@ class Wiring:
         self.shift = snap(t.met1_pitch / 2)
         self.flat_offset = snap((t.stack_li1_length - rules.relaxed("li.1")) / 2)
         self.trunk_width = rules.relaxed("m1.1")
+        # An mcon with its met1 pad, where the block router lands on li1
+        self.cut = rules.relaxed("ct.1")
+        self.mcon_box = (self.cut + 2 * rules.relaxed("m1.5"), self.cut + 2 * rules.relaxed("m1.4"))
         self.shapes = list(drawn.shapes)
         self.strips, self.pads = drawn.strips, drawn.pads
         self.anchors, self.roles = {}, {}
@@ -301,17 +304,18 @@ class Wiring:
     def stack_gap(self):
         """Least track step between a bottom and a top stack of two nets in one column."""
         t = self.template
-        lower = Rect("li1", 0.0, t.n_row_bottom, 0.17, t.n_row_top, "lower")
-        upper = Rect("li1", 0.0, t.p_row_bottom, 0.17, t.p_row_top, "upper")
+        width = self.rules.relaxed("li.1")
+        lower = Rect("li1", 0.0, t.n_row_bottom, width, t.n_row_top, "lower")
+        upper = Rect("li1", 0.0, t.p_row_bottom, width, t.p_row_top, "upper")
         up, down = ("upright", 0.0, self.shift), ("upright", 0.0, -self.shift)
         probe = Obstacles(self.rules)
         tracks = sorted(self.tracks)
         for step in range(1, len(tracks)):
             for low in tracks[:-step]:
                 for low_form in (down, up):
-                    bottom = via_stack(self.rules, 0.085, snap(t.track_y(low) + low_form[2]), "met1", "upright", "lower").shapes
+                    bottom = via_stack(self.rules, width / 2, snap(t.track_y(low) + low_form[2]), "met1", "upright", "lower").shapes
                     for high_form in (up, down):
-                        top = via_stack(self.rules, 0.085, snap(t.track_y(low + step) + high_form[2]), "met1", "upright", "upper").shapes
+                        top = via_stack(self.rules, width / 2, snap(t.track_y(low + step) + high_form[2]), "met1", "upright", "upper").shapes
                         probe.by_layer = {layer: [] for layer in SPACING}
                         probe.add(bottom + [lower])
                         if not any(probe.blocker(shape) for shape in top + [upper]):
@@ -362,7 +366,6 @@ class Wiring:
     def _reserve_pins(self, wired):
         """An input or output wired within one column gets li1 over a row and two access places kept free."""
         t, rules = self.template, self.rules
-        access = (rules.relaxed("ct.1") + 2 * rules.relaxed("m1.5"), rules.relaxed("ct.1") + 2 * rules.relaxed("m1.4"))
         low_end = t.rail_width / 2 + rules.relaxed("li.3")
         high_end = t.height - t.rail_width / 2 - rules.relaxed("li.3")
         for net in self.source.inputs + self.source.outputs:
@@ -377,10 +380,12 @@ class Wiring:
                 stripes = [Rect("li1", pad.x0, snap(low_end), pad.x1, pad.y1, net), Rect("li1", pad.x0, pad.y0, pad.x1, snap(high_end), net)]
             else:
                 stripes = self.anchors[(net, column)]
+            present = Obstacles(rules, self.shapes)
             for stripe in stripes:
-                points = [k for k in self.tracks if stripe.y0 + 0.085 <= t.track_y(k) <= stripe.y1 - 0.085][:2]
-                boxes = [rect("met1", x, t.track_y(k), access[0], access[1], net + ACCESS) for k in points]
-                if len(points) < 2 or any(Obstacles(rules, self.shapes).blocker(box.with_net(net)) for box in boxes):
+                half = self.cut / 2
+                points = [k for k in self.tracks if stripe.y0 + half <= t.track_y(k) <= stripe.y1 - half][:2]
+                boxes = [rect("met1", x, t.track_y(k), *self.mcon_box, net + ACCESS) for k in points]
+                if len(points) < 2 or any(present.blocker(box.with_net(net)) for box in boxes):
                     continue
                 if stripe not in self.shapes:
                     self.shapes.append(stripe)
@@ -396,8 +401,6 @@ class Wiring:
         for net in RAILS:
             pins[net] = [shape for shape in self.shapes if shape.layer == "met1" and shape.net == net]
         via_box = (rules.relaxed("via.1a") + 2 * rules.relaxed("via.5a"), rules.relaxed("via.1a") + 2 * rules.relaxed("via.4a"))
-        mcon_box = (rules.relaxed("ct.1") + 2 * rules.relaxed("m1.5"), rules.relaxed("ct.1") + 2 * rules.relaxed("m1.4"))
-        cut = rules.relaxed("ct.1")
         for net in self.source.inputs + self.source.outputs:
             own = [shape for shape in self.shapes if shape.net == net and shape.layer in ("li1", "met1")]
             others = Obstacles(rules, [shape for shape in self.shapes if shape.layer == "met1" and shape.net != net])
@@ -407,8 +410,8 @@ class Wiring:
                     x, y = column.x, t.track_y(track)
                     if any(_covers(shape, x, y, 0.0) for shape in own if shape.layer == "met1"):
                         layer, box = "met1", rect("met1", x, y, *via_box, net)
-                    elif any(_covers(shape, x, y, cut / 2) for shape in own if shape.layer == "li1"):
-                        layer, box = "li1", rect("met1", x, y, *mcon_box, net)
+                    elif any(_covers(shape, x, y, self.cut / 2) for shape in own if shape.layer == "li1"):
+                        layer, box = "li1", rect("met1", x, y, *self.mcon_box, net)
                     else:
                         continue
                     if not others.blocker(box):
