@@ -1,5 +1,6 @@
 * TH22 threshold gate with hysteresis, static form
 .SUBCKT ufncl_th22_1 A B VGND VNB VPB VPWR Y
+*.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I Y:O
 * set network
 MN1 zn A sn1 VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5
 MN2 sn1 B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5
@@ -17,4 +18,4 @@ MP5 hp1 B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=1.26 L=0.5
 * output inverter
 MN6 Y zn VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5
 MP6 Y zn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=1.26 L=0.5
-.ENDS
+.ENDS ufncl_th22_1

@@ -1,5 +1,6 @@
 * TH23 threshold gate with hysteresis, static form
 .SUBCKT ufncl_th23_1 A B C VGND VNB VPB VPWR Y
+*.PININFO A:I B:I C:I VGND:I VNB:I VPB:I VPWR:I Y:O
 * set network
 MN1 sn1 B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5
 MN2 zn A sn1 VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5
@@ -27,4 +28,4 @@ MP10 hp1 B hp4 VPB sky130_fd_pr__pfet_g5v0d10v5 W=1.26 L=0.5
 * output inverter
 MN11 Y zn VGND VNB sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5
 MP11 Y zn VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 W=1.26 L=0.5
-.ENDS
+.ENDS ufncl_th23_1

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell and rows C1 to C6 from the work on the whole-cell channel.
+This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel and rows D1 to D4 from the work on TH34w2 and TH24comp.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ This table lists every finding of the design review and every case found after i
      - Signoff copies the project together with its build before it applies a fault's patch. A patch to a cell source with no build step leaves the clean GDS in the copy, so LVS passes and the faults check fails.
      - High
      - Every ``[[fault]]`` entry has ``build = "make cells"``, which remakes only the GDS and .mag files.
-     - Comes with the central cells, together with the ``[[fault]]`` entries and their patches in ``tests/faults/``. ``signoff run signoff/ufncl.toml --only faults`` must then show lvs catching each fault in under 5 minutes on two cores.
+     - The three ``[[fault]]`` entries of ``signoff/ufncl.toml`` with their patches in ``tests/faults/``. ``signoff run signoff/ufncl.toml`` of 2026-12-19 showed lvs catching each of them, and its faults check took 9 s (12 s in a run with ``--only faults``).
    * - 5\. Via stacks collide with gate contacts and neighbouring tracks
      - A two-cut mcon stack is 0.53 um long in li1. At the thick-oxide contacted pitch it comes within 0.04 to 0.13 um of the next gate contact's li1, where li.3 needs 0.17 um. An upright stack's met1 pad nearly touches both neighbouring tracks. The plan's constraint graph saw none of this, so TH34w2 and TH24comp would be drawn with violations or routed on a false density.
      - High
      - The router treats each stack as an obstacle of its real size and never puts two stacks with overlapping pads on adjacent tracks. The gate contacts stay in one band of the gap, and the contacted pitch comes from the rule table.
-     - ``ufncl/assemble.py`` checks every stack and branch against the rule table while it assigns tracks (the ``fits`` predicate of ``ufncl/router/channel.py``) and checks the whole result again before the cell is written. ``tests/test_channel.py`` (the ``fits`` cases) tests that a refusal moves a trunk to another track. ``signoff run signoff/ufncl.toml`` runs drc (Magic full rules and the kit's KLayout deck) on ``ufncl_th22_1``. The TH34w2 routing case comes with the central cells.
+     - ``ufncl/assemble.py`` checks every stack and branch against the rule table while it assigns tracks (the ``fits`` predicate of ``ufncl/router/channel.py``) and checks the whole result again before the cell is written. ``tests/test_channel.py`` (the ``fits`` cases) tests that a refusal moves a trunk to another track. ``signoff run signoff/ufncl.toml`` runs drc (Magic full rules and the kit's KLayout deck) on every cell. TH34w2 and TH24comp are routed by the generator with no hand edit and pass drc and abutment there (row C6).
    * - 6\. The N-row drains lose their second contact under relaxed rules
      - With the N diffusion starting at y = 0.20, a drain's li1 can start only at y = 0.41 to clear the VGND li1. The 0.63 um left must hold two contacts that need 0.55 um, and three relaxed margins share the remaining 0.08 um. Every ZN drain would drop to one contact and the yield invariant would fail in every gate.
      - Medium
@@ -150,5 +150,25 @@ This table lists every finding of the design review and every case found after i
    * - C6\. TH34w2 placements fill all nine tracks
      - A probe that wrote TH34w2 as a new user would found channel density 9 on nine tracks for every aligned placement with one break, and three tries did not route. TH24comp routed on its second try, and TH33, TH44, TH23w2, TH12, an inverter and a NOR2 routed on their first.
      - High
-     - None in this change, because TH34w2 is drawn by a later issue. Its hints change first and then the gate pitch, as the Risks section of the architecture asks.
-     - Comes with TH34w2. The probe's sources were not kept in the project.
+     - The hints changed, as the Risks section of the architecture asks first; the gate pitch and the cell height did not. The networks were written in series-parallel orders that let each row chain with one break, and the row orders were taken from an enumeration of the orders whose N and P gates line up, with at most seven nets open at any column. Of those, the orders with the lowest channel density were built, and the one kept has density 8 on six tracks at 31 sites. A random search without that bound found none in 120 draws. The search scripts lay in ``/tmp`` and were not kept.
+     - ``ufncl_th34w2_1`` routes in ``make cells`` and passes drc, abutment, lvs, pex, lef, logic, original and rebuilt in ``signoff run signoff/ufncl.toml``. ``test_four_input_figures_against_hand_count`` in ``tests/test_wiring.py``.
+   * - D1\. Two taps in neighbouring rows meet corner to corner
+     - With TH34w2 and TH24comp in the library, signoff's abutment array put two tap cells diagonally across a row edge. The tap's psdm and nsdm ran to its edges, opposite to the row cells', so the two taps' implants met at one point and broke nsdm.1, nsdm.2, psdm.1 and psdm.2.
+     - High
+     - As in the kit's own tap cell, the tap keeps the row cells' implant in a band at each edge (nsdm at the bottom, psdm at the top), each as wide as the implant width rule, and its own implant lies inside around its tap. The taps moved inwards to keep their implant enclosure.
+     - abutment in ``signoff run signoff/ufncl.toml``. ``test_tap_cell_edges_carry_the_row_implants`` in ``tests/test_assemble.py``.
+   * - D2\. A W other than the row's was drawn at the row's W
+     - A device with W = 0.42 um in its source was drawn 0.84 um wide with no message, and its L was drawn as the longest L of its column. LVS against a CDL written from the same source would then fail with no hint of the cause.
+     - Medium
+     - The assembler refuses a W other than its row's and an L other than the 0.5 um that the gate pitch holds, with an error naming the device. Wider devices are listed as fingers.
+     - ``test_w_of_042_is_refused_with_the_device_named``, ``test_w_just_over_the_p_row_is_refused`` and ``test_l_other_than_the_pitch_length_is_refused`` in ``tests/test_devices.py``.
+   * - D3\. One of two contacts of a node removed
+     - The specification asks that removing one of the two contacts of a node changes no signoff result, while removing every contact is caught (fault ``contacts_removed``).
+     - Low
+     - None needed. A copy of the project with ``tests/cases/yield/one_contact_th22.patch`` applied (TH22's N-row ZN node keeps one of its two contacts; the GDS held 35 contacts against 36) gave the same status, the same items and the same figures for every check as the clean project, including pex's 11.05 fF on TH22. Only faults differed: there the ``contacts_removed`` patch could not apply, since both patches change the same lines. The yield checker must flag this case.
+     - The run on the patched copy of 2026-12-19 (``signoff run signoff/ufncl.toml``, compared item by item with the clean run of the same day). The yield checker's case is ``tests/cases/yield/one_contact_th22.patch``.
+   * - D4\. The hand CDLs lacked the kit's header lines
+     - The kit's CDL gives each subcircuit a ``*.PININFO`` line and a named ``.ENDS``. Ours had neither, so a flow that reads pin directions from the CDL saw none.
+     - Low
+     - Each CDL carries both, and ``make cells`` checks them against the cell source (ports, direction of each, the name after ``.ENDS``).
+     - ``tests/test_cdl.py``.

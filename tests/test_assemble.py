@@ -85,6 +85,29 @@ def test_tap_cell_carries_the_row_hvntm_strip():
     assert [(shape.x0, shape.y0, shape.x1, shape.y1) for shape in layout.layer("hvntm")] == [(0.0, 0.0, layout.width, TABLE.template.hvntm_top)]
 
 
+def edge_implants(layout, low, high):
+    """Implant layers that cover the whole width of the cell from y = low to y = high."""
+    return {shape.layer for shape in layout.shapes if shape.layer in ("nsdm", "psdm")
+            and shape.x0 <= 0 and shape.x1 >= layout.width - 1e-9 and shape.y0 <= low + 1e-9 and shape.y1 >= high - 1e-9}
+
+
+def test_tap_cell_edges_carry_the_row_implants(th22):
+    # A tap in the next row meets the same implant at a row edge as a row cell does, in a band that alone
+    # meets the implant width, so no two implants of one kind meet corner to corner across a row edge.
+    _, row = th22
+    tap = assemble.build(cell.load(ROOT / "cells" / "ufncl_tap_1.toml"), TABLE)
+    bottom, top = TABLE.relaxed("nsdm.2"), TABLE.template.height - TABLE.relaxed("psdm.2")
+    assert edge_implants(tap, 0.0, bottom) == edge_implants(row, 0.0, bottom) == {"nsdm"}
+    assert edge_implants(tap, top, TABLE.template.height) == edge_implants(row, top, TABLE.template.height) == {"psdm"}
+    # The taps' own implants lie inside and enclose their taps.
+    taps = {shape.net: shape for shape in tap.layer("tap")}
+    psdm = [shape for shape in tap.layer("psdm") if shape.y0 <= taps["VGND"].y0 and taps["VGND"].y1 <= shape.y1]
+    nsdm = [shape for shape in tap.layer("nsdm") if shape.y0 <= taps["VPWR"].y0 and taps["VPWR"].y1 <= shape.y1]
+    assert psdm and nsdm
+    assert taps["VGND"].y0 - psdm[0].y0 >= TABLE.relaxed("nsd.5a") - 1e-9
+    assert nsdm[0].y1 - taps["VPWR"].y1 >= TABLE.relaxed("nsd.5a") - 1e-9
+
+
 def test_tap_cell(tmp_path):
     source = cell.load(ROOT / "cells" / "ufncl_tap_1.toml")
     layout = assemble.build(source, TABLE)
@@ -107,6 +130,24 @@ def test_lef_of_th22(th22, tmp_path):
     assert "USE GROUND" in text.split("PIN VNB")[1].split("END VNB")[0]
     # Two NMOS of 0.84 x 0.5 and two PMOS of 1.26 x 0.5 on each input
     assert "ANTENNAGATEAREA 2.1000" in text.split("PIN A")[1].split("END A")[0]
+    # Y drives the inverter's end S/D in both rows (hand count in test_devices), and inputs drive no diffusion
+    assert "ANTENNADIFFAREA 0.7875 ;" in text.split("PIN Y")[1].split("END Y")[0]
+    assert "ANTENNADIFFAREA" not in text.split("PIN Y")[0]
+    assert "  CLASS CORE ;" in text
+
+
+def test_lef_output_without_diffusion_fails(th22, tmp_path):
+    source, layout = th22
+    bare = assemble.Layout(layout.cell, layout.width, layout.height, layout.shapes, layout.labels, layout.pins)
+    with pytest.raises(ValueError, match="output Y drives no S/D diffusion"):
+        lef.write(bare, source, tmp_path / "th22.lef")
+
+
+def test_tap_lef_is_a_well_tap(tmp_path):
+    source = cell.load(ROOT / "cells" / "ufncl_tap_1.toml")
+    path = tmp_path / "tap.lef"
+    lef.write(assemble.build(source, TABLE), source, path)
+    assert "  CLASS CORE WELLTAP ;" in path.read_text()
 
 
 def source_text():

@@ -50,3 +50,38 @@ def test_rail_on_the_wrong_row_fails():
     source.devices["MN1"] = source.devices["MN1"].__class__(**(vars(source.devices["MN1"]) | {"source": "VPWR"}))
     with pytest.raises(DrawingError, match="ufncl_dogleg_1: VPWR is on an S/D of the wrong row"):
         draw(source, place(source, TABLE.template), TABLE)
+
+
+def resized(name, **sizes):
+    source = cell.load(ROOT / "cells" / "ufncl_th22_1.toml")
+    source.devices[name] = source.devices[name].__class__(**(vars(source.devices[name]) | sizes))
+    return source
+
+
+def test_w_of_042_is_refused_with_the_device_named():
+    source = resized("MN3", w=0.42)
+    with pytest.raises(DrawingError, match="ufncl_th22_1: MN3 has W = 0.42 um, but the N row draws every device at W = 0.84 um"):
+        draw(source, place(source, TABLE.template), TABLE)
+
+
+def test_w_just_over_the_p_row_is_refused():
+    source = resized("MP2", w=1.265)
+    with pytest.raises(DrawingError, match="MP2 has W = 1.265 um, but the P row"):
+        draw(source, place(source, TABLE.template), TABLE)
+
+
+def test_l_other_than_the_pitch_length_is_refused():
+    source = resized("MP1", l=0.6)
+    with pytest.raises(DrawingError, match="MP1 has L = 0.6 um, but the gate pitch holds L = 0.5 um only"):
+        draw(source, place(source, TABLE.template), TABLE)
+
+
+def test_sd_areas_against_hand_count():
+    result = drawn(ROOT / "cells" / "ufncl_th22_1.toml")
+    # Y is the last S/D of each row: from the gate edge (0.48 - 0.25) to the diffusion end
+    # (licon.1 / 2 + licon.5a past the contact centre), in 0.84 um of N and 1.26 um of P diffusion.
+    end = 0.48 - 0.25 + TABLE.relaxed("licon.1") / 2 + TABLE.relaxed("licon.5a")
+    assert result.diff_area["Y"] == pytest.approx(end * (0.84 + 1.26))
+    assert result.diff_area["Y"] == pytest.approx(0.7875)
+    # SN1 lies between two gates in the N row only: 0.96 - 0.5 um long.
+    assert result.diff_area["SN1"] == pytest.approx(0.46 * 0.84)

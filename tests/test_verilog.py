@@ -45,7 +45,7 @@ def test_th22_has_timescale_and_no_specify():
     assert "specify" not in text
 
 
-@pytest.mark.parametrize("name", ["ufncl_th22_1", "ufncl_th23_1"])
+@pytest.mark.parametrize("name", ["ufncl_th22_1", "ufncl_th23_1", "ufncl_th34w2_1"])
 def test_model_simulates_null_data_cycle(tmp_path, name):
     assert shutil.which("iverilog"), "iverilog is not on PATH"
     assert shutil.which("vvp"), "vvp is not on PATH"
@@ -61,6 +61,17 @@ def test_model_simulates_null_data_cycle(tmp_path, name):
     )
     assert "FAIL" not in result.stdout, result.stdout
     assert "PASS" in result.stdout, result.stdout
+
+
+def test_half_adder_sum_from_two_th24comp(tmp_path):
+    model = write_model(load(CELLS / "ufncl_th24comp_1.behaviour.toml"), tmp_path / "ufncl_th24comp_1.v")
+    simulation = tmp_path / "simulation"
+    subprocess.run(["iverilog", "-g2012", "-o", str(simulation), str(model), str(TESTBENCH.with_name("half_adder_sum_tb.v"))],
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(simulation)], check=True, capture_output=True, text=True)
+    # The first NULL, then four DATA inputs, each judged with X alone, both, Y alone and NULL
+    assert result.stdout.count("ok   ") == 17, result.stdout
+    assert "FAIL" not in result.stdout and "PASS" in result.stdout, result.stdout
 
 
 def test_tap_has_only_supply_ports():

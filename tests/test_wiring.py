@@ -67,6 +67,23 @@ def test_th23_figures_against_hand_count(th23):
     assert layout.figures["sites"] == 25 and layout.figures["transistors"] == 22
 
 
+@pytest.mark.parametrize("name, columns, density, column", [
+    # Column 14 holds the stacks of ZN and HP2 (two tracks each) and the trunks of A, B, C and D.
+    ("ufncl_th34w2_1", 29, 8, 14),
+    # Column 7 holds D's gate stack (two tracks) and the trunks of A, B, C, HN1 and ZN.
+    ("ufncl_th24comp_1", 23, 7, 7),
+])
+def test_four_input_figures_against_hand_count(name, columns, density, column):
+    routed = wiring(ROOT / "cells" / f"{name}.toml")
+    result = routed.run()
+    assert (result.figures["density"], result.figures["densest_column"]) == (density, column)
+    assert result.figures["doglegs"] == []
+    # Thirteen or ten devices a row with one break: columns 0.48 um apart and 0.72 um at each end.
+    layout = assemble.build(cell.load(ROOT / "cells" / f"{name}.toml"), TABLE)
+    assert len(routed.columns) == columns
+    assert layout.width == pytest.approx((columns - 1) * 0.48 + 2 * 0.72)
+
+
 @pytest.mark.parametrize("path, least", [(ROOT / "cells" / "ufncl_th22_1.toml", 1), (ROOT / "cells" / "ufncl_th23_1.toml", 3),
                                          (CASES / "ufncl_dogleg_1.toml", 2), (CASES / "ufncl_flip_1.toml", 0)])
 def test_contacts_of_two_nets_in_one_column_keep_the_gap(path, least):
@@ -170,7 +187,7 @@ def lef_groups(text):
     return groups
 
 
-@pytest.mark.parametrize("name", ["ufncl_th22_1", "ufncl_th23_1", "ufncl_tap_1"])
+@pytest.mark.parametrize("name", ["ufncl_th22_1", "ufncl_th23_1", "ufncl_th34w2_1", "ufncl_th24comp_1", "ufncl_tap_1"])
 def test_lef_lists_no_pin_shape_under_obs(name, tmp_path):
     source = cell.load(ROOT / "cells" / f"{name}.toml")
     layout = assemble.build(source, TABLE)

@@ -24,6 +24,7 @@ class Layout:
     labels: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
+    diff_area: dict = field(default_factory=dict)
 
     def layer(self, name):
         return [shape for shape in self.shapes if shape.layer == name]
@@ -55,7 +56,8 @@ def _logic(source, rules):
         wired = Wiring(source, placement, drawn, rules).run()
     except (PlacementError, DrawingError, WiringError) as error:
         raise AssemblyError(str(error)) from error
-    layout = Layout(source.cell, placement.width, t.height, wired.shapes, drawn.labels + wired.labels, wired.pins)
+    layout = Layout(source.cell, placement.width, t.height, wired.shapes, drawn.labels + wired.labels, wired.pins,
+                    diff_area=drawn.diff_area)
     check_all(source.cell, layout.shapes, rules)
     width = placement.width
     layout.figures = {"sites": round(width / t.site_width), "width_um": width, "area_um2": round(width * t.height, 4),
@@ -69,8 +71,13 @@ def _tap_cell(source, rules):
     drawn = frame(rules, width, gates=False)
     layout = Layout(source.cell, width, t.height, drawn.shapes, drawn.labels)
     layout.pins = {net: [shape for shape in shapes if shape.layer == "met1"] for net, shapes in drawn.rails.items()}
-    layout.shapes.append(Rect("psdm", 0.0, 0.0, width, t.nsdm_top))
-    layout.shapes.append(Rect("nsdm", 0.0, t.psdm_bottom, width, t.height))
+    # Each edge keeps the row cells' implant in a band as wide as the implant rule, as the kit's tap cell does, and
+    # the tap's own implant lies inside it. Otherwise two taps in neighbouring rows meet corner to corner.
+    low, high = rules.relaxed("nsdm.2"), snap(t.height - rules.relaxed("psdm.2"))
+    layout.shapes.append(Rect("nsdm", 0.0, 0.0, width, low))
+    layout.shapes.append(Rect("psdm", 0.0, low, width, t.nsdm_top))
+    layout.shapes.append(Rect("nsdm", 0.0, t.psdm_bottom, width, high))
+    layout.shapes.append(Rect("psdm", 0.0, high, width, t.height))
     # The row cells' hvntm strip runs on through the tap, or a tap beside a cell in the next row leaves a notch.
     layout.shapes.append(Rect("hvntm", 0.0, 0.0, width, t.hvntm_top))
     end = rules.relaxed("licon.5a")
@@ -81,9 +88,9 @@ def _tap_cell(source, rules):
         if entry.get("type") not in ("ptap", "ntap") or entry.get("net") not in RAILS:
             raise AssemblyError(f"{source.cell}: a tap needs type ptap or ntap and net VGND or VPWR")
         if entry["type"] == "ptap":
-            y = snap(t.rail_width / 2 + rules.relaxed("li.3") + rules.relaxed("li.5") - rules.relaxed("licon.7"))
+            y = snap(low + rules.relaxed("nsd.5a"))
         else:
-            y = snap(t.height - t.rail_width / 2 - rules.relaxed("li.3") - height)
+            y = snap(high - rules.relaxed("nsd.5a") - height)
         drawn_tap = draw_tap(rules, entry["type"], x, y, length, net=entry["net"], implant=False)
         layout.shapes += drawn_tap.shapes
         strip = drawn_tap.shapes[-1]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import assemble, behaviour, cell, lef, rules, verilog
+from . import assemble, behaviour, cdl, cell, lef, rules, verilog
 from .geometry import LABELS, LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,6 +32,7 @@ def write_gds(layout, path):
 
 def build_cell(path, table, out):
     source = cell.load(path)
+    cdl.check(path.with_suffix(".cdl"), source)
     layout = assemble.build(source, table)
     write_gds(layout, out / "gds" / f"{source.cell}.gds")
     lef.write(layout, source, out / "lef" / f"{source.cell}.lef")

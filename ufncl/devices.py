@@ -21,6 +21,8 @@ class Drawn:
     strips: dict = field(default_factory=dict)
     pads: dict = field(default_factory=dict)
     rails: dict = field(default_factory=dict)
+    # S/D diffusion area of each net, in um2, for the LEF antenna figures
+    diff_area: dict = field(default_factory=dict)
 
 
 def frame(rules, width, gates):
@@ -47,9 +49,25 @@ def frame(rules, width, gates):
     return drawn
 
 
+def check_sizes(source, rules):
+    """Each device at the one W of its row and the one L that the gate pitch was chosen for, or an error naming it."""
+    t = rules.template
+    widths = {"nfet": ("N", t.n_row_width), "pfet": ("P", t.p_row_width)}
+    length = rules.relaxed("poly.13")
+    for device in source.devices.values():
+        row, width = widths[device.kind]
+        if abs(device.w - width) > 1e-6:
+            raise DrawingError(f"{source.cell}: {device.name} has W = {device.w:g} um, but the {row} row draws every "
+                               f"device at W = {width:g} um; give it W = {width:g} or list wider devices as fingers")
+        if abs(device.l - length) > 1e-6:
+            raise DrawingError(f"{source.cell}: {device.name} has L = {device.l:g} um, but the gate pitch holds "
+                               f"L = {length:g} um only")
+
+
 def draw(source, placement, rules):
     """Every shape of the devices of a placed cell, and the li1 that the wiring starts from."""
     t = rules.template
+    check_sizes(source, rules)
     width = placement.width
     gates = [column for column in placement.columns if column.kind == "gate"]
     drawn = frame(rules, width, bool(gates))
@@ -74,6 +92,8 @@ def draw(source, placement, rules):
                 continue
             if run:
                 drawn.shapes.append(Rect("diff", snap(run[0].x - edge), low, snap(run[-1].x + edge), high))
+                _sd_areas(drawn.diff_area, run, side, snap(run[0].x - edge), snap(run[-1].x + edge), high - low,
+                          rules.relaxed("poly.13"))
             run = []
 
     # S/D contacts, clear of the rail li1 at the row's outer edge
@@ -109,3 +129,14 @@ def draw(source, placement, rules):
         drawn.shapes += contact
         drawn.pads[column.index] = contact[1]
     return drawn
+
+
+def _sd_areas(areas, run, side, x0, x1, width, length):
+    """Adds the diffusion of each S/D slot of one run, between the gate edges or the run's ends, to its net."""
+    for position, column in enumerate(run):
+        if column.kind != "sd":
+            continue
+        left = run[position - 1].x + length / 2 if position > 0 else x0
+        right = run[position + 1].x - length / 2 if position + 1 < len(run) else x1
+        net = column.nets[side]
+        areas[net] = round(areas.get(net, 0.0) + (right - left) * width, 6)

@@ -29,7 +29,8 @@ def rect_line(shape):
 def macro_text(layout, source, site="ufncl_site"):
     pins = layout.pins
     pinned = {id(shape) for shapes in pins.values() for shape in shapes}
-    lines = [f"MACRO {layout.cell}\n", "  CLASS CORE ;\n", "  ORIGIN 0 0 ;\n", f"  FOREIGN {layout.cell} 0 0 ;\n",
+    welltap = not source.devices
+    lines = [f"MACRO {layout.cell}\n", f"  CLASS CORE{' WELLTAP' if welltap else ''} ;\n", "  ORIGIN 0 0 ;\n", f"  FOREIGN {layout.cell} 0 0 ;\n",
              f"  SIZE {number(layout.width)} BY {number(layout.height)} ;\n", "  SYMMETRY X Y ;\n", f"  SITE {site} ;\n"]
     gate_area = {}
     for device in source.devices.values():
@@ -44,6 +45,10 @@ def macro_text(layout, source, site="ufncl_site"):
             lines.append("    USE SIGNAL ;\n")
             if name in gate_area:
                 lines.append(f"    ANTENNAGATEAREA {gate_area[name]:.4f} ;\n")
+            if name in source.outputs:
+                if not layout.diff_area.get(name):
+                    raise ValueError(f"{layout.cell}: output {name} drives no S/D diffusion, so it has no ANTENNADIFFAREA")
+                lines.append(f"    ANTENNADIFFAREA {layout.diff_area[name]:.4f} ;\n")
         lines.append("    PORT\n")
         if name == "VPB":
             well = next(shape for shape in layout.shapes if shape.layer == "nwell")

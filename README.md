@@ -21,15 +21,25 @@ The project needs the `signoff` command of this machine's image. Its last line i
 |---|---|---|---|---|---|
 | `ufncl_th22_1` | Y asserts when A and B are asserted and deasserts when both are deasserted | 15 sites (7.2 um) | 6, at column 4 | 1, 4, 6, 7, 9 | 12 |
 | `ufncl_th23_1` | Y asserts when two of A, B and C are asserted and deasserts when all three are deasserted | 25 sites (12.0 um) | 8, at column 8 | 1, 2, 3, 5, 6, 7, 9 | 22 |
-| `ufncl_tap_1` | n-well and substrate taps for the tapless row cells | 3 sites (1.44 um) | | | 0 |
+| `ufncl_th34w2_1` | Y asserts when 2A + B + C + D reaches 3 (A weighs 2) and deasserts when all four are deasserted | 31 sites (14.88 um) | 8, at column 14 | 1, 3, 4, 6, 7, 9 | 26 |
+| `ufncl_th24comp_1` | Y asserts on AC + BC + AD + BD and deasserts when all four are deasserted | 25 sites (12.0 um) | 7, at column 7 | 1, 2, 3, 5, 6, 7, 8, 9 | 20 |
+| `ufncl_tap_1` | n-well and substrate taps for the tapless row cells (LEF class CORE WELLTAP) | 3 sites (1.44 um) | | | 0 |
 
 The figures are those that the `make cells` run of `.ci/run` on a clean clone of this change wrote into `build/reports/<cell>.json`. The channel density of a column counts each trunk that passes it as one track and each stack in it as the two tracks that it covers. The remaining cells of the library stand in `signoff/pending`. The site is `ufncl_site` (0.48 by 4.07 um, `lef/ufncl_site.lef`).
 
 The placement hints of a cell source give the left-to-right device order of each row, with `"|"` for a diffusion break, and a `flip` list of devices whose source and drain sides are exchanged. When a cell does not route, the error names the net, its columns and, for each track, what refused it, so the hints can be changed without reading the code.
 
+TH34w2 and TH24comp each need one diffusion break. TH34w2's set network is A under B, C or D in parallel, beside D, C and B in series; its hold0 network is the dual of that, and its reset network takes C, B, A and D from ZN down. TH24comp's set network is A or B over C or D. Their row orders were chosen from the orders whose N and P rows line up gate for gate, as the ones with the fewest nets open at any column that then routed. Two TH24comp gates give the half adder's sum rails, as `tests/cases/behaviour/half_adder_sum_tb.v` shows on the Verilog models.
+
 TH23 takes its set network as three series pairs (AB, AC and BC) and its hold0 network as their dual, so neither network has an internal node shared by three devices. Both rows then share diffusion from end to end with their gates in the same order.
 
+Each device is drawn at its row's W (0.84 um N, 1.26 um P) and at L = 0.5 um. The assembler refuses any other W or L with an error that names the device, since the gate pitch and the rows are drawn for those sizes only. An output pin carries ANTENNADIFFAREA (the S/D diffusion on its net) beside each input's ANTENNAGATEAREA. Every hand-written CDL carries a `*.PININFO` line and a named `.ENDS`, as the kit's CDL does, and `make cells` stops on one that does not.
+
 Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gate pitch of 0.96 um. A pin is every li1 and met1 shape of its net, and the LEF lists those under its PIN and only other nets' shapes under OBS. The rails are pins on met1, and their li1 is an obstruction. Each pin offers at least two landing places on the vertical tracks, either on its met1 with room for a via from met2 or on its li1 with room for an mcon and its met1 pad. A pin that is wired within one column (an inverter's input) gets li1 over a row with two such places kept free while the channel is routed.
+
+## Planted faults
+
+`signoff/ufncl.toml` lists the specification's three faults. Each is a patch whose first lines say that it is a deliberate test bug, and signoff remakes the copy's GDS with `make cells` before it judges it. All three are caught by lvs: `th34w2_weight_swap` (A and B exchanged in the TH34w2 source), `th24comp_ac_swap` (A and C exchanged in the TH24comp source) and `contacts_removed` (every contact of TH22's N-row ZN node left out). The faults check took 9 s in a whole `signoff run signoff/ufncl.toml` of 25 s on this machine (run of 2026-12-19 before the commit). Removing one of the two contacts of that node changes no signoff result (review row D3). `tests/cases/yield/one_contact_th22.patch` keeps that case for the yield checker.
 
 ## Layout
 
@@ -43,6 +53,7 @@ Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gat
 | `ufncl/wiring.py` | the channel over tracks 1 to 9: track windows, stack forms solved column by column, trunks and pin landing places |
 | `ufncl/assemble.py` | the three steps in turn, then the check of the whole cell with each net's shapes merged |
 | `cells/` | cell sources, hand-written CDL schematics and behaviour tables |
+| `tests/faults/` | the specification's planted faults, each a patch that `signoff run` applies to a copy before `make cells` |
 | `lef/`, `models/` | committed LEF and Verilog views, each generated and copied by `make views` |
 | `doc/design_review.rst` | the project's review table |
 
