@@ -160,7 +160,7 @@ This table lists every finding of the design review and every case found after i
    * - D2\. A W other than the row's was drawn at the row's W
      - A device with W = 0.42 um in its source was drawn 0.84 um wide with no message, and its L was drawn as the longest L of its column. LVS against a CDL written from the same source would then fail with no hint of the cause.
      - Medium
-     - The assembler refuses a W other than its row's and an L other than the 0.5 um that the gate pitch holds, with an error naming the device. Wider devices are listed as fingers.
+     - The assembler refuses a W other than its row's and an L other than the 0.5 um that the gate pitch holds, with an error naming the device. A wider device is listed as parallel devices, one a column.
      - ``test_w_of_042_is_refused_with_the_device_named``, ``test_w_just_over_the_p_row_is_refused`` and ``test_l_other_than_the_pitch_length_is_refused`` in ``tests/test_devices.py``.
    * - D3\. One of two contacts of a node removed
      - The specification asks that removing one of the two contacts of a node changes no signoff result, while removing every contact is caught (fault ``contacts_removed``).

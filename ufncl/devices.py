@@ -58,7 +58,7 @@ def check_sizes(source, rules):
         row, width = widths[device.kind]
         if abs(device.w - width) > 1e-6:
             raise DrawingError(f"{source.cell}: {device.name} has W = {device.w:g} um, but the {row} row draws every "
-                               f"device at W = {width:g} um; give it W = {width:g} or list wider devices as fingers")
+                               f"device at W = {width:g} um; give it W = {width:g}, or list a wider device as parallel devices")
         if abs(device.l - length) > 1e-6:
             raise DrawingError(f"{source.cell}: {device.name} has L = {device.l:g} um, but the gate pitch holds "
                                f"L = {length:g} um only")

@@ -29,7 +29,7 @@ def rect_line(shape):
 def macro_text(layout, source, site="ufncl_site"):
     pins = layout.pins
     pinned = {id(shape) for shapes in pins.values() for shape in shapes}
-    welltap = not source.devices
+    welltap = bool(source.taps)
     lines = [f"MACRO {layout.cell}\n", f"  CLASS CORE{' WELLTAP' if welltap else ''} ;\n", "  ORIGIN 0 0 ;\n", f"  FOREIGN {layout.cell} 0 0 ;\n",
              f"  SIZE {number(layout.width)} BY {number(layout.height)} ;\n", "  SYMMETRY X Y ;\n", f"  SITE {site} ;\n"]
     gate_area = {}
