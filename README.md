@@ -39,7 +39,7 @@ Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gat
 
 ## Planted faults
 
-`signoff/ufncl.toml` lists the specification's three faults. Each is a patch whose first lines say that it is a deliberate test bug, and signoff remakes the copy's GDS with `make cells` before it judges it. All three are caught by lvs: `th34w2_weight_swap` (A and B exchanged in the TH34w2 source), `th24comp_ac_swap` (A and C exchanged in the TH24comp source) and `contacts_removed` (every contact of TH22's N-row ZN node left out). In `.ci/run` on a clean clone of this change the faults check took 12 s of the 43 s signoff stage. Removing one of the two contacts of that node changes no signoff result (review row D3). `tests/cases/yield/one_contact_th22.patch` keeps that case for the yield checker.
+`signoff/ufncl.toml` lists the specification's three faults. Each is a patch whose first lines say that it is a deliberate test bug, and signoff remakes the copy's GDS with `make cells` before it judges it. All three are caught by lvs: `th34w2_weight_swap` (A and B exchanged in the TH34w2 source), `th24comp_ac_swap` (A and C exchanged in the TH24comp source) and `contacts_removed` (every contact of TH22's N-row ZN node left out). In three runs of `.ci/run` on clean clones of this change, the faults check took 11 to 12 s of a signoff stage of 35 to 43 s. Removing one of the two contacts of that node changes no signoff result (review row D3). `tests/cases/yield/one_contact_th22.patch` keeps that case for the yield checker.
 
 ## Layout
 
