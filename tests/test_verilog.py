@@ -45,33 +45,31 @@ def test_th22_has_timescale_and_no_specify():
     assert "specify" not in text
 
 
-@pytest.mark.parametrize("name", ["ufncl_th22_1", "ufncl_th23_1", "ufncl_th34w2_1"])
-def test_model_simulates_null_data_cycle(tmp_path, name):
+def simulate(tmp_path, name, bench):
+    """The printout of an Icarus bench run on the generated model of one cell."""
     assert shutil.which("iverilog"), "iverilog is not on PATH"
     assert shutil.which("vvp"), "vvp is not on PATH"
     model = write_model(load(CELLS / f"{name}.behaviour.toml"), tmp_path / f"{name}.v")
-    testbench = TESTBENCH.with_name(f"{name}_tb.v")
     simulation = tmp_path / "simulation"
     subprocess.run(
-        ["iverilog", "-g2012", "-o", str(simulation), str(model), str(testbench)],
+        ["iverilog", "-g2012", "-o", str(simulation), str(model), str(TESTBENCH.with_name(bench))],
         check=True, capture_output=True, text=True,
     )
-    result = subprocess.run(
-        ["vvp", "-n", str(simulation)], check=True, capture_output=True, text=True
-    )
-    assert "FAIL" not in result.stdout, result.stdout
-    assert "PASS" in result.stdout, result.stdout
+    return subprocess.run(["vvp", "-n", str(simulation)], check=True, capture_output=True, text=True).stdout
+
+
+@pytest.mark.parametrize("name", ["ufncl_th22_1", "ufncl_th23_1", "ufncl_th34w2_1"])
+def test_model_simulates_null_data_cycle(tmp_path, name):
+    printout = simulate(tmp_path, name, f"{name}_tb.v")
+    assert "FAIL" not in printout, printout
+    assert "PASS" in printout, printout
 
 
 def test_half_adder_sum_from_two_th24comp(tmp_path):
-    model = write_model(load(CELLS / "ufncl_th24comp_1.behaviour.toml"), tmp_path / "ufncl_th24comp_1.v")
-    simulation = tmp_path / "simulation"
-    subprocess.run(["iverilog", "-g2012", "-o", str(simulation), str(model), str(TESTBENCH.with_name("half_adder_sum_tb.v"))],
-                   check=True, capture_output=True, text=True)
-    result = subprocess.run(["vvp", "-n", str(simulation)], check=True, capture_output=True, text=True)
+    printout = simulate(tmp_path, "ufncl_th24comp_1", "half_adder_sum_tb.v")
     # The first NULL, then four DATA inputs, each judged with X alone, both, Y alone and NULL
-    assert result.stdout.count("ok   ") == 17, result.stdout
-    assert "FAIL" not in result.stdout and "PASS" in result.stdout, result.stdout
+    assert printout.count("ok   ") == 17, printout
+    assert "FAIL" not in printout and "PASS" in printout, printout
 
 
 def test_tap_has_only_supply_ports():

@@ -68,6 +68,8 @@ def draw(source, placement, rules):
     """Every shape of the devices of a placed cell, and the li1 that the wiring starts from."""
     t = rules.template
     check_sizes(source, rules)
+    # Every device has this L once its sizes pass, so the poly and the S/D areas take it from one place.
+    length = rules.relaxed("poly.13")
     width = placement.width
     gates = [column for column in placement.columns if column.kind == "gate"]
     drawn = frame(rules, width, bool(gates))
@@ -91,9 +93,9 @@ def draw(source, placement, rules):
                 run.append(column)
                 continue
             if run:
-                drawn.shapes.append(Rect("diff", snap(run[0].x - edge), low, snap(run[-1].x + edge), high))
-                _sd_areas(drawn.diff_area, run, side, snap(run[0].x - edge), snap(run[-1].x + edge), high - low,
-                          rules.relaxed("poly.13"))
+                diffusion = Rect("diff", snap(run[0].x - edge), low, snap(run[-1].x + edge), high)
+                drawn.shapes.append(diffusion)
+                _sd_areas(drawn.diff_area, run, side, diffusion, length)
             run = []
 
     # S/D contacts, clear of the rail li1 at the row's outer edge
@@ -120,7 +122,6 @@ def draw(source, placement, rules):
     band = t.gate_band_bottom
     for column in gates:
         net = column.gate
-        length = max(device.l for device in column.devices.values())
         sides = set(column.devices)
         bottom = t.n_row_bottom - cap if "bottom" in sides else band - rules.relaxed("licon.8")
         top = t.p_row_top + cap if "top" in sides else band + rules.relaxed("licon.1") + rules.relaxed("licon.8")
@@ -131,12 +132,12 @@ def draw(source, placement, rules):
     return drawn
 
 
-def _sd_areas(areas, run, side, x0, x1, width, length):
+def _sd_areas(areas, run, side, diffusion, length):
     """Adds the diffusion of each S/D slot of one run, between the gate edges or the run's ends, to its net."""
     for position, column in enumerate(run):
         if column.kind != "sd":
             continue
-        left = run[position - 1].x + length / 2 if position > 0 else x0
-        right = run[position + 1].x - length / 2 if position + 1 < len(run) else x1
+        left = run[position - 1].x + length / 2 if position > 0 else diffusion.x0
+        right = run[position + 1].x - length / 2 if position + 1 < len(run) else diffusion.x1
         net = column.nets[side]
-        areas[net] = round(areas.get(net, 0.0) + (right - left) * width, 6)
+        areas[net] = round(areas.get(net, 0.0) + (right - left) * diffusion.height, 6)
