@@ -20,9 +20,9 @@ cells:
 
 # Copy the built views over the committed ones
 views: cells
-	mkdir -p lef models
+	mkdir -p lef verilog
 	cp build/lef/ufncl_*_1.lef lef/
-	cp build/verilog/ufncl_*_1.v models/
+	cp build/verilog/ufncl_*_1.v verilog/
 
 signoff: cells
 	mkdir -p build

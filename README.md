@@ -9,7 +9,7 @@ ufncl_thick is a library of thick-oxide NULL convention logic (NCL) threshold ga
 | `make` | builds the library under `build/`: GDS, Magic .mag, LEF, Verilog and a figure report for each cell |
 | `make test` | runs pytest, rebuilds every cell and runs `signoff run signoff/ufncl.toml`, with the time of each stage, then prints `signoff/pending` |
 
-`make views` copies the built LEF and Verilog over the committed copies in `lef/` and `models/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
+`make views` copies the built LEF and Verilog over the committed copies in `lef/` and `verilog/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
 
 ## Sign-off
 
@@ -54,7 +54,7 @@ Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gat
 | `ufncl/assemble.py` | the three steps in turn, then the check of the whole cell with each net's shapes merged |
 | `cells/` | cell sources, hand-written CDL schematics and behaviour tables |
 | `tests/faults/` | the specification's planted faults, each a patch that `signoff run` applies to a copy before `make cells` |
-| `lef/`, `models/` | committed LEF and Verilog views, each generated and copied by `make views` |
+| `lef/`, `verilog/` | committed LEF and Verilog views, each generated and copied by `make views` |
 | `doc/design_review.rst` | the project's review table |
 
 ## Packages
