@@ -71,7 +71,7 @@ This table lists every finding of the design review and every case found after i
      - A TH23 whose hold network is missing still passes the hold row. The floating ZN leaks slowly, so a bench that reads Y nanoseconds later still finds Y near its rail. The hold0 network has the same gap.
      - High
      - The hold bench, when it is built, pulls ZN towards the wrong rail with about 100 nA for 1 us in every hold state at Y = 0 and at Y = 1. Y must stay within 10 % of its rail.
-     - Not built yet. It is listed in ``signoff/pending`` under the TH23 hold proof (``unbuilt:proof:th23_hold``).
+     - The bench ``th23_hold`` (``benches/th23_hold.sp``) judges the row, and the fault ``th23_hold1_removed`` (``tests/faults/th23_hold1_removed.patch``) removes the hold1 network from the source and the schematic and must fail ``spec:th23_hold``. The TH23 hold proof is still listed in ``signoff/pending`` (``unbuilt:proof:th23_hold``).
    * - R2.2. TH24comp is not a weighted threshold
      - AC + BC + AD + BD cannot be written as a threshold over input weights. The nearest form (threshold 2 with unit weights) also asserts for AB and for CD.
      - High
