@@ -3,8 +3,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = $(basename $(notdir $(filter-out %.behaviour.toml,$(wildcard cells/ufncl_*.toml))))
+LOGIC_CELLS = $(patsubst cells/%.behaviour.toml,%,$(shell grep -L '^function = "none"' cells/ufncl_*.behaviour.toml))
+CORNERS = tt_025C_3v30 ss_100C_3v00
 
-.PHONY: all cells views signoff pytest test clean
+.PHONY: all cells extract characterise views signoff pytest test clean
 
 all: cells
 
@@ -17,6 +19,20 @@ cells:
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl > $$cell.magic.log 2>&1 || exit 1; \
 	  test -s $$cell.mag || { echo "Magic wrote no $$cell.mag"; exit 1; }; \
 	done
+
+# Netlists that signoff simulates, then the Liberty of each CI corner, the corners in parallel
+extract: cells
+	signoff extract signoff/ufncl.toml $(LOGIC_CELLS)
+
+characterise: extract
+ifdef CELL
+	$(PYTHON) -m ufncl.characterise --corner $(firstword $(CORNERS)) --cell $(CELL)
+else
+	$(MAKE) --no-print-directory -j2 $(addprefix corner-,$(CORNERS))
+endif
+
+corner-%:
+	$(PYTHON) -m ufncl.characterise --corner $*
 
 # Copy the built views over the committed ones
 views: cells

@@ -1,0 +1,1 @@
+"""Characterisation of the logic cells with ngspice."""

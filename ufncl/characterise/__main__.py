@@ -1,0 +1,117 @@
+"""Characterise the library at one corner and write its Liberty."""
+
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from ufncl.behaviour import load
+from ufncl.characterise.deck import build_session, write_session
+from ufncl.characterise.measure import MeasurementError, collect
+from ufncl.characterise.setup import ROOT, find_corner, load_settings
+from ufncl.liberty import library_name, library_text
+
+
+def behaviours(root: Path, names: list[str]):
+    paths = sorted((root / "cells").glob("ufncl_*.behaviour.toml"))
+    found = [load(path) for path in paths]
+    if names:
+        unknown = set(names) - {item.cell for item in found}
+        if unknown:
+            raise ValueError(f"no behaviour file for {sorted(unknown)[0]}")
+        found = [item for item in found if item.cell in names]
+    return found
+
+
+def area(root: Path, cell: str) -> float:
+    report = root / "build" / "reports" / f"{cell}.json"
+    try:
+        return float(json.loads(report.read_text(encoding="utf-8"))["area_um2"])
+    except FileNotFoundError:
+        raise ValueError(f"{report}: file not found (run make cells first)") from None
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"{report}: no area ({error})") from None
+
+
+def run_ngspice(deck: Path) -> str:
+    if shutil.which("ngspice") is None:
+        raise ValueError("ngspice is not on PATH")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    completed = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
+        capture_output=True, text=True, stdin=subprocess.DEVNULL,
+    )
+    log = deck.with_name("ngspice.log")
+    log.write_text(completed.stdout + completed.stderr, encoding="utf-8")
+    if completed.returncode != 0:
+        raise ValueError(f"ngspice stopped with exit code {completed.returncode}, see {log}")
+    return completed.stdout + completed.stderr
+
+
+def summary(results) -> dict:
+    """Figures of every cell, in ns, pF, pJ and nW, for reports."""
+    data = {}
+    for cell, result in results.items():
+        data[cell] = {
+            "capacitance_pf": {pin: [value * 1e12 for value in pair] for pin, pair in result.capacitance.items()},
+            "leakage_nw": {when: power * 1e9 for when, power in result.leakage},
+            "arcs": {
+                pin: {
+                    "set_delay_ns": [[p.set_delay * 1e9 for p in row] for row in tables.set_points],
+                    "set_side": [[p.side for p in row] for row in tables.set_points],
+                    "set_energy_pj": [[p.set_energy * 1e12 for p in row] for row in tables.set_points],
+                    "reset_delay_ns": [[p.reset_delay * 1e9 for p in row] for row in tables.reset_points],
+                    "reset_energy_pj": [[p.reset_energy * 1e12 for p in row] for row in tables.reset_points],
+                }
+                for pin, tables in result.pins.items()
+            },
+        }
+    return data
+
+
+def main(arguments: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m ufncl.characterise", description=__doc__)
+    parser.add_argument("--corner", required=True, help="a [[corner]] name of signoff/ufncl.limits.toml")
+    parser.add_argument("--cell", action="append", default=[], help="only this cell (repeatable); writes a partial Liberty")
+    parser.add_argument("--root", default=str(ROOT))
+    options = parser.parse_args(arguments)
+    root = Path(options.root)
+    started = time.monotonic()
+    try:
+        corner = find_corner(options.corner, root / "signoff" / "ufncl.limits.toml")
+        settings = load_settings(root / "rules" / "characterisation.toml")
+        cells = behaviours(root, options.cell)
+        logic = [item for item in cells if item.function != "none"]
+        netlists = {item.cell: root / "build" / "extracted" / f"{item.cell}.spice" for item in logic}
+        session = build_session(logic, netlists, corner, settings)
+        folder = root / "build" / "char" / corner.name
+        deck = write_session(session, folder)
+        output = run_ngspice(deck)
+        results = collect(output, session)
+        entries = [(item, area(root, item.cell), results.get(item.cell)) for item in cells]
+        text = library_text(corner, settings, entries, "build/extracted netlists")
+    except (ValueError, MeasurementError) as error:
+        print(f"characterise {options.corner}: {error}", file=sys.stderr)
+        return 1
+
+    if options.cell:
+        target = folder / "partial.lib"
+    else:
+        target = root / "build" / "lib" / f"{library_name(corner)}.lib"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text, encoding="utf-8")
+    (folder / "results.json").write_text(json.dumps(summary(results), indent=1) + "\n", encoding="utf-8")
+    elapsed = time.monotonic() - started
+    print(f"characterise {corner.name}: {session.transient_count} transient runs, "
+          f"{len(session.leakages)} leakage states, {elapsed:.0f} s, wrote {target.relative_to(root)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

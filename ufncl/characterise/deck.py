@@ -1,0 +1,263 @@
+"""The ngspice session of one corner: a fixture circuit per cell and the runs on it."""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ufncl.behaviour import SUPPLY_PORTS, Behaviour
+from ufncl.characterise.arcs import ArcRun, CapacitanceRun, StableState, arc_runs, capacitance_runs, stable_states, route_to_state
+from ufncl.characterise.setup import Corner, Settings, kit_model_lines
+
+GROUNDS = ("VGND", "VNB")
+SUPPLY_NODE = "vdd"
+
+# Values that each kind of run echoes, in order
+ARC_FIELDS = ("y_before", "d_set", "t_set", "q_set", "y_hold", "d_reset", "t_reset", "q_reset", "y_after")
+CAPACITANCE_FIELDS = ("q_rise", "q_fall", "y_end")
+LEAKAGE_FIELDS = ("i_supply", "y_end")
+
+
+@dataclass(frozen=True)
+class Point:
+    slew_index: int
+    load_index: int
+
+
+@dataclass(frozen=True)
+class Timing:
+    """One ArcRun at one grid point, with its window edges in ns."""
+
+    run: ArcRun
+    point: Point
+    slew_ns: float
+    load_pf: float
+    set_start: float
+    side_fall: float
+    reset_start: float
+    stop: float
+
+
+@dataclass
+class Session:
+    corner: Corner
+    settings: Settings
+    timings: list[Timing] = field(default_factory=list)
+    capacitances: list[tuple[CapacitanceRun, float, float]] = field(default_factory=list)
+    leakages: list[StableState] = field(default_factory=list)
+    lines: list[str] = field(default_factory=list)
+    circuits: dict[str, str] = field(default_factory=dict)
+
+    @property
+    def transient_count(self) -> int:
+        return len(self.timings) + len(self.capacitances)
+
+
+def subcircuit_ports(netlist: Path, cell: str) -> list[str]:
+    """Port order of the cell's .subckt line in an extracted netlist."""
+    try:
+        text = netlist.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise ValueError(f"{netlist}: file not found (run signoff extract first)") from None
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if match is None:
+        raise ValueError(f"{netlist}: no .subckt {cell}")
+    return match.group(1).split()
+
+
+def _number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    """A PWL vector in seconds and volts, from points in ns."""
+    return " ".join(f"{_number(time * 1e-9)} {_number(volts)}" for time, volts in points)
+
+
+def fixture(behaviour: Behaviour, netlist: Path, corner: Corner, settings: Settings) -> str:
+    """The circuit of one cell: kit models, extracted cell, sources and load."""
+    ports = subcircuit_ports(netlist, behaviour.cell)
+    expected = set(behaviour.inputs) | set(behaviour.outputs) | set(SUPPLY_PORTS)
+    if set(ports) != expected:
+        raise ValueError(f"{netlist}: ports {ports} differ from {sorted(expected)}")
+    nodes = []
+    for port in ports:
+        if port in GROUNDS:
+            nodes.append("0")
+        elif port in SUPPLY_PORTS:
+            nodes.append(SUPPLY_NODE)
+        elif port in behaviour.inputs:
+            nodes.append(f"in_{port.lower()}")
+        else:
+            nodes.append(f"out_{port.lower()}")
+    lines = [f"* {behaviour.cell} characterisation fixture at {corner.name}"]
+    lines += kit_model_lines(corner.process)
+    lines += [
+        f".include {netlist.resolve()}",
+        f".temp {_number(corner.temp)}",
+        f".options {settings.options}",
+        f"v{SUPPLY_NODE} {SUPPLY_NODE} 0 {_number(corner.vdd)}",
+    ]
+    for pin in behaviour.inputs:
+        name = pin.lower()
+        lines.append(f"v_{name} in_{name} 0 pwl(0 0 1 0)")
+    for output in behaviour.outputs:
+        lines.append(f"c_{output.lower()} out_{output.lower()} 0 {_number(settings.loads_pf[0] * 1e-12)}")
+    lines.append(f"xdut {' '.join(nodes)} {behaviour.cell}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def arc_timing(run: ArcRun, point: Point, settings: Settings) -> Timing:
+    slew = settings.slews_ns[point.slew_index]
+    load = settings.loads_pf[point.load_index]
+    ramp = settings.ramp_ns(slew)
+    settle = settings.settle_ns + ramp + settings.settle_ns_per_pf * load
+    set_start = settings.side_start_ns + settings.side_ramp_ns + settings.lead_ns
+    side_fall = set_start + ramp + settle
+    reset_start = side_fall + settings.side_ramp_ns + settings.lead_ns
+    stop = reset_start + ramp + settle
+    return Timing(run, point, slew, load, set_start, side_fall, reset_start, stop)
+
+
+def _alter_inputs(behaviour: Behaviour, waves: dict[str, list[tuple[float, float]]]) -> list[str]:
+    return [f"alter @v_{pin.lower()}[pwl] = [ {_pwl(waves[pin])} ]" for pin in behaviour.inputs]
+
+
+def _levels(corner: Corner, settings: Settings) -> tuple[str, str, str]:
+    vdd = corner.vdd
+    return (
+        _number(vdd * settings.delay_pct / 100),
+        _number(vdd * settings.slew_lower_pct / 100),
+        _number(vdd * settings.slew_upper_pct / 100),
+    )
+
+
+def arc_lines(behaviour: Behaviour, timing: Timing, index: int, corner: Corner, settings: Settings) -> list[str]:
+    run, vdd = timing.run, corner.vdd
+    ramp = settings.ramp_ns(timing.slew_ns)
+    side_ramp = settings.side_ramp_ns
+    waves = {}
+    for pin in behaviour.inputs:
+        if pin == run.pin:
+            waves[pin] = [(0, 0), (timing.set_start, 0), (timing.set_start + ramp, vdd),
+                          (timing.reset_start, vdd), (timing.reset_start + ramp, 0)]
+        elif pin in run.side:
+            start = settings.side_start_ns
+            waves[pin] = [(0, 0), (start, 0), (start + side_ramp, vdd),
+                          (timing.side_fall, vdd), (timing.side_fall + side_ramp, 0)]
+        else:
+            waves[pin] = [(0, 0), (timing.stop + settings.tail_ns, 0)]
+    pin, out = f"in_{run.pin.lower()}", f"out_{run.output.lower()}"
+    middle, lower, upper = _levels(corner, settings)
+    ns = lambda value: _number(value * 1e-9)
+    end = timing.stop + settings.tail_ns
+    lines = _alter_inputs(behaviour, waves)
+    lines += [
+        f"alter c_{run.output.lower()} = {_number(timing.load_pf * 1e-12)}",
+        f"tran {ns(end / settings.points_per_run)} {ns(end)}",
+        f"meas tran y_before find v({out}) at={ns(timing.set_start)}",
+        f"meas tran d_set trig v({pin}) val={middle} rise=1 td={ns(timing.set_start)} targ v({out}) val={middle} rise=1 td={ns(timing.set_start)}",
+        f"meas tran t_set trig v({out}) val={lower} rise=1 td={ns(timing.set_start)} targ v({out}) val={upper} rise=1 td={ns(timing.set_start)}",
+        f"meas tran q_set integ i(v{SUPPLY_NODE}) from={ns(timing.set_start)} to={ns(timing.side_fall)}",
+        f"meas tran y_hold find v({out}) at={ns(timing.reset_start)}",
+        f"meas tran d_reset trig v({pin}) val={middle} fall=1 td={ns(timing.reset_start)} targ v({out}) val={middle} fall=1 td={ns(timing.reset_start)}",
+        f"meas tran t_reset trig v({out}) val={upper} fall=1 td={ns(timing.reset_start)} targ v({out}) val={lower} fall=1 td={ns(timing.reset_start)}",
+        f"meas tran q_reset integ i(v{SUPPLY_NODE}) from={ns(timing.reset_start)} to={ns(timing.stop)}",
+        f"meas tran y_after find v({out}) at={ns(timing.stop)}",
+        _echo("arc", index, ARC_FIELDS),
+        "destroy all",
+    ]
+    return lines
+
+
+def capacitance_lines(behaviour: Behaviour, run: CapacitanceRun, index: int, corner: Corner, settings: Settings) -> list[str]:
+    vdd = corner.vdd
+    ramp = settings.ramp_ns(settings.capacitance_slew_ns)
+    window = settings.capacitance_window_ns
+    rise = settings.lead_ns
+    fall = rise + ramp + window
+    stop = fall + ramp + window
+    end = stop + settings.tail_ns
+    waves = {pin: [(0, 0), (end, 0)] for pin in behaviour.inputs}
+    waves[run.pin] = [(0, 0), (rise, 0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0)]
+    ns = lambda value: _number(value * 1e-9)
+    source = f"v_{run.pin.lower()}"
+    lines = _alter_inputs(behaviour, waves)
+    lines += [
+        f"alter c_{run.output.lower()} = {_number(settings.loads_pf[0] * 1e-12)}",
+        f"tran {ns(end / settings.points_per_run)} {ns(end)}",
+        f"meas tran q_rise integ i({source}) from={ns(rise)} to={ns(fall)}",
+        f"meas tran q_fall integ i({source}) from={ns(fall)} to={ns(stop)}",
+        f"meas tran y_end find v(out_{run.output.lower()}) at={ns(stop)}",
+        _echo("capacitance", index, CAPACITANCE_FIELDS),
+        "destroy all",
+    ]
+    return lines
+
+
+def leakage_lines(behaviour: Behaviour, state: StableState, index: int, corner: Corner, settings: Settings) -> list[str]:
+    start, moving = route_to_state(behaviour, state)
+    vdd, edge = corner.vdd, settings.lead_ns
+    waves = {}
+    for pin in behaviour.inputs:
+        first = vdd * start[pin]
+        last = vdd * (start[pin] + moving.get(pin, 0))
+        waves[pin] = [(0, first), (edge, first), (edge + settings.side_ramp_ns, last)]
+    ns = lambda value: _number(value * 1e-9)
+    stop = settings.leakage_settle_ns
+    lines = _alter_inputs(behaviour, waves)
+    lines += [
+        f"tran {ns(stop / settings.points_per_run)} {ns(stop)}",
+        f"meas tran i_supply find i(v{SUPPLY_NODE}) at={ns(stop * 0.999)}",
+        f"meas tran y_end find v(out_{state.output.lower()}) at={ns(stop * 0.999)}",
+        _echo("leakage", index, LEAKAGE_FIELDS),
+        "destroy all",
+    ]
+    return lines
+
+
+def _echo(kind: str, index: int, fields: tuple[str, ...]) -> str:
+    return f"echo \"@{kind} {index} " + " ".join(f"$&{name}" for name in fields) + "\""
+
+
+def build_session(
+    behaviours: list[Behaviour], netlists: dict[str, Path], corner: Corner, settings: Settings
+) -> Session:
+    """Every run of every cell at one corner, as one ngspice control script."""
+    session = Session(corner, settings)
+    lines = [f"* ufncl_thick characterisation at {corner.name}", ".control", "set noaskquit"]
+    for behaviour in behaviours:
+        circuit = f"{behaviour.cell}.cir"
+        session.circuits[circuit] = fixture(behaviour, netlists[behaviour.cell], corner, settings)
+        lines += ["", f"* {behaviour.cell}", f"source {circuit}"]
+        for run in arc_runs(behaviour):
+            for slew_index in range(len(settings.slews_ns)):
+                for load_index in range(len(settings.loads_pf)):
+                    timing = arc_timing(run, Point(slew_index, load_index), settings)
+                    lines += arc_lines(behaviour, timing, len(session.timings), corner, settings)
+                    session.timings.append(timing)
+        for run in capacitance_runs(behaviour):
+            lines += capacitance_lines(behaviour, run, len(session.capacitances), corner, settings)
+            session.capacitances.append((run, settings.capacitance_slew_ns, settings.loads_pf[0]))
+        lines.append(f"option {settings.leakage_options}")
+        for state in stable_states(behaviour):
+            lines += leakage_lines(behaviour, state, len(session.leakages), corner, settings)
+            session.leakages.append(state)
+        lines.append("remcirc")
+    lines += [".endc", ".end"]
+    session.lines = lines
+    return session
+
+
+def write_session(session: Session, folder: Path) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in session.circuits.items():
+        (folder / name).write_text(text, encoding="utf-8")
+    (folder / ".spiceinit").write_text(
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n", encoding="utf-8"
+    )
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join(session.lines) + "\n", encoding="utf-8")
+    return deck
