@@ -1,5 +1,6 @@
 """Tests for the generated Verilog models."""
 
+import itertools
 import re
 import shutil
 import subprocess
@@ -14,6 +15,7 @@ from ufncl.verilog import model_text, write_model
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 TESTBENCH = ROOT / "tests" / "cases" / "behaviour" / "ufncl_th22_1_tb.v"
+LOGIC_CELLS = ["ufncl_th22_1", "ufncl_th23_1", "ufncl_th24comp_1", "ufncl_th34w2_1"]
 
 
 def module_ports(text, cell):
@@ -98,3 +100,54 @@ def test_command_line_writes_model(tmp_path):
         check=True, cwd=ROOT,
     )
     assert output.read_text() == th22_text()
+
+
+# Unknown inputs
+
+def table_rows(text):
+    """The rows of the state table as (inputs, state, next) strings."""
+    body = text.split("    table\n")[1].split("    endtable")[0]
+    rows = []
+    for line in body.splitlines():
+        if line.strip().startswith("//"):
+            continue
+        inputs, state, following = (part.strip() for part in line.rstrip(" ;").split(":"))
+        rows.append((inputs, state, following))
+    return rows
+
+
+def test_th22_unknown_rows():
+    rows = table_rows(th22_text())
+    assert rows[4:] == [
+        ("0 x", "0", "0"),
+        ("1 x", "1", "1"),
+        ("x 0", "0", "0"),
+        ("x 1", "1", "1"),
+    ]
+
+
+@pytest.mark.parametrize("name", LOGIC_CELLS)
+def test_unknown_rows_are_those_decided(name):
+    behaviour = load(CELLS / f"{name}.behaviour.toml")
+    expected = []
+    for values in itertools.product("01x", repeat=len(behaviour.inputs)):
+        if "x" not in values:
+            continue
+        choices = ["01" if value == "x" else value for value in values]
+        for state in (0, 1):
+            following = {
+                behaviour.next_state(dict(zip(behaviour.inputs, map(int, completion))), state)
+                for completion in itertools.product(*choices)
+            }
+            if len(following) == 1:
+                expected.append((" ".join(values), str(state), str(following.pop())))
+    rows = table_rows(model_text(behaviour))
+    assert rows[2 ** len(behaviour.inputs):] == expected
+
+
+@pytest.mark.parametrize("name", ["ufncl_th22_1", "ufncl_th23_1"])
+def test_unknown_input_holds_or_spreads(tmp_path, name):
+    printout = simulate(tmp_path, name, f"{name}_x_tb.v")
+    assert "FAIL" not in printout, printout
+    assert "PASS" in printout, printout
+

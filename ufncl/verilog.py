@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import itertools
 import sys
 from pathlib import Path
 
@@ -66,11 +67,37 @@ def _state_primitive(behaviour: Behaviour) -> list[str]:
             raise ValueError(f"{behaviour.cell}: state inverts for {row.vector}")
         values = " ".join(str(value) for value in row.vector.values())
         lines.append(f"{INDENT}   {values} : ? : {next_value} ;")
+    lines.append(f"{INDENT}// unknown inputs, {output} decided")
+    for values, state, next_value in _unknown_rows(behaviour):
+        shown = " ".join(str(value) for value in values)
+        lines.append(f"{INDENT}   {shown} : {state} : {next_value} ;")
     lines += [
         f"{INDENT}endtable",
         "endprimitive",
     ]
     return lines
+
+
+def _unknown_rows(behaviour: Behaviour) -> list[tuple[tuple, int, int]]:
+    """Vectors with an x input, and a state, where every completion gives one next output.
+
+    Vectors count over 0, 1 and x with the first input most significant,
+    and state 0 comes before state 1.
+    """
+    rows = []
+    for values in itertools.product((0, 1, "x"), repeat=len(behaviour.inputs)):
+        if "x" not in values:
+            continue
+        choices = [(0, 1) if value == "x" else (value,) for value in values]
+        completions = [
+            dict(zip(behaviour.inputs, completion))
+            for completion in itertools.product(*choices)
+        ]
+        for state in (0, 1):
+            following = {behaviour.next_state(vector, state) for vector in completions}
+            if len(following) == 1:
+                rows.append((values, state, following.pop()))
+    return rows
 
 
 def _module(behaviour: Behaviour) -> list[str]:

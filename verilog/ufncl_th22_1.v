@@ -11,6 +11,11 @@ primitive ufncl_th22_1_state (Y, A, B);
        0 1 : ? : - ;
        1 0 : ? : - ;
        1 1 : ? : 1 ;
+    // unknown inputs, Y decided
+       0 x : 0 : 0 ;
+       1 x : 1 : 1 ;
+       x 0 : 0 : 0 ;
+       x 1 : 1 : 1 ;
     endtable
 endprimitive
 

@@ -15,6 +15,25 @@ primitive ufncl_th23_1_state (Y, A, B, C);
        1 0 1 : ? : 1 ;
        1 1 0 : ? : 1 ;
        1 1 1 : ? : 1 ;
+    // unknown inputs, Y decided
+       0 0 x : 0 : 0 ;
+       0 1 x : 1 : 1 ;
+       0 x 0 : 0 : 0 ;
+       0 x 1 : 1 : 1 ;
+       1 0 x : 1 : 1 ;
+       1 1 x : 0 : 1 ;
+       1 1 x : 1 : 1 ;
+       1 x 0 : 1 : 1 ;
+       1 x 1 : 0 : 1 ;
+       1 x 1 : 1 : 1 ;
+       1 x x : 1 : 1 ;
+       x 0 0 : 0 : 0 ;
+       x 0 1 : 1 : 1 ;
+       x 1 0 : 1 : 1 ;
+       x 1 1 : 0 : 1 ;
+       x 1 1 : 1 : 1 ;
+       x 1 x : 1 : 1 ;
+       x x 1 : 1 : 1 ;
     endtable
 endprimitive
 
