@@ -1,0 +1,172 @@
+"""Tests for the Liberty reader."""
+
+from pathlib import Path
+
+import pytest
+
+from ufncl.libread import LibertyError, load, parse
+
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "tests" / "cases" / "liberty" / "ufncl_thick__fixture.lib"
+CELL = "ufncl_th22_1"
+
+
+def fixture_text():
+    return FIXTURE.read_text()
+
+
+def write(tmp_path, text):
+    path = tmp_path / "edited.lib"
+    path.write_text(text)
+    return path
+
+
+def replace_once(text, old, new):
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+# Reading
+
+def test_fixture_cells():
+    library = load(FIXTURE)
+    assert library.name == "ufncl_thick__fixture"
+    assert library.cells() == [
+        "ufncl_th22_1", "ufncl_th23_1", "ufncl_th24comp_1", "ufncl_th34w2_1", "ufncl_tap_1",
+    ]
+
+
+def test_simple_and_complex_attributes():
+    library = load(FIXTURE)
+    assert library.time_unit == "1ns"
+    assert library.capacitive_load_unit == ("1", "pf")
+    maps = [values for name, values in library.group.complex if name == "voltage_map"]
+    assert maps == [("VPWR", "3.3"), ("VGND", "0"), ("VPB", "3.3"), ("VNB", "0")]
+    pin = library.pin(CELL, "A")
+    assert pin.attribute("direction") == "input"
+    assert pin.attribute("capacitance") == "0.00211"
+
+
+def test_table_inherits_template_index():
+    table = load(FIXTURE).table(CELL, "Y", "B", "cell_rise")
+    assert table.index_1 == (0.026, 0.072, 0.216, 0.432, 1.296, 2.5)
+    assert table.index_2 == (0.001, 0.005, 0.01, 0.02, 0.05)
+    assert table.variables == ("input_net_transition", "total_output_net_capacitance")
+
+
+def test_table_own_index_wins():
+    table = load(FIXTURE).table(CELL, "Y", "A", "cell_rise")
+    assert table.index_1 == (0.01, 0.026, 0.072, 0.216, 0.432, 1.296, 2.5)
+    assert table.index_2 == (0.001, 0.002, 0.005, 0.01, 0.02, 0.05)
+    # Row 2 and column 3 of the values, which are split over lines
+    assert table.value(0.072, 0.01) == 0.1234
+
+
+def test_rows_follow_index_1_and_columns_index_2():
+    library = load(FIXTURE)
+    assert library.value(CELL, "Y", "B", "cell_rise", 0.072, 0.01) == 0.3924
+    assert library.value(CELL, "Y", "B", "cell_rise", 0.216, 0.005) == 0.4014
+    assert library.value(CELL, "Y", "B", "cell_fall", 0.072, 0.01) == 0.5326
+    assert library.value(CELL, "Y", "B", "rise_transition", 0.072, 0.01) == 0.4622
+
+
+def test_continuations_and_comments():
+    group = parse(
+        'library (x) { /* one\n two */ a : "1ns" ; \\\n'
+        '  b (1, \\\n 2) ; c ("x, \\\ny") ;\n'
+        '  g (n) { /* inner */ d : e ; } }'
+    )
+    assert group.attribute("a") == "1ns"
+    assert group.values("b") == ("1", "2")
+    assert group.values("c") == ("x, y",)
+    (inner,) = group.children("g")
+    assert inner.names == ("n",)
+    assert inner.attribute("d") == "e"
+
+
+# Failures
+
+def assert_fails(call, *words):
+    with pytest.raises(LibertyError) as error:
+        call()
+    for word in words:
+        assert word in str(error.value), str(error.value)
+
+
+def test_missing_file_fails(tmp_path):
+    assert_fails(lambda: load(tmp_path / "absent.lib"), "not found")
+
+
+def test_garbled_file_fails(tmp_path):
+    text = replace_once(fixture_text(), "area : 29.304;", "area : 29.304")
+    assert_fails(lambda: load(write(tmp_path, text)), "';' after area : 29.304 on line 28", "pg_pin")
+
+
+def test_stray_brace_fails(tmp_path):
+    assert_fails(lambda: load(write(tmp_path, fixture_text() + "}\n")), "after the library")
+
+
+def test_truncated_file_fails(tmp_path):
+    lines = fixture_text().splitlines(keepends=True)
+    text = "".join(lines[: len(lines) // 2])
+    assert_fails(lambda: load(write(tmp_path, text)), "ends inside", "opened at line")
+
+
+def test_file_truncated_in_a_string_fails(tmp_path):
+    text = fixture_text()
+    cut = text.index('"0.3804')
+    assert_fails(lambda: load(write(tmp_path, text[: cut + 4])), "string is never closed")
+
+
+def test_unclosed_comment_fails(tmp_path):
+    assert_fails(lambda: load(write(tmp_path, fixture_text() + "/* tail\n")), "comment")
+
+
+def test_unclosed_string_fails(tmp_path):
+    text = replace_once(fixture_text(), 'time_unit : "1ns";', 'time_unit : "1ns;')
+    assert_fails(lambda: load(write(tmp_path, text)), "string")
+
+
+def test_missing_cell_fails():
+    assert_fails(lambda: load(FIXTURE).cell("ufncl_th99_1"), "no cell ufncl_th99_1")
+
+
+def test_missing_pin_fails():
+    assert_fails(lambda: load(FIXTURE).pin(CELL, "Q"), "no pin Q")
+
+
+def test_missing_related_pin_attribute_fails(tmp_path):
+    text = fixture_text()
+    text = text.replace('related_pin : "B";', "", 1)
+    library = load(write(tmp_path, text))
+    assert_fails(lambda: library.timing_groups(CELL, "Y"), "has no related_pin")
+
+
+def test_missing_timing_group_fails():
+    assert_fails(lambda: load(FIXTURE).timing(CELL, "Y", "C"), "no timing group", "C")
+
+
+def test_missing_table_fails():
+    assert_fails(lambda: load(FIXTURE).table(CELL, "Y", "A", "cell_rise_power"), "no cell_rise_power")
+
+
+def test_missing_grid_point_fails():
+    table = load(FIXTURE).table(CELL, "Y", "B", "cell_rise")
+    assert_fails(lambda: table.value(0.073, 0.01), "0.073 is not a point of the index_1")
+    assert_fails(lambda: table.value(0.072, 0.011), "0.011 is not a point of the index_2")
+
+
+def test_values_of_wrong_shape_fail(tmp_path):
+    text = replace_once(
+        fixture_text(),
+        'values ("0.3804, 0.3814, 0.3824, 0.3834, 0.3844", ',
+        'values ("0.3804, 0.3814, 0.3824, 0.3834", ',
+    )
+    library = load(write(tmp_path, text))
+    assert_fails(lambda: library.table(CELL, "Y", "B", "cell_rise"), "values for 6 by 5")
+
+
+def test_number_that_is_not_one_fails(tmp_path):
+    text = replace_once(fixture_text(), '"0.3804, 0.3814,', '"0.3804, O.3814,')
+    library = load(write(tmp_path, text))
+    assert_fails(lambda: library.table(CELL, "Y", "B", "cell_rise"), "not a list of numbers")
