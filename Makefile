@@ -3,12 +3,13 @@ SHELL := /bin/bash
 PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = $(basename $(notdir $(filter-out %.behaviour.toml,$(wildcard cells/ufncl_*.toml))))
+TT_LIBERTY = build/lib/ufncl_thick__tt_025C_3v30.lib
 
-.PHONY: all cells views signoff pytest test clean
+.PHONY: all cells verilog views signoff pytest test clean
 
 all: cells
 
-# GDS, LEF, Verilog and figures under build/, then .mag read back by Magic
+# GDS, LEF and figures under build/, then .mag read back by Magic
 cells:
 	$(PYTHON) -m ufncl.build
 	mkdir -p build/mag
@@ -18,13 +19,17 @@ cells:
 	  test -s $$cell.mag || { echo "Magic wrote no $$cell.mag"; exit 1; }; \
 	done
 
+# Verilog models and blackboxes, with specify delays from the typical Liberty
+verilog: $(TT_LIBERTY)
+	$(PYTHON) -m ufncl.verilog --liberty $(TT_LIBERTY) --out build/verilog cells/ufncl_*.behaviour.toml
+
 # Copy the built views over the committed ones
-views: cells
+views: cells verilog
 	mkdir -p lef verilog
 	cp build/lef/ufncl_*_1.lef lef/
-	cp build/verilog/ufncl_*_1.v verilog/
+	cp build/verilog/ufncl_*_1.v build/verilog/ufncl_*_1.blackbox.v verilog/
 
-signoff: cells
+signoff: cells verilog
 	mkdir -p build
 	signoff run signoff/ufncl.toml | tee build/signoff_ufncl.txt; test $${PIPESTATUS[0]} -eq 0
 	@tail -n 1 build/signoff_ufncl.txt | grep -q -E '^SIGNOFF (PASS|OPEN)'

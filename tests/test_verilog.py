@@ -288,3 +288,78 @@ def test_blackbox_compiles(tmp_path):
         check=True, capture_output=True, text=True,
     )
 
+
+# Command line for a folder
+
+def run_folder(tmp_path, liberty, *extra):
+    behaviours = sorted(str(path) for path in CELLS.glob("ufncl_*.behaviour.toml"))
+    return subprocess.run(
+        [sys.executable, "-m", "ufncl.verilog", "--liberty", str(liberty),
+         "--out", str(tmp_path / "out"), *extra, *behaviours],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+
+
+def test_command_line_writes_folder(tmp_path):
+    result = run_folder(tmp_path, FIXTURE)
+    assert result.returncode == 0, result.stderr
+    library = libread.load(FIXTURE)
+    written = sorted(path.name for path in (tmp_path / "out").iterdir())
+    expected = []
+    for path in sorted(CELLS.glob("ufncl_*.behaviour.toml")):
+        behaviour = load(path)
+        model = tmp_path / "out" / f"{behaviour.cell}.v"
+        blackbox = tmp_path / "out" / f"{behaviour.cell}.blackbox.v"
+        assert model.read_text() == model_text(behaviour, read_delays(behaviour, library))
+        assert blackbox.read_text() == blackbox_text(behaviour)
+        expected += [model.name, blackbox.name]
+    assert written == sorted(expected)
+
+
+def test_command_line_fails_without_liberty_file(tmp_path):
+    result = run_folder(tmp_path, tmp_path / "absent.lib")
+    assert result.returncode == 1
+    assert "absent.lib: file not found" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_command_line_fails_when_a_logic_cell_is_missing(tmp_path):
+    text = FIXTURE.read_text()
+    start = text.index('  cell ("ufncl_th23_1")')
+    end = text.index('  cell ("ufncl_th24comp_1")')
+    path = tmp_path / "edited.lib"
+    path.write_text(text[:start] + text[end:])
+    result = run_folder(tmp_path, path)
+    assert result.returncode == 1
+    assert "no cell ufncl_th23_1" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("area : 29.304;", "area : 29.304", "expected ';'"),
+    ("  cell (\"ufncl_th34w2_1\")", "", "ends inside"),
+    ("0.072, 0.216", "0.073, 0.216", "0.072 is not a point"),
+    ('related_pin : "A";', "", "has no related_pin"),
+])
+def test_command_line_fails_on_broken_liberty(tmp_path, old, new, words):
+    text = FIXTURE.read_text()
+    if new == "" and old.startswith("  cell"):
+        text = text[: text.index(old)]
+    else:
+        text = text.replace(old, new)
+    path = tmp_path / "edited.lib"
+    path.write_text(text)
+    result = run_folder(tmp_path, path)
+    assert result.returncode == 1
+    assert words in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_command_line_folder_needs_liberty(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "ufncl.verilog", "--out", str(tmp_path / "out"),
+         str(CELLS / "ufncl_th22_1.behaviour.toml")],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode == 2
+    assert "--out needs --liberty" in result.stderr

@@ -1,4 +1,4 @@
-"""Builds GDS, LEF, Verilog and a figure report for each cell source."""
+"""Builds GDS, LEF and a figure report for each cell source."""
 
 import argparse
 import json
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import assemble, behaviour, cdl, cell, lef, rules, verilog
+from . import assemble, cdl, cell, lef, rules
 from .geometry import LABELS, LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,8 +36,6 @@ def build_cell(path, table, out):
     layout = assemble.build(source, table)
     write_gds(layout, out / "gds" / f"{source.cell}.gds")
     lef.write(layout, source, out / "lef" / f"{source.cell}.lef")
-    model = behaviour.load(path.with_name(f"{source.cell}.behaviour.toml"))
-    verilog.write_model(model, out / "verilog" / f"{source.cell}.v")
     report = out / "reports" / f"{source.cell}.json"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(json.dumps(layout.figures, indent=1, sort_keys=True) + "\n")

@@ -325,20 +325,45 @@ def _shown(path: str) -> str:
     return str(path)
 
 
+# Command line
+
 def main(arguments: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python3 -m ufncl.verilog",
-        description="Write the Verilog model of one cell from its behaviour file.",
+        description=(
+            "Write the Verilog model of one cell (BEHAVIOUR OUTPUT), or with --out "
+            "the model and blackbox of every cell named (BEHAVIOUR ...) into a folder. "
+            "Delays come from --liberty, which --out needs."
+        ),
     )
-    parser.add_argument("behaviour", help="cells/<cell>.behaviour.toml")
-    parser.add_argument("output", help="Verilog file to write")
+    parser.add_argument("files", nargs="+", metavar="FILE",
+                        help="behaviour files, or one behaviour file and the model to write")
+    parser.add_argument("--liberty", help="typical Liberty that gives the specify delays")
+    parser.add_argument("--out", help="folder for <cell>.v and <cell>.blackbox.v")
     options = parser.parse_args(arguments)
+    if options.out is None and len(options.files) != 2:
+        parser.error("without --out, give one behaviour file and the model to write")
+    if options.out is not None and options.liberty is None:
+        parser.error("--out needs --liberty")
+
+    behaviour_files = options.files if options.out is not None else options.files[:1]
     try:
-        behaviour = load(options.behaviour)
+        library = libread.load(options.liberty) if options.liberty else None
+        texts = {}
+        for path in behaviour_files:
+            behaviour = load(path)
+            delays = read_delays(behaviour, library) if library else None
+            if options.out is None:
+                texts[Path(options.files[1])] = model_text(behaviour, delays)
+                continue
+            folder = Path(options.out)
+            texts[folder / f"{behaviour.cell}.v"] = model_text(behaviour, delays)
+            texts[folder / f"{behaviour.cell}.blackbox.v"] = blackbox_text(behaviour)
     except ValueError as error:
         print(error, file=sys.stderr)
         return 1
-    write_model(behaviour, options.output)
+    for path, text in texts.items():
+        _write(path, text)
     return 0
 
 

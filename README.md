@@ -6,10 +6,11 @@ ufncl_thick is a library of thick-oxide NULL convention logic (NCL) threshold ga
 
 | command | what it does |
 |---|---|
-| `make` | builds the library under `build/`: GDS, Magic .mag, LEF, Verilog and a figure report for each cell |
-| `make test` | runs pytest, rebuilds every cell and runs `signoff run signoff/ufncl.toml`, with the time of each stage, then prints `signoff/pending` |
+| `make` | builds the library under `build/`: GDS, Magic .mag, LEF and a figure report for each cell |
+| `make verilog` | writes each cell's Verilog model and blackbox into `build/verilog/`, with specify delays from the typical Liberty `build/lib/ufncl_thick__tt_025C_3v30.lib` |
+| `make test` | runs pytest, rebuilds every cell and its Verilog views and runs `signoff run signoff/ufncl.toml`, with the time of each stage, then prints `signoff/pending` |
 
-`make views` copies the built LEF and Verilog over the committed copies in `lef/` and `verilog/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
+`make views` copies the built LEF, Verilog models and blackboxes over the committed copies in `lef/` and `verilog/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
 
 ## Sign-off
 
@@ -36,6 +37,15 @@ TH23 takes its set network as three series pairs (AB, AC and BC) and its hold0 n
 Each device is drawn at its row's W (0.84 um N, 1.26 um P) and at L = 0.5 um. The assembler refuses any other W or L with an error that names the device, since the gate pitch and the rows are drawn for those sizes only. An output pin carries ANTENNADIFFAREA (the S/D diffusion on its net) beside each input's ANTENNAGATEAREA. Every hand-written CDL carries a `*.PININFO` line and a named `.ENDS`, as the kit's CDL does, and `make cells` stops on one that does not.
 
 Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gate pitch of 0.96 um. A pin is every li1 and met1 shape of its net, and the LEF lists those under its PIN and only other nets' shapes under OBS. The rails are pins on met1, and their li1 is an obstruction. Each pin offers at least two landing places on the vertical tracks, either on its met1 with room for a via from met2 or on its li1 with room for an mcon and its met1 pad. A pin that is wired within one column (an inverter's input) gets li1 over a row with two such places kept free while the channel is routed.
+
+## Verilog views
+
+| file | contents |
+|---|---|
+| `verilog/<cell>.v` | the model, with a sequential UDP for a threshold gate and a specify block for a logic cell |
+| `verilog/<cell>.blackbox.v` | the module with its ports and directions and no body, marked `(* blackbox *)` |
+
+`python3 -m ufncl.verilog` writes both from `cells/<cell>.behaviour.toml`. The UDP holds Y wherever an unknown input cannot change it, and gives x where it could. Each timing group of Y in the typical Liberty gives one specify path, with the `cell_rise` and `cell_fall` values at input slew 0.072 ns and load 0.010 pF. `make verilog` stops when that Liberty is missing, lacks a logic cell or lacks that grid point. `ufncl/libread.py` reads the Liberty.
 
 ## Planted faults
 
