@@ -5,12 +5,13 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = $(basename $(notdir $(filter-out %.behaviour.toml,$(wildcard cells/ufncl_*.toml))))
 LOGIC_CELLS = $(patsubst cells/%.behaviour.toml,%,$(shell grep -L '^function = "none"' cells/ufncl_*.behaviour.toml))
 CORNERS = tt_025C_3v30 ss_100C_3v00
+TT_LIBERTY = build/lib/ufncl_thick__tt_025C_3v30.lib
 
-.PHONY: all cells extract characterise views signoff pytest test clean
+.PHONY: all cells extract characterise verilog views signoff pytest test clean
 
-all: cells
+all: cells characterise verilog
 
-# GDS, LEF, Verilog and figures under build/, then .mag read back by Magic
+# GDS, LEF and figures under build/, then .mag read back by Magic
 cells:
 	$(PYTHON) -m ufncl.build
 	mkdir -p build/mag
@@ -34,13 +35,21 @@ endif
 corner-%:
 	$(PYTHON) -m ufncl.characterise --corner $*
 
-# Copy the built views over the committed ones
-views: cells
-	mkdir -p lef verilog
-	cp build/lef/ufncl_*_1.lef lef/
-	cp build/verilog/ufncl_*_1.v verilog/
+$(TT_LIBERTY):
+	$(MAKE) --no-print-directory characterise
 
-signoff: cells
+# Verilog models and blackboxes, with specify delays from the typical Liberty
+verilog: $(TT_LIBERTY)
+	$(PYTHON) -m ufncl.verilog --liberty $(TT_LIBERTY) --out build/verilog cells/ufncl_*.behaviour.toml
+
+# Copy the built views over the committed ones
+views: cells verilog
+	mkdir -p lef verilog lib
+	cp build/lef/ufncl_*_1.lef lef/
+	cp $(foreach corner,$(CORNERS),build/lib/ufncl_thick__$(corner).lib) lib/
+	cp build/verilog/ufncl_*_1.v build/verilog/ufncl_*_1.blackbox.v verilog/
+
+signoff: cells verilog
 	mkdir -p build
 	signoff run signoff/ufncl.toml | tee build/signoff_ufncl.txt; test $${PIPESTATUS[0]} -eq 0
 	@tail -n 1 build/signoff_ufncl.txt | grep -q -E '^SIGNOFF (PASS|OPEN)'
@@ -51,6 +60,7 @@ pytest:
 test:
 	@scripts/stage pytest $(MAKE) --no-print-directory pytest
 	@scripts/stage cells $(MAKE) --no-print-directory cells
+	@scripts/stage characterise $(MAKE) --no-print-directory characterise
 	@scripts/stage signoff $(MAKE) --no-print-directory signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
