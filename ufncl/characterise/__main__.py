@@ -108,8 +108,8 @@ def main(arguments: list[str] | None = None) -> int:
     target.write_text(text, encoding="utf-8")
     (folder / "results.json").write_text(json.dumps(summary(results), indent=1) + "\n", encoding="utf-8")
     elapsed = time.monotonic() - started
-    print(f"characterise {corner.name}: {session.transient_count} transient runs, "
-          f"{len(session.leakages)} leakage states, {elapsed:.0f} s, wrote {target.relative_to(root)}")
+    print(f"characterise {corner.name}: {session.transient_count} transient runs "
+          f"({len(session.leakages)} of them leakage states), {elapsed:.0f} s, wrote {target.relative_to(root)}")
     return 0
 
 

@@ -51,7 +51,7 @@ class Session:
 
     @property
     def transient_count(self) -> int:
-        return len(self.timings) + len(self.capacitances)
+        return len(self.timings) + len(self.capacitances) + len(self.leakages)
 
 
 def subcircuit_ports(netlist: Path, cell: str) -> list[str]:

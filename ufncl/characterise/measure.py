@@ -133,8 +133,7 @@ def collect(text: str, session: Session) -> dict[str, CellResults]:
     for index, (run, _slew, _load) in enumerate(session.capacitances):
         value = values["capacitance"][index]
         where = _describe(session, "capacitance", index)
-        expected = vdd if run.output_switches else 0.0
-        if abs(value["y_end"] - expected) > settled and not run.output_switches:
+        if not run.output_switches and value["y_end"] > settled:
             raise MeasurementError(f"{where}: Y moved to {value['y_end']:.4g} V")
         rise, fall = -value["q_rise"] / vdd, value["q_fall"] / vdd
         if rise <= 0 or fall <= 0:
@@ -149,6 +148,13 @@ def collect(text: str, session: Session) -> dict[str, CellResults]:
 
     slews, loads = len(session.settings.slews_ns), len(session.settings.loads_pf)
     for (cell, pin), by_point in grouped.items():
+        for s in range(slews):
+            for l in range(loads):
+                if (s, l) not in by_point:
+                    raise MeasurementError(
+                        f"{cell} arc {pin}: the deck has no run at slew {session.settings.slews_ns[s]} ns, "
+                        f"load {session.settings.loads_pf[l]} pF"
+                    )
         output = next(t.run.output for t in session.timings if t.run.cell == cell and t.run.pin == pin)
         set_points = [[slowest(by_point[(s, l)], "set_delay") for l in range(loads)] for s in range(slews)]
         reset_points = [[slowest(by_point[(s, l)], "reset_delay") for l in range(loads)] for s in range(slews)]

@@ -1,0 +1,294 @@
+"""Tests of the characteriser: arcs, decks, the measurement reader and the Liberty writer."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ufncl.behaviour import load
+from ufncl.characterise import arcs, deck, measure
+from ufncl.characterise.__main__ import run_ngspice
+from ufncl.characterise.setup import find_corner, load_settings
+from ufncl.liberty import library_text, statetable_rows
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+LOGIC = ["ufncl_th22_1", "ufncl_th23_1", "ufncl_th34w2_1", "ufncl_th24comp_1"]
+
+# Side states counted by hand from each truth table
+SIDE_STATES = {"ufncl_th22_1": 2, "ufncl_th23_1": 6, "ufncl_th34w2_1": 12, "ufncl_th24comp_1": 12}
+# Input vectors, plus one more state for each vector that holds
+STABLE_STATES = {"ufncl_th22_1": 6, "ufncl_th23_1": 11, "ufncl_th34w2_1": 23, "ufncl_th24comp_1": 22}
+
+
+def behaviour(cell):
+    return load(CELLS / f"{cell}.behaviour.toml")
+
+
+def session_for(cells, corner="tt_025C_3v30"):
+    """A session on the hand CDL port lists, which the extracted netlists share."""
+    netlists = {cell: CELLS / f"{cell}.cdl" for cell in cells}
+    return deck.build_session([behaviour(cell) for cell in cells], netlists, find_corner(corner), load_settings())
+
+
+def fake_output(session, skip=()):
+    """ngspice's printout for a session whose every run behaved."""
+    vdd = session.corner.vdd
+    lines = ["Circuit: fake"]
+    for index, timing in enumerate(session.timings):
+        if ("arc", index) in skip:
+            continue
+        delay = 1e-10 * (1 + timing.point.slew_index) * (1 + timing.point.load_index)
+        lines.append(
+            f"@arc {index} 1e-06 {delay:.6E} 5e-11 -3e-14 {vdd} {2 * delay:.6E} 6e-11 -1e-14 2e-06"
+        )
+    for index, _ in enumerate(session.capacitances):
+        if ("capacitance", index) not in skip:
+            lines.append(f"@capacitance {index} -2.4E-14 2.4E-14 1e-08")
+    for index, state in enumerate(session.leakages):
+        if ("leakage", index) not in skip:
+            lines.append(f"@leakage {index} -1.5E-11 {vdd * state.state}")
+    return "\n".join(lines) + "\n"
+
+
+# Arcs and states
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_side_states_match_hand_count(cell):
+    assert len(arcs.arc_runs(behaviour(cell))) == SIDE_STATES[cell]
+    assert len(arcs.stable_states(behaviour(cell))) == STABLE_STATES[cell]
+
+
+def test_th34w2_side_states_of_b():
+    sides = {run.side for run in arcs.arc_runs(behaviour("ufncl_th34w2_1")) if run.pin == "B"}
+    assert sides == {("A",), ("C", "D")}
+
+
+def test_held_state_is_reached_from_the_far_rail():
+    gate = behaviour("ufncl_th22_1")
+    held_high = arcs.StableState(gate.cell, (("A", 1), ("B", 0)), "Y", 1)
+    assert arcs.route_to_state(gate, held_high) == ({"A": 1, "B": 1}, {"B": -1})
+    held_low = arcs.StableState(gate.cell, (("A", 1), ("B", 0)), "Y", 0)
+    assert arcs.route_to_state(gate, held_low) == ({"A": 0, "B": 0}, {"A": +1})
+
+
+def test_tap_is_refused():
+    with pytest.raises(ValueError, match="threshold gates only"):
+        arcs.arc_runs(behaviour("ufncl_tap_1"))
+
+
+# Decks
+
+@pytest.mark.parametrize("corner", ["tt_025C_3v30", "ss_100C_3v00"])
+def test_transient_runs_per_corner(corner):
+    session = session_for(LOGIC, corner)
+    text = "\n".join(session.lines)
+    grid = 6 * 5
+    expected = sum(SIDE_STATES.values()) * grid + (2 + 3 + 4 + 4) + sum(STABLE_STATES.values())
+    assert expected == 1035
+    assert len(re.findall(r"^tran ", text, re.MULTILINE)) == expected
+    assert session.transient_count == expected
+    assert text.count("source ") == len(LOGIC)
+
+
+def test_ramp_spans_slew_over_threshold_band():
+    settings = load_settings()
+    assert settings.ramp_ns(0.072) == pytest.approx(0.12)
+
+
+def test_run_reads_delay_at_half_supply():
+    session = session_for(["ufncl_th22_1"], "ss_100C_3v00")
+    text = "\n".join(session.lines)
+    assert "val=1.5 rise=1" in text and "val=0.6 rise=1" in text and "val=2.4 rise=1" in text
+
+
+def test_fixture_ties_ports_by_name():
+    corner = find_corner("tt_025C_3v30")
+    text = deck.fixture(behaviour("ufncl_th22_1"), CELLS / "ufncl_th22_1.cdl", corner, load_settings())
+    assert "xdut in_a in_b 0 0 vdd vdd out_y ufncl_th22_1" in text
+    assert ".temp 25" in text
+
+
+def test_netlist_with_other_ports_is_refused(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt ufncl_th22_1 A B VGND VPWR Y\n.ends\n")
+    with pytest.raises(ValueError, match="differ"):
+        deck.fixture(behaviour("ufncl_th22_1"), netlist, find_corner("tt_025C_3v30"), load_settings())
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="signoff extract"):
+        deck.subcircuit_ports(tmp_path / "none.spice", "ufncl_th22_1")
+
+
+# Measurement reader
+
+def test_reader_takes_a_clean_session():
+    session = session_for(["ufncl_th22_1"])
+    results = measure.collect(fake_output(session), session)
+    tables = results["ufncl_th22_1"].pins["A"]
+    assert tables.set_points[2][3].set_delay == pytest.approx(1e-10 * 3 * 4)
+    assert tables.reset_points[2][3].reset_delay == pytest.approx(2e-10 * 3 * 4)
+    assert results["ufncl_th22_1"].capacitance["B"] == (pytest.approx(2.4e-14 / 3.3), pytest.approx(2.4e-14 / 3.3))
+
+
+def test_energy_less_leakage_and_load():
+    session = session_for(["ufncl_th22_1"])
+    results = measure.collect(fake_output(session), session)
+    timing = session.timings[0]
+    point = results["ufncl_th22_1"].pins["A"].set_points[0][0]
+    leakage = 1.5e-11 * 3.3
+    window = (timing.side_fall - timing.set_start) * 1e-9
+    hand = 3e-14 * 3.3 - leakage * window - 0.001e-12 * 3.3 ** 2
+    assert point.set_energy == pytest.approx(hand)
+    assert point.reset_energy == pytest.approx(1e-14 * 3.3 - leakage * (timing.stop - timing.reset_start) * 1e-9)
+
+
+def test_garbled_value_names_cell_arc_and_point():
+    session = session_for(["ufncl_th22_1"])
+    text = fake_output(session).replace("@arc 7 1e-06 ", "@arc 7 1e-06 garbage ", 1)
+    timing = session.timings[7]
+    with pytest.raises(measure.MeasurementError) as error:
+        measure.collect(text, session)
+    message = str(error.value)
+    assert "ufncl_th22_1 arc A" in message
+    assert f"slew {timing.slew_ns} ns, load {timing.load_pf} pF" in message
+
+
+def test_unparsed_number_fails():
+    session = session_for(["ufncl_th22_1"])
+    text = fake_output(session).replace("@leakage 2 -1.5E-11", "@leakage 2 nan")
+    with pytest.raises(measure.MeasurementError, match="leakage state"):
+        measure.collect(text, session)
+
+
+def test_truncated_output_names_the_first_missing_run():
+    session = session_for(["ufncl_th22_1"])
+    text = fake_output(session)
+    cut = text[: text.index("@arc 40 ")]
+    timing = session.timings[40]
+    with pytest.raises(measure.MeasurementError) as error:
+        measure.collect(cut, session)
+    assert f"arc {timing.run.pin}" in str(error.value)
+    assert f"slew {timing.slew_ns} ns, load {timing.load_pf} pF" in str(error.value)
+    assert "no result" in str(error.value)
+
+
+def test_missing_grid_point_in_deck_fails():
+    session = session_for(["ufncl_th22_1"])
+    dropped = 13
+    session.timings = [t for i, t in enumerate(session.timings) if i != dropped]
+    text = fake_output(session)
+    with pytest.raises(measure.MeasurementError, match="no run at slew"):
+        measure.collect(text, session)
+
+
+def test_output_that_did_not_hold_fails():
+    session = session_for(["ufncl_th22_1"])
+    text = fake_output(session).replace("-3e-14 3.3 ", "-3e-14 1.2 ", 1)
+    with pytest.raises(measure.MeasurementError, match="did not hold"):
+        measure.collect(text, session)
+
+
+def test_negative_leakage_fails():
+    session = session_for(["ufncl_th22_1"])
+    text = fake_output(session).replace("@leakage 0 -1.5E-11", "@leakage 0 2E-11")
+    with pytest.raises(measure.MeasurementError, match="takes in"):
+        measure.collect(text, session)
+
+
+def test_extra_run_fails():
+    session = session_for(["ufncl_th22_1"])
+    text = fake_output(session) + "@arc 9999 1 2 3 4 5 6 7 8 9\n"
+    with pytest.raises(measure.MeasurementError, match="the deck has"):
+        measure.collect(text, session)
+
+
+def point(side, delay):
+    return measure.ArcPoint(side, delay, 1.0, 1.0, delay, 1.0, 1.0)
+
+
+def test_slowest_side_state_in_both_orders():
+    fast, slow = point("B", 1.0e-9), point("C", 1.2e-9)
+    assert measure.slowest([fast, slow], "set_delay").side == "C"
+    assert measure.slowest([slow, fast], "set_delay").side == "C"
+    assert measure.slowest([slow, fast], "reset_delay").side == "C"
+
+
+def test_slowest_keeps_first_of_equals_and_refuses_none():
+    assert measure.slowest([point("B", 1e-9), point("C", 1e-9)], "set_delay").side == "B"
+    with pytest.raises(measure.MeasurementError):
+        measure.slowest([], "set_delay")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(ValueError, match="ngspice is not on PATH"):
+        run_ngspice(tmp_path / "deck.sp")
+
+
+# Liberty writer
+
+def test_statetable_of_th22():
+    assert statetable_rows(behaviour("ufncl_th22_1")) == [
+        "L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H",
+    ]
+
+
+def test_liberty_of_a_clean_session():
+    session = session_for(["ufncl_th22_1"])
+    results = measure.collect(fake_output(session), session)
+    entries = [(behaviour("ufncl_th22_1"), 29.304, results["ufncl_th22_1"]), (behaviour("ufncl_tap_1"), 5.8608, None)]
+    text = library_text(session.corner, session.settings, entries, "test tables")
+    assert text.splitlines()[0].startswith("/* Generated by ufncl/characterise")
+    for line in ('time_unit : "1ns";', 'capacitive_load_unit (1, "pf");', "slew_lower_threshold_pct_rise : 20;",
+                 'voltage_map ("VPWR", 3.3);', 'state_function : "IQ";', 'statetable ("A B", "IQ")'):
+        assert line in text
+    tap = text[text.index('cell ("ufncl_tap_1")'):]
+    assert not re.search(r"\bpin \(", tap) and "area : 5.8608;" in tap
+    # Row 2 (slew 0.216 ns), column 3 (load 0.02 pF): 0.1 ns x 3 x 4
+    rise = text[text.index("cell_rise"):]
+    row = rise.split("values ( \\\n")[1].splitlines()[2]
+    assert row.strip().strip('",\\ ').split(", ")[3] == "1.2"
+
+
+# Leakage against a DC operating point
+
+def _schematic_netlist(path, cell):
+    """The hand CDL with each MOS as a call of the kit's subcircuit."""
+    lines = []
+    for line in (CELLS / f"{cell}.cdl").read_text().splitlines():
+        if line.startswith("M"):
+            name, drain, gate, source, body, model, *sizes = line.split()
+            sizes = " ".join(size.lower() for size in sizes)
+            line = f"X{name} {drain} {gate} {source} {body} {model} {sizes}"
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_settled_leakage_equals_operating_point(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    cell = "ufncl_th22_1"
+    gate, corner, settings = behaviour(cell), find_corner("tt_025C_3v30"), load_settings()
+    netlist = _schematic_netlist(tmp_path / f"{cell}.spice", cell)
+    (tmp_path / "cell.cir").write_text(deck.fixture(gate, netlist, corner, settings))
+    states = [state for state in arcs.stable_states(gate) if state.asserted in ((), ("A", "B"))]
+    lines = ["* leakage against op", ".control", "source cell.cir", f"option {settings.leakage_options}"]
+    for index, state in enumerate(states):
+        lines += deck.leakage_lines(gate, state, index, corner, settings)
+        level = corner.vdd * state.state
+        lines += [f"alter @v_{pin.lower()}[pwl] = [ 0 {level} 1e-9 {level} ]" for pin in gate.inputs]
+        lines += ["op", f'echo "@op {index} $&i(vvdd)"', "destroy all"]
+    lines += [".endc", ".end"]
+    (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    printout = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    settled = {int(m[0]): float(m[1]) for m in re.findall(r"^@leakage (\d+) (\S+)", printout, re.MULTILINE)}
+    operating = {int(m[0]): float(m[1]) for m in re.findall(r"^@op (\d+) (\S+)", printout, re.MULTILINE)}
+    assert sorted(settled) == sorted(operating) == [0, 1], printout[-2000:]
+    for index in settled:
+        assert settled[index] < 0
+        assert settled[index] == pytest.approx(operating[index], rel=0.01)
