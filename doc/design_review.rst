@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel and rows D1 to D4 from the work on TH34w2 and TH24comp.
+This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp and rows E1 to E4 from the work on the characteriser.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ This table lists every finding of the design review and every case found after i
      - With A and B held asserted, RST falling makes Y rise. The plan measured only RST rising, so the Liberty check fails ``ufncl_th22n_1/<corner>/complete`` at both CI corners.
      - High
      - The characteriser measures RST falling to Y rising under ``when "A & B"``, the A and B arcs carry ``!RST`` in their ``when``, and the Verilog specify block gets the same arc.
-     - Comes with the characteriser. ``signoff run signoff/ufncl.toml --only liberty,arcs`` judges the arcs, and a Liberty writer case expects both RST edges.
+     - Comes with TH22n. The characteriser now handles threshold gates without a reset pin and writes one timing group for each related pin, which holds the slowest side state. ``ufncl/libread.py`` refuses two timing groups with one related pin, so the RST arcs of TH22n need that reader to read ``when`` as well. ``signoff run signoff/ufncl.toml --only liberty,arcs`` will judge the arcs, and a Liberty writer case will expect both RST edges.
    * - 4\. The planted faults never reach the layout
      - Signoff copies the project together with its build before it applies a fault's patch. A patch to a cell source with no build step leaves the clean GDS in the copy, so LVS passes and the faults check fails.
      - High
      - Every ``[[fault]]`` entry has ``build = "make cells"``, which remakes only the GDS and .mag files.
-     - The three ``[[fault]]`` entries of ``signoff/ufncl.toml`` with their patches in ``tests/faults/``. ``signoff run signoff/ufncl.toml`` of 2026-12-19 showed lvs catching each of them, and its faults check took 9 s (12 s in a run with ``--only faults``).
+     - The four ``[[fault]]`` entries of ``signoff/ufncl.toml`` with their patches in ``tests/faults/``. Three are caught by lvs. ``th23_hold1_removed`` changes the source and the schematic alike, so lvs passes and ``spec:th23_hold`` catches it. In the ``signoff run signoff/ufncl.toml`` of 2026-12-19 that first judged the Liberty, the faults check took 12 s.
    * - 5\. Via stacks collide with gate contacts and neighbouring tracks
      - A two-cut mcon stack is 0.53 um long in li1. At the thick-oxide contacted pitch it comes within 0.04 to 0.13 um of the next gate contact's li1, where li.3 needs 0.17 um. An upright stack's met1 pad nearly touches both neighbouring tracks. The plan's constraint graph saw none of this, so TH34w2 and TH24comp would be drawn with violations or routed on a false density.
      - High
@@ -46,12 +46,12 @@ This table lists every finding of the design review and every case found after i
      - The characteriser wrote straight into ``lib/``, so CI replaced the committed Liberty before signoff ran. The check of committed against rebuilt views then compared a file with itself or did not run, and a change that slows TH34w2 by 10 % would land with the old Liberty and the old specify delays.
      - Medium
      - Every generator writes under ``build/``, and ``make views`` copies the results into the committed folders. ``[[rebuilt]]`` entries hold LEF, Verilog, datasheets and the two CI Liberty files to the rebuilt ones. ``make corners`` has its own signoff configuration.
-     - Every generator writes under ``build/``, and ``make views`` copies into ``lef/`` and ``models/``. The ``[[rebuilt]]`` entries in ``signoff/ufncl.toml`` hold the committed LEF and Verilog to the rebuilt ones. Liberty comes with the characteriser, together with the case that changes one committed tt delay by 2 % and expects ``make test`` to fail.
+     - Every generator writes under ``build/``, and ``make views`` copies into ``lef/``, ``verilog/`` and ``lib/``. The ``[[rebuilt]]`` entries in ``signoff/ufncl.toml`` hold the committed LEF, Verilog models, blackboxes and both CI Liberty files to the rebuilt ones, judged by signoff's own rebuilt check. Datasheets are not built yet (``unbuilt:views:datasheets``).
    * - 8\. Characterisation time depends on the step setting
      - A corner needs about 1,700 transient runs. On TH34w2 a corner takes about 4 minutes under ngspice's own step control, 29 minutes with a 5 ps maximum step and 134 minutes with a 1 ps step, which is past CI's limit. Loading the models through ``.lib`` takes 7.9 s, against 0.4 s with direct includes.
      - Medium
      - The plan gives each stage a budget. The decks run under ngspice's step control with stated tolerances and include the corner's model files directly. A one-cell target serves development, and ``make test`` prints the time of each stage.
-     - Comes with the characteriser. ``taskset -c 0,1 make test`` is compared with the budget rows, and a pytest case counts the transient runs in each deck.
+     - ``tests/test_characterise.py`` (``test_transient_runs_per_corner``) counts 1,035 transient runs in each corner's deck against the number that the grid, the side states and the stable states give. ``make test`` prints the characterisation stage's time. The decks run at ``reltol=1e-4`` and ``trtol=1`` with the output step at a fiftieth of each run, and each corner took about 1.5 minutes with the two corners in parallel (row E2).
    * - 9\. Abutment outgrows signoff's 500 junctions
      - Signoff lays N(2N + 1) junctions for N row cells. Four fill widths would give 15 row cells and 465 junctions, and the next release 18 cells and 666 junctions, so 166 junctions would go unchecked on every landing.
      - Medium
@@ -61,7 +61,7 @@ This table lists every finding of the design review and every case found after i
      - The plan compared our figures with the kit's published thick-oxide library. That library is not on this machine, so the comparison would be skipped silently or filled in from nothing.
      - Medium
      - No fix is needed, because the project makes no such comparison. The corners are chosen to match the published ones, and any comparison is made outside the project from published figures.
-     - No test is needed, because nothing in the project reads that library. The corners come with the characteriser.
+     - No test is needed, because nothing in the project reads that library. The characteriser writes ``tt_025C_3v30`` and ``ss_100C_3v00``.
    * - 11\. A bench that runs nothing would pass
      - The full-adder bench prints mismatches and double-rail assertions, and both are bounded at 0. A bench whose handshake never starts prints two zeros and passes.
      - Medium
@@ -70,8 +70,8 @@ This table lists every finding of the design review and every case found after i
    * - R2.1. The TH23 hold row passes a gate without its hold network
      - A TH23 whose hold network is missing still passes the hold row. The floating ZN leaks slowly, so a bench that reads Y nanoseconds later still finds Y near its rail. The hold0 network has the same gap.
      - High
-     - The hold bench, when it is built, pulls ZN towards the wrong rail with about 100 nA for 1 us in every hold state at Y = 0 and at Y = 1. Y must stay within 10 % of its rail.
-     - The bench ``th23_hold`` (``benches/th23_hold.sp``) judges the row, and the fault ``th23_hold1_removed`` (``tests/faults/th23_hold1_removed.patch``) removes the hold1 network from the source and the schematic and must fail ``spec:th23_hold``. The TH23 hold proof is still listed in ``signoff/pending`` (``unbuilt:proof:th23_hold``).
+     - The hold bench pulls ZN towards the wrong rail with 100 nA for 1 us in every hold state at Y = 0 and at Y = 1. Y must stay within 10 % of its rail.
+     - The bench ``th23_hold`` (``benches/th23_hold.sp``) judges the row, and the fault ``th23_hold1_removed`` (``tests/faults/th23_hold1_removed.patch``) removes the hold1 network from the source and the schematic and must fail ``spec:th23_hold``. Both pass in ``signoff run signoff/ufncl.toml``.
    * - R2.2. TH24comp is not a weighted threshold
      - AC + BC + AD + BD cannot be written as a threshold over input weights. The nearest form (threshold 2 with unit weights) also asserts for AB and for CD.
      - High
@@ -172,3 +172,23 @@ This table lists every finding of the design review and every case found after i
      - Low
      - Each CDL carries both, and ``make cells`` checks them against the cell source (ports, direction of each, the name after ``.ENDS``).
      - ``tests/test_cdl.py``.
+   * - E1\. Side states held for 1 ns give fast arcs
+     - The first decks held each side state for 1 ns before the measured edge. signoff's arcs check then found TH34w2's reset from A at ``ss_100C_3v00`` (0.432 ns slew, 0.05 pF) at 2,164 ps against our 2,008 ps (7.2 % short, in the run of 2026-12-19 that first judged our Liberty). The floating nodes of the set and hold networks keep charging for hundreds of ns, so the delay grows with the time spent in the state. With a 1 ns lead the reset also moved by up to 8 % with the inputs asserted before it.
+     - High
+     - Every state is held for 1 us before its measured edge (``lead_ns`` in ``rules/characterisation.toml``). TH34w2's reset at that point then reads 2.22 ns after each of six histories, within 0.1 % of one another, and the tables hold the settled state, which is the slowest.
+     - ``signoff run signoff/ufncl.toml``, whose arcs check passes every item at both corners. A second characterisation with a 15 ns lead gave delays within 2.0 % (tt) and 2.6 % (ss) of the committed tables.
+   * - E2\. One circuit for every cell triples the run time
+     - The plan loaded the kit's models once a corner into one circuit. With all four cells in that circuit, ten TH34w2 transients took 4.6 s against 1.4 s with TH34w2 alone, because ngspice evaluates every device at every step. A corner would take about 7 minutes, past its budget of 5.
+     - Medium
+     - Each cell is a circuit of its own, sourced in turn by the one ngspice session of the corner, so the kit's files load once a cell (0.25 s).
+     - ``tests/test_characterise.py`` (``test_transient_runs_per_corner``) expects one ``source`` a cell in the deck. ``make test`` prints the stage's time.
+   * - E3\. A DC sweep leaves the held branch
+     - Leakage of a held state cannot come from an operating point, which may land on either branch. A DC sweep of TH22's B from 0 V to 3.3 V with A low ended at Y = 3.3 V and passed through a solution at 1.46 V, and a sweep of a forcing resistor flipped the state as well.
+     - Medium
+     - Each state is reached by a transient from every input low (states at Y = 0) or every input high (states at Y = 1), with the inputs that move switched together, and its supply current is read after 1 ms. A transient read 5 to 10 ns after the edge gave 8.5 nA where the settled value is 22 pA.
+     - ``tests/test_characterise.py`` (``test_settled_leakage_equals_operating_point``) compares the settled value with an operating point on the two states that have one solution, within 1 %. signoff's arcs check simulates three leakage states of each cell again.
+   * - E4\. The reader of a session trusted what ngspice printed
+     - A failed ``meas`` in ngspice prints an error and leaves its value out, so a run with a missed edge would shift every later value of its line.
+     - Medium
+     - Each run echoes its values under its own index, and the reader requires every index once with exactly its count of numbers. It also requires Y at 0 before the set edge, at 1 before the reset edge and back at 0 at the end, and every grid point for every arc. Each failure names the cell, the arc and the grid point.
+     - ``tests/test_characterise.py``: a garbled value, a truncated printout, a missing grid point, an output that did not hold, a negative leakage and an extra run each fail.

@@ -227,7 +227,12 @@ def build_session(
 ) -> Session:
     """Every run of every cell at one corner, as one ngspice control script."""
     session = Session(corner, settings)
-    lines = [f"* ufncl_thick characterisation at {corner.name}", ".control", "set noaskquit"]
+    lines = [
+        f"* ufncl_thick characterisation at {corner.name}",
+        f"* Tolerances: {settings.options}, output step a fiftieth of each run, leakage at {settings.leakage_options}",
+        ".control",
+        "set noaskquit",
+    ]
     for behaviour in behaviours:
         circuit = f"{behaviour.cell}.cir"
         session.circuits[circuit] = fixture(behaviour, netlists[behaviour.cell], corner, settings)
