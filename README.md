@@ -6,11 +6,10 @@ ufncl_thick is a library of thick-oxide NULL convention logic (NCL) threshold ga
 
 | command | what it does |
 |---|---|
-| `make` | builds the library under `build/`: GDS, Magic .mag, LEF and a figure report for each cell |
-| `make verilog` | writes each cell's Verilog model and blackbox into `build/verilog/`, with specify delays from the typical Liberty `build/lib/ufncl_thick__tt_025C_3v30.lib` |
-| `make test` | runs pytest, rebuilds every cell and its Verilog views and runs `signoff run signoff/ufncl.toml`, with the time of each stage, then prints `signoff/pending` |
+| `make` | builds the library under `build/`: GDS, Magic .mag, LEF and a figure report for each cell, the Liberty of both CI corners and the Verilog views |
+| `make test` | runs pytest, rebuilds every cell, characterises both CI corners, writes the Verilog views and runs `signoff run signoff/ufncl.toml`, with the time of each stage, then prints `signoff/pending` |
 
-`make views` copies the built LEF, Verilog models and blackboxes over the committed copies in `lef/` and `verilog/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
+The steps can also be run alone. `make cells` draws the cells, `make characterise` extracts them with `signoff extract` and characterises both corners in parallel, `make characterise CELL=ufncl_th22_1` characterises one cell at the typical corner into `build/char/tt_025C_3v30/partial.lib`, and `make verilog` writes each cell's Verilog model and blackbox into `build/verilog/`. `make views` copies the built LEF, Liberty, Verilog models and blackboxes over the committed copies in `lef/`, `lib/` and `verilog/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
 
 ## Sign-off
 
@@ -38,6 +37,34 @@ Each device is drawn at its row's W (0.84 um N, 1.26 um P) and at L = 0.5 um. Th
 
 Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gate pitch of 0.96 um. A pin is every li1 and met1 shape of its net, and the LEF lists those under its PIN and only other nets' shapes under OBS. The rails are pins on met1, and their li1 is an obstruction. Each pin offers at least two landing places on the vertical tracks, either on its met1 with room for a via from met2 or on its li1 with room for an mcon and its met1 pad. A pin that is wired within one column (an inverter's input) gets li1 over a row with two such places kept free while the channel is routed.
 
+## Characterisation
+
+`python3 -m ufncl.characterise --corner NAME` writes one ngspice deck for the corner and runs it as one session (`ngspice -b`, one thread). The deck sources a fixture circuit for each logic cell in turn. Each circuit includes the corner's model files from the kit's `libs.tech/combined` directly and the netlist that `signoff extract` wrote (`build/extracted/<cell>.spice`). The corners come from `signoff/ufncl.limits.toml`, and the grid, thresholds, tolerances and timeline from `rules/characterisation.toml`.
+
+| measurement | how |
+|---|---|
+| set arc | the side inputs rise and are held for 1 us, then the input that completes the threshold rises |
+| reset arc | in the same run the side inputs fall, Y holds for 1 us, then that input falls last |
+| delay and slew | from a straight ramp, delays at 50 % of VDD and slews from 20 % to 80 % |
+| energy | supply charge over the window times VDD, less the cell's mean leakage and, for Y rising, the load's CV² |
+| pin capacitance | charge over swing of the pin's source, rising and falling alone with the other inputs low |
+| leakage | each input vector with each value of Y that it can hold, reached from all inputs low or all high and read after 1 ms |
+
+A set arc runs from every input with every side state that lets exactly that input complete the threshold. At each grid point the timing group of a pin holds the side state with the longest delay, so no `when` is written. The grid is six input slews (0.026 to 2.5 ns) by five loads (0.001 to 0.05 pF) at both corners. Each state-holding output is modelled by a `statetable` with the internal node `IQ`, and the tap appears with its area and supply pins only. The tables come from states that have settled for 1 us, because the floating nodes of the networks keep charging for hundreds of ns and a 1 ns hold made TH34w2's reset 12 % faster at the slow corner (review row E1).
+
+| cell | corner | set delay (ns) | reset delay (ns) | set energy (pJ) | reset energy (pJ) | pin capacitance (fF) |
+|---|---|---|---|---|---|---|
+| `ufncl_th22_1` | `tt_025C_3v30` | 0.365 to 0.376 | 0.428 to 0.430 | 0.064 to 0.078 | 0.168 to 0.176 | A 7.0, B 7.9 |
+| `ufncl_th22_1` | `ss_100C_3v00` | 0.518 to 0.529 | 0.600 to 0.602 | 0.055 to 0.066 | 0.139 to 0.145 | A 6.9, B 7.9 |
+| `ufncl_th23_1` | `tt_025C_3v30` | 0.469 to 0.507 | 0.667 to 0.707 | 0.073 to 0.101 | 0.224 to 0.232 | A 10.8, B 11.5, C 11.8 |
+| `ufncl_th23_1` | `ss_100C_3v00` | 0.674 to 0.722 | 0.950 to 1.011 | 0.063 to 0.085 | 0.183 to 0.191 | A 10.6, B 11.3, C 11.6 |
+| `ufncl_th34w2_1` | `tt_025C_3v30` | 0.586 to 0.842 | 0.962 to 1.156 | 0.082 to 0.095 | 0.355 to 0.402 | A 7.8, B 11.1, C 10.3, D 10.8 |
+| `ufncl_th34w2_1` | `ss_100C_3v00` | 0.842 to 1.244 | 1.405 to 1.664 | 0.069 to 0.081 | 0.289 to 0.326 | A 7.7, B 11.0, C 10.3, D 10.7 |
+| `ufncl_th24comp_1` | `tt_025C_3v30` | 0.519 to 0.585 | 0.736 to 0.868 | 0.091 to 0.105 | 0.203 to 0.235 | A 7.2, B 6.7, C 7.5, D 8.1 |
+| `ufncl_th24comp_1` | `ss_100C_3v00` | 0.745 to 0.844 | 1.065 to 1.262 | 0.076 to 0.089 | 0.167 to 0.194 | A 7.2, B 6.7, C 7.4, D 8.0 |
+
+Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range over the cell's input pins, and the capacitance is the mean of rise and fall. They come from `build/char/<corner>/results.json` of the `make characterise` stage of `.ci/run` on a clean clone of this change, run on two cores (`taskset -c 0,1`). There the two corners ran in parallel in 87 s (typical) and 84 s (slow) of a 94 s stage, and each deck held 1,035 transient runs, 62 of them for leakage states. The liberty, arcs and logic checks of signoff passed for every logic cell at both corners in the same run.
+
 ## Verilog views
 
 | file | contents |
@@ -49,7 +76,18 @@ Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gat
 
 ## Planted faults
 
-`signoff/ufncl.toml` lists the specification's three faults. Each is a patch whose first lines say that it is a deliberate test bug, and signoff remakes the copy's GDS with `make cells` before it judges it. All three are caught by lvs: `th34w2_weight_swap` (A and B exchanged in the TH34w2 source), `th24comp_ac_swap` (A and C exchanged in the TH24comp source) and `contacts_removed` (every contact of TH22's N-row ZN node left out). In three runs of `.ci/run` on clean clones of this change, the faults check took 11 to 12 s of a signoff stage of 35 to 43 s. Removing one of the two contacts of that node changes no signoff result (review row D3). `tests/cases/yield/one_contact_th22.patch` keeps that case for the yield checker.
+`signoff/ufncl.toml` lists the specification's four faults. Each is a patch whose first lines say that it is a deliberate test bug, and signoff remakes the copy's GDS with `make cells` before it judges it. Three are caught by lvs: `th34w2_weight_swap` (A and B exchanged in the TH34w2 source), `th24comp_ac_swap` (A and C exchanged in the TH24comp source) and `contacts_removed` (every contact of TH22's N-row ZN node left out). `th23_hold1_removed` takes the hold1 network out of the TH23 source and schematic alike, so lvs still passes, and the `th23_hold` bench catches it. In that run of `.ci/run` the faults check took 25 s of a signoff stage of 70 s. Removing one of the two contacts of TH22's N-row ZN node changes no signoff result (review row D3). `tests/cases/yield/one_contact_th22.patch` keeps that case for the yield checker.
+
+## TH23 hold bench
+
+`benches/th23_hold.sp` judges the locked row `th23_hold`. It steps TH23 through every hold state at Y = 0 (one input asserted from NULL) and at Y = 1 (two inputs asserted, then one dropped), and in each it pulls ZN towards the wrong rail with 100 nA for 1 us. `hold_ratio` is the worst of Y/VDD at Y = 1 and 1 - Y/VDD at Y = 0 at the end of each pull, and it must be at least 0.9. HOLD_| `ufncl_th22_1` | `tt_025C_3v30` | 0.365 to 0.376 | 0.428 to 0.430 | 0.064 to 0.078 | 0.168 to 0.176 | A 7.0, B 7.9 |
+| `ufncl_th22_1` | `ss_100C_3v00` | 0.518 to 0.529 | 0.600 to 0.602 | 0.055 to 0.066 | 0.139 to 0.145 | A 6.9, B 7.9 |
+| `ufncl_th23_1` | `tt_025C_3v30` | 0.469 to 0.507 | 0.667 to 0.707 | 0.073 to 0.101 | 0.224 to 0.232 | A 10.8, B 11.5, C 11.8 |
+| `ufncl_th23_1` | `ss_100C_3v00` | 0.674 to 0.722 | 0.950 to 1.011 | 0.063 to 0.085 | 0.183 to 0.191 | A 10.6, B 11.3, C 11.6 |
+| `ufncl_th34w2_1` | `tt_025C_3v30` | 0.586 to 0.842 | 0.962 to 1.156 | 0.082 to 0.095 | 0.355 to 0.402 | A 7.8, B 11.1, C 10.3, D 10.8 |
+| `ufncl_th34w2_1` | `ss_100C_3v00` | 0.842 to 1.244 | 1.405 to 1.664 | 0.069 to 0.081 | 0.289 to 0.326 | A 7.7, B 11.0, C 10.3, D 10.7 |
+| `ufncl_th24comp_1` | `tt_025C_3v30` | 0.519 to 0.585 | 0.736 to 0.868 | 0.091 to 0.105 | 0.203 to 0.235 | A 7.2, B 6.7, C 7.5, D 8.1 |
+| `ufncl_th24comp_1` | `ss_100C_3v00` | 0.745 to 0.844 | 1.065 to 1.262 | 0.076 to 0.089 | 0.167 to 0.194 | A 7.2, B 6.7, C 7.4, D 8.0 |
 
 ## Layout
 
@@ -62,9 +100,13 @@ Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gat
 | `ufncl/router/channel.py` | left-edge channel router with track windows, a weighted vertical constraint graph, doglegs and a search bounded by a count of tries |
 | `ufncl/wiring.py` | the channel over tracks 1 to 9: track windows, stack forms solved column by column, trunks and pin landing places |
 | `ufncl/assemble.py` | the three steps in turn, then the check of the whole cell with each net's shapes merged |
+| `ufncl/characterise/` | arcs and states from the behaviour tables, the ngspice session of a corner and the reader of its printout |
+| `ufncl/liberty.py` | the Liberty writer |
+| `rules/characterisation.toml` | the characterisation grid, thresholds, tolerances and timeline |
+| `benches/` | the TH23 hold bench |
 | `cells/` | cell sources, hand-written CDL schematics and behaviour tables |
 | `tests/faults/` | the specification's planted faults, each a patch that `signoff run` applies to a copy before `make cells` |
-| `lef/`, `verilog/` | committed LEF and Verilog views, each generated and copied by `make views` |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, each generated and copied by `make views` |
 | `doc/design_review.rst` | the project's review table |
 
 ## Packages
