@@ -99,27 +99,19 @@ def header(corner: Corner, settings: Settings, source: str) -> list[str]:
         _attribute("default_inout_pin_cap", "0", 1),
         _attribute("default_fanout_load", "1", 1),
     ]
-    body += _group(
-        "lu_table_template", '"delay_template"',
-        [
-            _attribute("variable_1", "input_net_transition", 2),
-            _attribute("variable_2", "total_output_net_capacitance", 2),
-            f'{INDENT * 2}index_1 ("{_list(settings.slews_ns)}");',
-            f'{INDENT * 2}index_2 ("{_list(settings.loads_pf)}");',
-        ],
-        1,
-    )
-    body += _group(
-        "power_lut_template", '"energy_template"',
-        [
-            _attribute("variable_1", "input_transition_time", 2),
-            _attribute("variable_2", "total_output_net_capacitance", 2),
-            f'{INDENT * 2}index_1 ("{_list(settings.slews_ns)}");',
-            f'{INDENT * 2}index_2 ("{_list(settings.loads_pf)}");',
-        ],
-        1,
-    )
+    body += _template("lu_table_template", "delay_template", "input_net_transition", settings)
+    body += _template("power_lut_template", "energy_template", "input_transition_time", settings)
     return lines + body
+
+
+def _template(kind: str, name: str, slew_variable: str, settings: Settings) -> list[str]:
+    body = [
+        _attribute("variable_1", slew_variable, 2),
+        _attribute("variable_2", "total_output_net_capacitance", 2),
+        f'{INDENT * 2}index_1 ("{_list(settings.slews_ns)}");',
+        f'{INDENT * 2}index_2 ("{_list(settings.loads_pf)}");',
+    ]
+    return _group(kind, f'"{name}"', body, 1)
 
 
 def statetable_rows(behaviour: Behaviour) -> list[str]:

@@ -33,7 +33,6 @@ class CapacitanceRun:
     cell: str
     pin: str
     output: str
-    side: tuple[str, ...]
     output_switches: bool
 
 
@@ -95,7 +94,7 @@ def capacitance_runs(behaviour: Behaviour) -> list[CapacitanceRun]:
     """One run a pin, with the other inputs deasserted."""
     output = _require_threshold(behaviour)
     return [
-        CapacitanceRun(behaviour.cell, pin, output, (), behaviour.sets(_vector(behaviour, (pin,))))
+        CapacitanceRun(behaviour.cell, pin, output, behaviour.sets(_vector(behaviour, (pin,))))
         for pin in behaviour.inputs
     ]
 

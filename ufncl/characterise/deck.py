@@ -44,7 +44,7 @@ class Session:
     corner: Corner
     settings: Settings
     timings: list[Timing] = field(default_factory=list)
-    capacitances: list[tuple[CapacitanceRun, float, float]] = field(default_factory=list)
+    capacitances: list[CapacitanceRun] = field(default_factory=list)
     leakages: list[StableState] = field(default_factory=list)
     lines: list[str] = field(default_factory=list)
     circuits: dict[str, str] = field(default_factory=dict)
@@ -245,7 +245,7 @@ def build_session(
                     session.timings.append(timing)
         for run in capacitance_runs(behaviour):
             lines += capacitance_lines(behaviour, run, len(session.capacitances), corner, settings)
-            session.capacitances.append((run, settings.capacitance_slew_ns, settings.loads_pf[0]))
+            session.capacitances.append(run)
         lines.append(f"option {settings.leakage_options}")
         for state in stable_states(behaviour):
             lines += leakage_lines(behaviour, state, len(session.leakages), corner, settings)

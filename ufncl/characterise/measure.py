@@ -59,7 +59,7 @@ def _describe(session: Session, kind: str, index: int) -> str:
             f"at slew {timing.slew_ns} ns, load {timing.load_pf} pF"
         )
     if kind == "capacitance":
-        run = session.capacitances[index][0]
+        run = session.capacitances[index]
         return f"{run.cell} capacitance of {run.pin}"
     state = session.leakages[index]
     return f"{state.cell} leakage state {state.when()}"
@@ -130,7 +130,7 @@ def collect(text: str, session: Session) -> dict[str, CellResults]:
             raise MeasurementError(f"{where}: the supply takes in {-power:.3g} W")
         results.setdefault(state.cell, CellResults(state.cell)).leakage.append((state.when(), power))
 
-    for index, (run, _slew, _load) in enumerate(session.capacitances):
+    for index, run in enumerate(session.capacitances):
         value = values["capacitance"][index]
         where = _describe(session, "capacitance", index)
         if not run.output_switches and value["y_end"] > settled:
