@@ -292,3 +292,18 @@ def test_settled_leakage_equals_operating_point(tmp_path):
     for index in settled:
         assert settled[index] < 0
         assert settled[index] == pytest.approx(operating[index], rel=0.01)
+
+
+def test_written_liberty_reads_back_into_specify(tmp_path):
+    from ufncl import libread
+    from ufncl.verilog import read_delays
+
+    session = session_for(["ufncl_th22_1"])
+    results = measure.collect(fake_output(session), session)
+    entries = [(behaviour("ufncl_th22_1"), 29.304, results["ufncl_th22_1"])]
+    path = tmp_path / "written.lib"
+    path.write_text(library_text(session.corner, session.settings, entries, "test tables"))
+    delays = read_delays(behaviour("ufncl_th22_1"), libread.load(path))
+    # Slew 0.072 ns is row 1 and load 0.01 pF column 2: set 0.1 ns x 2 x 3, reset twice that
+    for arc in delays.arcs:
+        assert (arc.rise, arc.fall) == (pytest.approx(0.6), pytest.approx(1.2))

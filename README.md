@@ -63,7 +63,7 @@ A set arc runs from every input with every side state that lets exactly that inp
 | `ufncl_th24comp_1` | `tt_025C_3v30` | 0.519 to 0.585 | 0.736 to 0.868 | 0.091 to 0.105 | 0.203 to 0.235 | A 7.2, B 6.7, C 7.5, D 8.1 |
 | `ufncl_th24comp_1` | `ss_100C_3v00` | 0.745 to 0.844 | 1.065 to 1.262 | 0.076 to 0.089 | 0.167 to 0.194 | A 7.2, B 6.7, C 7.4, D 8.0 |
 
-Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range over the cell's input pins, and the capacitance is the mean of rise and fall. They come from `build/char/<corner>/results.json` of the `make characterise` stage of `.ci/run` on a clean clone of this change, run on two cores (`taskset -c 0,1`). There the two corners ran in parallel in 87 s (typical) and 84 s (slow) of a 94 s stage, and each deck held 1,035 transient runs, 62 of them for leakage states. The liberty, arcs and logic checks of signoff passed for every logic cell at both corners in the same run.
+Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range over the cell's input pins, and the capacitance is the mean of rise and fall. They come from `build/char/<corner>/results.json` of the `make characterise` stage of `.ci/run` on a clean clone of this change, run on two cores (`taskset -c 0,1`). Each deck held 1,035 transient runs, 62 of them for leakage states. In the two clean-clone runs made for this change the two corners ran in parallel in 87 and 91 s (typical) and 84 and 89 s (slow), within a stage of 94 and 98 s, and the figures were the same in both. The liberty, arcs and logic checks of signoff passed for every logic cell at both corners in the same run.
 
 ## Verilog views
 
@@ -76,7 +76,7 @@ Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range
 
 ## Planted faults
 
-`signoff/ufncl.toml` lists the specification's four faults. Each is a patch whose first lines say that it is a deliberate test bug, and signoff remakes the copy's GDS with `make cells` before it judges it. Three are caught by lvs: `th34w2_weight_swap` (A and B exchanged in the TH34w2 source), `th24comp_ac_swap` (A and C exchanged in the TH24comp source) and `contacts_removed` (every contact of TH22's N-row ZN node left out). `th23_hold1_removed` takes the hold1 network out of the TH23 source and schematic alike, so lvs still passes, and the `th23_hold` bench catches it. In that run of `.ci/run` the faults check took 25 s of a signoff stage of 70 s. Removing one of the two contacts of TH22's N-row ZN node changes no signoff result (review row D3). `tests/cases/yield/one_contact_th22.patch` keeps that case for the yield checker.
+`signoff/ufncl.toml` lists the specification's four faults. Each is a patch whose first lines say that it is a deliberate test bug, and signoff remakes the copy's GDS with `make cells` before it judges it. Three are caught by lvs: `th34w2_weight_swap` (A and B exchanged in the TH34w2 source), `th24comp_ac_swap` (A and C exchanged in the TH24comp source) and `contacts_removed` (every contact of TH22's N-row ZN node left out). `th23_hold1_removed` takes the hold1 network out of the TH23 source and schematic alike, so lvs still passes, and the `th23_hold` bench catches it. In those two runs of `.ci/run` the faults check took 25 and 24 s of a signoff stage of 70 and 72 s. Removing one of the two contacts of TH22's N-row ZN node changes no signoff result (review row D3). `tests/cases/yield/one_contact_th22.patch` keeps that case for the yield checker.
 
 ## TH23 hold bench
 
