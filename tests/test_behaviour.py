@@ -196,3 +196,10 @@ def test_truth_rows_count_in_binary_order():
         ((1, 0), 0, 1),
         ((1, 1), 1, 1),
     ]
+
+
+def test_next_or_hold_of_th23():
+    gate = load(CELLS / "ufncl_th23_1.behaviour.toml")
+    assert gate.next_or_hold({"A": 0, "B": 0, "C": 0}) == 0
+    assert gate.next_or_hold({"A": 1, "B": 0, "C": 0}) is None
+    assert gate.next_or_hold({"A": 1, "B": 0, "C": 1}) == 1

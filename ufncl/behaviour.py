@@ -206,6 +206,11 @@ class Behaviour:
             return 0
         return state
 
+    def next_or_hold(self, vector: dict[str, int]) -> int | None:
+        """Next output of a threshold gate, or None where it keeps its state."""
+        from_0, from_1 = self.next_state(vector, 0), self.next_state(vector, 1)
+        return from_0 if from_0 == from_1 else None
+
     def evaluate(self, vector: dict[str, int]) -> dict[str, int]:
         """Outputs of a combinational cell."""
         self._require("combinational")

@@ -119,13 +119,7 @@ def statetable_rows(behaviour: Behaviour) -> list[str]:
     rows = []
     for vector in behaviour.vectors():
         levels = " ".join("H" if vector[name] else "L" for name in behaviour.inputs)
-        from_0, from_1 = behaviour.next_state(vector, 0), behaviour.next_state(vector, 1)
-        if from_0 == from_1:
-            next_value = "H" if from_0 else "L"
-        elif (from_0, from_1) == (0, 1):
-            next_value = "N"
-        else:
-            raise ValueError(f"{behaviour.cell}: state inverts for {vector}")
+        next_value = {None: "N", 0: "L", 1: "H"}[behaviour.next_or_hold(vector)]
         rows.append(f"{levels} : - : {next_value}")
     return rows
 

@@ -19,7 +19,6 @@ from ufncl.behaviour import (
     Not,
     Or,
     load,
-    truth_rows,
 )
 
 INDENT = "    "
@@ -119,16 +118,10 @@ def _state_primitive(behaviour: Behaviour) -> list[str]:
         f"{INDENT}table",
         f"{INDENT}// {' '.join(inputs)} : {output} : next",
     ]
-    for row in truth_rows(behaviour):
-        from_0 = row.next_from_0[output]
-        from_1 = row.next_from_1[output]
-        if from_0 == from_1:
-            next_value = str(from_0)
-        elif (from_0, from_1) == (0, 1):
-            next_value = "-"
-        else:
-            raise ValueError(f"{behaviour.cell}: state inverts for {row.vector}")
-        values = " ".join(str(value) for value in row.vector.values())
+    for vector in behaviour.vectors():
+        following = behaviour.next_or_hold(vector)
+        next_value = "-" if following is None else str(following)
+        values = " ".join(str(value) for value in vector.values())
         lines.append(f"{INDENT}   {values} : ? : {next_value} ;")
     lines.append(f"{INDENT}// unknown inputs, {output} decided")
     for values, state, next_value in _unknown_rows(behaviour):

@@ -140,14 +140,14 @@ def collect(text: str, session: Session) -> dict[str, CellResults]:
             raise MeasurementError(f"{where}: charge over swing is {rise:.3g} F rising, {fall:.3g} F falling")
         results.setdefault(run.cell, CellResults(run.cell)).capacitance[run.pin] = (rise, fall)
 
-    grouped: dict[tuple[str, str], dict[tuple[int, int], list[ArcPoint]]] = {}
+    grouped: dict[tuple[str, str, str], dict[tuple[int, int], list[ArcPoint]]] = {}
     for index, timing in enumerate(session.timings):
         point = _arc_point(session, timing, values["arc"][index], results, _describe(session, "arc", index))
-        key = (timing.run.cell, timing.run.pin)
+        key = (timing.run.cell, timing.run.pin, timing.run.output)
         grouped.setdefault(key, {}).setdefault((timing.point.slew_index, timing.point.load_index), []).append(point)
 
     slews, loads = len(session.settings.slews_ns), len(session.settings.loads_pf)
-    for (cell, pin), by_point in grouped.items():
+    for (cell, pin, output), by_point in grouped.items():
         for s in range(slews):
             for l in range(loads):
                 if (s, l) not in by_point:
@@ -155,7 +155,6 @@ def collect(text: str, session: Session) -> dict[str, CellResults]:
                         f"{cell} arc {pin}: the deck has no run at slew {session.settings.slews_ns[s]} ns, "
                         f"load {session.settings.loads_pf[l]} pF"
                     )
-        output = next(t.run.output for t in session.timings if t.run.cell == cell and t.run.pin == pin)
         set_points = [[slowest(by_point[(s, l)], "set_delay") for l in range(loads)] for s in range(slews)]
         reset_points = [[slowest(by_point[(s, l)], "reset_delay") for l in range(loads)] for s in range(slews)]
         results[cell].pins[pin] = PinTables(pin, output, set_points, reset_points)
