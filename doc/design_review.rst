@@ -51,7 +51,7 @@ This table lists every finding of the design review and every case found after i
      - A corner needs about 1,700 transient runs. On TH34w2 a corner takes about 4 minutes under ngspice's own step control, 29 minutes with a 5 ps maximum step and 134 minutes with a 1 ps step, which is past CI's limit. Loading the models through ``.lib`` takes 7.9 s, against 0.4 s with direct includes.
      - Medium
      - The plan gives each stage a budget. The decks run under ngspice's step control with stated tolerances and include the corner's model files directly. A one-cell target serves development, and ``make test`` prints the time of each stage.
-     - ``tests/test_characterise.py`` (``test_transient_runs_per_corner``) counts 1,035 transient runs in each corner's deck against the number that the grid, the side states and the stable states give. ``make test`` prints the characterisation stage's time. The decks run at ``reltol=1e-4`` and ``trtol=1`` with the output step at a fiftieth of each run, and each corner took about 1.5 minutes with the two corners in parallel (row E2).
+     - ``tests/test_characterise.py`` (``test_transient_runs_per_corner``) counts 1,035 transient runs in each corner's deck against the number that the grid, the side states and the stable states give. ``make test`` prints the characterisation stage's time. The decks run at ``reltol=1e-4`` and ``trtol=1`` with the output step at a fiftieth of each run, and each corner took 80 to 93 s, with the two corners in parallel on two cores, in the four clean-clone runs of ``.ci/run`` made for this change (row E2).
    * - 9\. Abutment outgrows signoff's 500 junctions
      - Signoff lays N(2N + 1) junctions for N row cells. Four fill widths would give 15 row cells and 465 junctions, and the next release 18 cells and 666 junctions, so 166 junctions would go unchecked on every landing.
      - Medium
@@ -178,7 +178,7 @@ This table lists every finding of the design review and every case found after i
      - Every state is held for 1 us before its measured edge (``lead_ns`` in ``rules/characterisation.toml``). TH34w2's reset at that point then reads 2.22 ns after each of six histories, within 0.1 % of one another, and the tables hold the settled state, which is the slowest.
      - ``signoff run signoff/ufncl.toml``, whose arcs check passes every item at both corners. A second characterisation with a 15 ns lead gave delays within 2.0 % (tt) and 2.6 % (ss) of the committed tables.
    * - E2\. One circuit for every cell triples the run time
-     - The plan loaded the kit's models once a corner into one circuit. With all four cells in that circuit, ten TH34w2 transients took 4.6 s against 1.4 s with TH34w2 alone, because ngspice evaluates every device at every step. A corner would take about 7 minutes, past its budget of 5.
+     - The plan loaded the kit's models once a corner into one circuit. In a trial deck run on 2026-12-19 with all four cells in that circuit, ten TH34w2 transients took 4.6 s against 1.4 s with TH34w2 alone, because ngspice evaluates every device at every step. A corner would take about 7 minutes, past its budget of 5.
      - Medium
      - Each cell is a circuit of its own, sourced in turn by the one ngspice session of the corner, so the kit's files load once a cell (0.25 s).
      - ``tests/test_characterise.py`` (``test_transient_runs_per_corner``) expects one ``source`` a cell in the deck. ``make test`` prints the stage's time.
