@@ -1,62 +1,85 @@
 # ufncl_thick: thick-oxide NCL threshold-gate cells for SKY130
 SHELL := /bin/bash
 PYTHON ?= python3
-MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = $(basename $(notdir $(filter-out %.behaviour.toml,$(wildcard cells/ufncl_*.toml))))
+SIGNOFF ?= signoff
+SOURCES = $(filter-out %.behaviour.toml,$(wildcard cells/ufncl_*.toml))
+CELLS = $(basename $(notdir $(SOURCES)))
 LOGIC_CELLS = $(patsubst cells/%.behaviour.toml,%,$(shell grep -L '^function = "none"' cells/ufncl_*.behaviour.toml))
 CORNERS = tt_025C_3v30 ss_100C_3v00
+
+STAMP = build/cells.done
+GDS = $(CELLS:%=build/gds/%.gds)
+LEF = $(CELLS:%=build/lef/%.lef)
+REPORTS = $(CELLS:%=build/reports/%.json)
+EXTRACTED = $(LOGIC_CELLS:%=build/extracted/%.spice)
+LIBERTY = $(CORNERS:%=build/lib/ufncl_thick__%.lib)
 TT_LIBERTY = build/lib/ufncl_thick__tt_025C_3v30.lib
+VERILOG = $(CELLS:%=build/verilog/%.v) $(CELLS:%=build/verilog/%.blackbox.v)
 
-.PHONY: all cells extract characterise verilog views signoff pytest test clean
+# What each step reads
+LAYOUT_INPUTS = $(SOURCES) $(wildcard cells/ufncl_*.cdl) rules/sky130_thick.toml \
+  $(wildcard ufncl/*.py ufncl/primitives/*.py ufncl/router/*.py)
+CHARACTERISER = $(wildcard cells/ufncl_*) rules/characterisation.toml signoff/ufncl.limits.toml \
+  $(wildcard ufncl/characterise/*.py) ufncl/liberty.py ufncl/behaviour.py
+VERILOG_INPUTS = $(wildcard cells/ufncl_*.behaviour.toml) ufncl/verilog.py ufncl/libread.py ufncl/behaviour.py
 
-all: cells characterise verilog
+.PHONY: all cells extract characterise corners verilog views signoff pytest test clean
+.DELETE_ON_ERROR:
 
-# GDS, LEF and figures under build/, then .mag read back by Magic
+all: $(STAMP) $(LIBERTY) $(VERILOG)
+
+# GDS, LEF, figures and .mag under build/. `make cells` always draws; the other steps draw only after a change.
 cells:
 	$(PYTHON) -m ufncl.build
-	mkdir -p build/mag
-	cd build/mag && for cell in $(CELLS); do \
-	  printf 'gds read ../gds/%s.gds\nload %s\nsave %s\nquit -noprompt\n' $$cell $$cell $$cell > $$cell.tcl; \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) $$cell.tcl > $$cell.magic.log 2>&1 || exit 1; \
-	  test -s $$cell.mag || { echo "Magic wrote no $$cell.mag"; exit 1; }; \
-	done
 
-# Netlists that signoff simulates, then the Liberty of each CI corner, the corners in parallel
-extract: cells
-	signoff extract signoff/ufncl.toml $(LOGIC_CELLS)
+$(STAMP): $(LAYOUT_INPUTS)
+	$(PYTHON) -m ufncl.build
 
-characterise: extract
+# The build rewrites a view only when its bytes change, so an unchanged cell is not extracted again.
+$(GDS) $(LEF) $(REPORTS): $(STAMP) ;
+
+# Netlists that signoff simulates
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(LOGIC_CELLS:%=cells/%.cdl) signoff/ufncl.toml
+	rm -f $(EXTRACTED)
+	$(SIGNOFF) extract signoff/ufncl.toml $(LOGIC_CELLS)
+
+# Liberty of each CI corner, the corners in parallel
+characterise: $(EXTRACTED)
 ifdef CELL
 	$(PYTHON) -m ufncl.characterise --corner $(firstword $(CORNERS)) --cell $(CELL)
 else
-	$(MAKE) --no-print-directory -j2 $(addprefix corner-,$(CORNERS))
+	$(MAKE) --no-print-directory -j2 corners
 endif
 
-corner-%:
+corners: $(LIBERTY)
+
+build/lib/ufncl_thick__%.lib: $(EXTRACTED) $(REPORTS) $(CHARACTERISER)
 	$(PYTHON) -m ufncl.characterise --corner $*
 
-$(TT_LIBERTY):
-	$(MAKE) --no-print-directory characterise
-
 # Verilog models and blackboxes, with specify delays from the typical Liberty
-verilog: $(TT_LIBERTY)
+verilog: $(VERILOG)
+
+$(VERILOG) &: $(TT_LIBERTY) $(VERILOG_INPUTS)
+	rm -rf build/verilog
 	$(PYTHON) -m ufncl.verilog --liberty $(TT_LIBERTY) --out build/verilog cells/ufncl_*.behaviour.toml
 
 # Copy the built views over the committed ones
-views: cells verilog
+views: $(LEF) $(LIBERTY) $(VERILOG)
 	mkdir -p lef verilog lib
-	cp build/lef/ufncl_*_1.lef lef/
-	cp $(foreach corner,$(CORNERS),build/lib/ufncl_thick__$(corner).lib) lib/
-	cp build/verilog/ufncl_*_1.v build/verilog/ufncl_*_1.blackbox.v verilog/
+	cp $(LEF) lef/
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/
 
-signoff: cells verilog
-	mkdir -p build
-	signoff run signoff/ufncl.toml | tee build/signoff_ufncl.txt; test $${PIPESTATUS[0]} -eq 0
+signoff: $(STAMP) $(LIBERTY) $(VERILOG)
+	$(SIGNOFF) run signoff/ufncl.toml | tee build/signoff_ufncl.txt; test $${PIPESTATUS[0]} -eq 0
 	@tail -n 1 build/signoff_ufncl.txt | grep -q -E '^SIGNOFF (PASS|OPEN)'
 
 pytest:
 	$(PYTHON) -m pytest -q
 
+# Each step runs once: the later stages find the earlier ones' outputs current.
 test:
 	@scripts/stage pytest $(MAKE) --no-print-directory pytest
 	@scripts/stage cells $(MAKE) --no-print-directory cells

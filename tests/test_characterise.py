@@ -1,5 +1,6 @@
 """Tests of the characteriser: arcs, decks, the measurement reader and the Liberty writer."""
 
+import os
 import re
 import shutil
 import subprocess
@@ -9,8 +10,10 @@ import pytest
 
 from ufncl.behaviour import load
 from ufncl.characterise import arcs, deck, measure
+from ufncl.characterise.__main__ import main as characterise_main
 from ufncl.characterise.__main__ import run_ngspice
 from ufncl.characterise.setup import find_corner, load_settings
+from ufncl.files import publish
 from ufncl.liberty import library_text, statetable_rows
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -307,3 +310,90 @@ def test_written_liberty_reads_back_into_specify(tmp_path):
     # Slew 0.072 ns is row 1 and load 0.01 pF column 2: set 0.1 ns x 2 x 3, reset twice that
     for arc in delays.arcs:
         assert (arc.rise, arc.fall) == (pytest.approx(0.6), pytest.approx(1.2))
+
+
+# Outputs of a run that stops part-way
+
+def scratch_root(tmp_path, cells=("ufncl_th22_1",)):
+    """A project folder with the corner list, the settings, the behaviour files and netlists from the hand CDL."""
+    root = tmp_path / "root"
+    for name in ("signoff/ufncl.limits.toml", "rules/characterisation.toml"):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, root / name)
+    (root / "cells").mkdir()
+    (root / "build" / "extracted").mkdir(parents=True)
+    for cell in cells:
+        shutil.copy(CELLS / f"{cell}.behaviour.toml", root / "cells")
+        shutil.copy(CELLS / f"{cell}.cdl", root / "build" / "extracted" / f"{cell}.spice")
+    return root
+
+
+def earlier_outputs(root, corner="tt_025C_3v30"):
+    """A Liberty, a partial Liberty and results as an earlier run left them."""
+    paths = [root / "build" / "lib" / f"ufncl_thick__{corner}.lib", root / "build" / "char" / corner / "results.json",
+             root / "build" / "char" / corner / "partial.lib"]
+    for path in paths:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("from an earlier run\n")
+    return paths
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    folder = tmp_path / "fake"
+    folder.mkdir()
+    (folder / "ngspice").write_text("#!/bin/sh\n" + script)
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize("script, words", [
+    ("echo 'ngspice: the deck stops here'\nexit 1\n", "ngspice stopped with exit code 1"),
+    ("echo 'Circuit: cut short'\nexit 0\n", "no result"),
+])
+def test_failed_run_leaves_no_liberty_or_results(tmp_path, monkeypatch, capsys, script, words):
+    root = scratch_root(tmp_path)
+    liberty, results, partial = earlier_outputs(root)
+    fake_ngspice(tmp_path, monkeypatch, script)
+    assert characterise_main(["--corner", "tt_025C_3v30", "--root", str(root)]) == 1
+    assert words in capsys.readouterr().err
+    assert not liberty.exists() and not results.exists()
+    assert partial.exists()
+
+
+def test_failed_cell_run_leaves_no_partial_liberty_or_results(tmp_path, monkeypatch):
+    root = scratch_root(tmp_path)
+    liberty, results, partial = earlier_outputs(root)
+    fake_ngspice(tmp_path, monkeypatch, "exit 2\n")
+    assert characterise_main(["--corner", "tt_025C_3v30", "--cell", "ufncl_th22_1", "--root", str(root)]) == 1
+    assert not partial.exists() and not results.exists()
+    assert liberty.exists()
+
+
+def test_missing_netlist_leaves_no_liberty(tmp_path):
+    root = scratch_root(tmp_path)
+    (root / "build" / "extracted" / "ufncl_th22_1.spice").unlink()
+    liberty, results, _ = earlier_outputs(root)
+    assert characterise_main(["--corner", "tt_025C_3v30", "--root", str(root)]) == 1
+    assert not liberty.exists() and not results.exists()
+
+
+def test_interrupted_write_leaves_nothing_under_the_real_name(tmp_path, monkeypatch):
+    target = tmp_path / "lib" / "ufncl_thick__tt_025C_3v30.lib"
+
+    def interrupted(source, destination):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(os, "replace", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        publish(target, "library (ufncl_thick) {}\n")
+    assert not target.exists()
+
+
+def test_publish_keeps_unchanged_bytes_and_replaces_changed_ones(tmp_path):
+    target = tmp_path / "view.lef"
+    assert publish(target, "first\n")
+    os.utime(target, (1_000_000_000, 1_000_000_000))
+    assert not publish(target, b"first\n")
+    assert target.stat().st_mtime == 1_000_000_000
+    assert publish(target, "second\n")
+    assert target.read_text() == "second\n"

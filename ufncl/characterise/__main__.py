@@ -15,6 +15,7 @@ from ufncl.behaviour import load
 from ufncl.characterise.deck import build_session, write_session
 from ufncl.characterise.measure import MeasurementError, collect
 from ufncl.characterise.setup import ROOT, find_corner, load_settings
+from ufncl.files import publish
 from ufncl.liberty import library_name, library_text
 
 
@@ -85,12 +86,24 @@ def main(arguments: list[str] | None = None) -> int:
     started = time.monotonic()
     try:
         corner = find_corner(options.corner, root / "signoff" / "ufncl.limits.toml")
+    except ValueError as error:
+        print(f"characterise {options.corner}: {error}", file=sys.stderr)
+        return 1
+    folder = root / "build" / "char" / corner.name
+    if options.cell:
+        target = folder / "partial.lib"
+    else:
+        target = root / "build" / "lib" / f"{library_name(corner)}.lib"
+    results_path = folder / "results.json"
+    # A run that stops part-way must leave nothing that a later step would take as current.
+    for stale in (target, results_path):
+        stale.unlink(missing_ok=True)
+    try:
         settings = load_settings(root / "rules" / "characterisation.toml")
         cells = behaviours(root, options.cell)
         logic = [item for item in cells if item.function != "none"]
         netlists = {item.cell: root / "build" / "extracted" / f"{item.cell}.spice" for item in logic}
         session = build_session(logic, netlists, corner, settings)
-        folder = root / "build" / "char" / corner.name
         deck = write_session(session, folder)
         output = run_ngspice(deck)
         results = collect(output, session)
@@ -100,13 +113,8 @@ def main(arguments: list[str] | None = None) -> int:
         print(f"characterise {options.corner}: {error}", file=sys.stderr)
         return 1
 
-    if options.cell:
-        target = folder / "partial.lib"
-    else:
-        target = root / "build" / "lib" / f"{library_name(corner)}.lib"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(text, encoding="utf-8")
-    (folder / "results.json").write_text(json.dumps(summary(results), indent=1) + "\n", encoding="utf-8")
+    publish(results_path, json.dumps(summary(results), indent=1) + "\n")
+    publish(target, text)
     elapsed = time.monotonic() - started
     print(f"characterise {corner.name}: {session.transient_count} transient runs "
           f"({len(session.leakages)} of them leakage states), {elapsed:.0f} s, wrote {target.relative_to(root)}")

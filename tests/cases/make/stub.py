@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Stand-in for python3 and signoff in Makefile tests: logs each call and writes outputs where the step would.
+
+As the real build does, it leaves a view alone when its bytes would not change. Its layout views carry the
+rule table's text, so a changed rule table changes them.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+log = Path(os.environ["STUB_LOG"])
+arguments = sys.argv[1:]
+with log.open("a") as handle:
+    handle.write(" ".join(arguments) + "\n")
+
+
+def touch(path, extra=""):
+    path = Path(path)
+    text = f"stub output of {' '.join(arguments)}\n{extra}"
+    if path.is_file() and path.read_text() == text:
+        return
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+cells = sorted(path.stem for path in Path("cells").glob("ufncl_*.toml") if not path.name.endswith(".behaviour.toml"))
+if arguments[:2] == ["-m", "ufncl.build"]:
+    rules = Path("rules/sky130_thick.toml").read_text()
+    for name in cells:
+        for folder, suffix in (("gds", "gds"), ("lef", "lef"), ("reports", "json"), ("mag", "mag")):
+            touch(f"build/{folder}/{name}.{suffix}", rules)
+    touch("build/cells.done")
+elif arguments[:2] == ["-m", "ufncl.characterise"]:
+    corner = arguments[arguments.index("--corner") + 1]
+    touch(f"build/lib/ufncl_thick__{corner}.lib")
+elif arguments[:2] == ["-m", "ufncl.verilog"]:
+    out = arguments[arguments.index("--out") + 1]
+    for name in cells:
+        touch(f"{out}/{name}.v")
+        touch(f"{out}/{name}.blackbox.v")
+elif arguments[:1] == ["extract"]:
+    for name in arguments[2:]:
+        touch(f"build/extracted/{name}.spice")
+elif arguments[:1] == ["run"]:
+    print("SIGNOFF OPEN stub")
+elif arguments[:2] != ["-m", "pytest"]:
+    sys.exit(f"stub: unknown call {' '.join(arguments)}")

@@ -1,0 +1,113 @@
+"""The Makefile's steps in a scratch copy, with a stub that logs each call in place of python3 and signoff."""
+
+import os
+import subprocess
+import time
+from pathlib import Path
+
+import pytest
+
+from test_build import copy_project
+
+ROOT = Path(__file__).resolve().parents[1]
+STUB = ROOT / "tests" / "cases" / "make" / "stub.py"
+CORNERS = ("tt_025C_3v30", "ss_100C_3v00")
+
+
+@pytest.fixture
+def project(tmp_path):
+    return copy_project(tmp_path / "project", kept=("ufncl_tap_1", "ufncl_th22_1", "ufncl_th23_1"))
+
+
+def run(project, target):
+    """The calls that one make target made, a line each."""
+    log = project / "calls.log"
+    log.unlink(missing_ok=True)
+    log.touch()
+    result = subprocess.run(["make", "--no-print-directory", target, f"PYTHON={STUB}", f"SIGNOFF={STUB}"], cwd=project,
+                            env=dict(os.environ, STUB_LOG=str(log)), capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return log.read_text().splitlines()
+
+
+def count(calls, words):
+    return sum(1 for call in calls if call.startswith(words))
+
+
+def later(path):
+    """Give a file a time after every output of the build."""
+    moment = time.time() + 100
+    os.utime(path, (moment, moment))
+
+
+def test_make_test_runs_each_step_once(project):
+    calls = run(project, "test")
+    assert count(calls, "-m pytest") == 1
+    assert count(calls, "-m ufncl.build") == 1
+    assert count(calls, "extract") == 1
+    assert sorted(call for call in calls if call.startswith("-m ufncl.characterise")) == \
+        sorted(f"-m ufncl.characterise --corner {corner}" for corner in CORNERS)
+    assert count(calls, "-m ufncl.verilog") == 1
+    assert count(calls, "run signoff/ufncl.toml") == 1
+
+
+def test_make_test_after_make_draws_once_and_characterises_nothing(project):
+    run(project, "all")
+    calls = run(project, "test")
+    assert count(calls, "-m ufncl.build") == 1
+    assert count(calls, "extract") == 0
+    assert count(calls, "-m ufncl.characterise") == 0
+    assert count(calls, "run signoff/ufncl.toml") == 1
+
+
+def test_views_of_a_current_build_only_copy(project):
+    run(project, "all")
+    assert run(project, "views") == []
+
+
+@pytest.mark.parametrize("changed", [
+    "cells/ufncl_th22_1.toml",
+    "cells/ufncl_th22_1.cdl",
+    "cells/ufncl_th23_1.behaviour.toml",
+    "rules/characterisation.toml",
+    "signoff/ufncl.limits.toml",
+    "ufncl/characterise/measure.py",
+    "ufncl/liberty.py",
+    "build/extracted/ufncl_th23_1.spice",
+    "build/reports/ufncl_th22_1.json",
+])
+def test_views_after_a_change_characterise_again(project, changed):
+    run(project, "all")
+    later(project / changed)
+    calls = run(project, "views")
+    assert sorted(call for call in calls if call.startswith("-m ufncl.characterise")) == \
+        sorted(f"-m ufncl.characterise --corner {corner}" for corner in CORNERS)
+    assert (project / "lib" / "ufncl_thick__tt_025C_3v30.lib").read_text().startswith("stub output")
+
+
+@pytest.mark.parametrize("changed", ["README.md", "tests/test_build.py", "ufncl/verilog.py"])
+def test_views_after_an_unrelated_change_do_not_characterise(project, changed):
+    run(project, "all")
+    later(project / changed)
+    assert count(run(project, "views"), "-m ufncl.characterise") == 0
+
+
+def test_touched_rule_table_draws_but_extracts_nothing(project):
+    run(project, "all")
+    later(project / "rules" / "sky130_thick.toml")
+    calls = run(project, "views")
+    assert count(calls, "-m ufncl.build") == 1
+    assert count(calls, "extract") == 0
+    assert count(calls, "-m ufncl.characterise") == 0
+
+
+def test_changed_rule_table_draws_extracts_and_characterises(project):
+    run(project, "all")
+    table = project / "rules" / "sky130_thick.toml"
+    table.write_text(table.read_text() + "# changed\n")
+    later(table)
+    calls = run(project, "views")
+    assert count(calls, "-m ufncl.build") == 1
+    assert count(calls, "extract") == 1
+    assert count(calls, "-m ufncl.characterise") == 2
