@@ -9,6 +9,15 @@ DEFAULT = Path(__file__).resolve().parent.parent / "rules" / "sky130_thick.toml"
 KINDS = {"width", "space", "enclosure", "extension", "area"}
 RULE_KEYS = {"name", "layer", "kind", "kit", "relaxed", "about"}
 GRID = 0.005
+# Every rule the table must hold, in table order
+RULES = (
+    "diff/tap.14", "diff/tap.15a", "diff/tap.3", "diff/tap.15b", "diff/tap.1", "poly.13", "poly.2", "poly.7",
+    "poly.8", "poly.4", "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.11", "licon.14",
+    "licon.9", "licon.4", "npc.1", "npc.4", "li.1", "li.3", "li.5", "li.6", "ct.1", "ct.2", "m1.1", "m1.2", "m1.4",
+    "m1.5", "m1.6", "via.1a", "via.2", "via.4a", "via.5a", "m2.1", "m2.2", "m2.4", "m2.5", "m2.6", "nwell.1",
+    "nwell.8", "diff/tap.17", "diff/tap.16", "diff/tap.20", "diff/tap.19", "nsdm.2", "nsdm.1", "psdm.2", "psdm.1",
+    "nsd.5a", "hvi.1", "hvi.2a", "hvntm.1", "hvntm.2", "hvntm.3",
+)
 
 
 class RuleError(ValueError):
@@ -76,13 +85,16 @@ class Rules:
         self.path = path
 
     def __getitem__(self, name):
-        return self.by_name[name]
+        try:
+            return self.by_name[name]
+        except (KeyError, TypeError):
+            raise RuleError(f"{self.path}: no rule {name!r} in the table") from None
 
     def relaxed(self, name):
-        return self.by_name[name].relaxed
+        return self[name].relaxed
 
     def kit(self, name):
-        return self.by_name[name].kit
+        return self[name].kit
 
     def __iter__(self):
         return iter(self.by_name.values())
@@ -103,7 +115,10 @@ def _rule(entry, index, path):
     if missing := RULE_KEYS - set(entry):
         raise RuleError(f"{where}: missing keys {sorted(missing)}")
     where = f"{path}: rule {entry['name']}"
-    if entry["kind"] not in KINDS:
+    for key in ("name", "layer", "about"):
+        if not isinstance(entry[key], str) or not entry[key]:
+            raise RuleError(f"{where}: {key} must be a non-empty string")
+    if not isinstance(entry["kind"], str) or entry["kind"] not in KINDS:
         raise RuleError(f"{where}: unknown kind {entry['kind']!r}")
     kit, relaxed = _number(entry["kit"], where), _number(entry["relaxed"], where)
     if kit <= 0:
@@ -114,9 +129,6 @@ def _rule(entry, index, path):
         for value in (kit, relaxed):
             if abs(value / GRID - round(value / GRID)) > 1e-6:
                 raise RuleError(f"{where}: {value} is off the {GRID} um grid")
-    for key in ("name", "layer", "about"):
-        if not isinstance(entry[key], str) or not entry[key]:
-            raise RuleError(f"{where}: {key} must be a non-empty string")
     return Rule(entry["name"], entry["layer"], entry["kind"], kit, relaxed, entry["about"])
 
 
@@ -194,9 +206,11 @@ def template_faults(rules, template):
 def load(path=DEFAULT):
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_bytes().decode("utf-8")
     except OSError as error:
         raise RuleError(f"cannot read the rule table {path}: {error.strerror}") from error
+    except UnicodeDecodeError as error:
+        raise RuleError(f"{path}: not UTF-8 text: {error.reason} at byte {error.start}") from error
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -207,8 +221,13 @@ def load(path=DEFAULT):
     if not isinstance(entries, list) or not entries:
         raise RuleError(f"{path}: no [[rule]] entries")
     rules = [_rule(entry, index, path) for index, entry in enumerate(entries)]
-    if len({rule.name for rule in rules}) != len(rules):
-        raise RuleError(f"{path}: a rule name is given twice")
+    names = [rule.name for rule in rules]
+    if twice := sorted({name for name in names if names.count(name) > 1}):
+        raise RuleError(f"{path}: rule {', '.join(twice)} given twice")
+    if missing := [name for name in RULES if name not in names]:
+        raise RuleError(f"{path}: missing rule {', '.join(missing)}")
+    if unknown := [name for name in names if name not in RULES]:
+        raise RuleError(f"{path}: unknown rule {', '.join(unknown)}, which is not in rules.RULES")
     table = Rules(rules, _template(data.get("template"), path), path)
     if faults := template_faults(table, table.template):
         raise RuleError(f"{path}: template breaks the rules: " + "; ".join(faults))
