@@ -12,9 +12,11 @@ def check(path, source):
     right after it that gives each port its direction, and a .ENDS that names the cell."""
     path = Path(path)
     try:
-        lines = [line.strip() for line in path.read_text().splitlines()]
+        lines = [line.strip() for line in path.read_bytes().decode("utf-8").splitlines()]
     except OSError as error:
         raise CdlError(f"cannot read the schematic {path}: {error.strerror}") from error
+    except UnicodeDecodeError as error:
+        raise CdlError(f"{path}: not UTF-8 text: {error.reason} at byte {error.start}") from error
     heads = [index for index, line in enumerate(lines) if line.upper().startswith(".SUBCKT")]
     if len(heads) != 1:
         raise CdlError(f"{path}: holds {len(heads)} .SUBCKT lines, expected one")
