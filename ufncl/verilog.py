@@ -31,6 +31,10 @@ LOAD_PF = 0.010
 SENSES = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
 TABLE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 
+# Supplies as ports only with this define, as in the kit's models
+POWER_DEFINE = "USE_POWER_PINS"
+SUPPLY_NETS = {"VGND": "supply0", "VNB": "supply0", "VPB": "supply1", "VPWR": "supply1"}
+
 
 @dataclass(frozen=True)
 class Arc:
@@ -159,12 +163,34 @@ def _unknown_rows(behaviour: Behaviour) -> list[tuple[tuple, int, int]]:
 # Module
 
 def _header(behaviour: Behaviour) -> list[str]:
-    """The module line and the port directions."""
-    ports = list(behaviour.inputs) + list(SUPPLY_PORTS) + list(behaviour.outputs)
-    lines = [f"module {behaviour.cell} ({', '.join(ports)});"]
-    lines += [f"{INDENT}input {name};" for name in behaviour.inputs]
+    """The port list and directions, with the supplies as ports only under USE_POWER_PINS.
+
+    Without the define the supplies are supply nets inside the module,
+    so that a netlist which connects no supplies still simulates.
+    """
+    before, after = behaviour.inputs, behaviour.outputs
+    lines = [f"module {behaviour.cell} ("]
+    for index, name in enumerate(before):
+        comma = "," if index < len(before) - 1 or after else ""
+        lines.append(f"{INDENT}{name}{comma}")
+    lines.append(f"`ifdef {POWER_DEFINE}")
+    for index, name in enumerate(SUPPLY_PORTS):
+        # A comma ahead of the first supply only when no port follows them
+        lead = ", " if index == 0 and before and not after else ""
+        comma = "," if index < len(SUPPLY_PORTS) - 1 or after else ""
+        lines.append(f"{INDENT}{lead}{name}{comma}")
+    lines.append("`endif")
+    for index, name in enumerate(after):
+        comma = "," if index < len(after) - 1 else ""
+        lines.append(f"{INDENT}{name}{comma}")
+    lines.append(");")
+    lines += [f"{INDENT}input {name};" for name in before]
+    lines.append(f"`ifdef {POWER_DEFINE}")
     lines += [f"{INDENT}inout {name};" for name in SUPPLY_PORTS]
-    lines += [f"{INDENT}output {name};" for name in behaviour.outputs]
+    lines.append("`else")
+    lines += [f"{INDENT}{SUPPLY_NETS[name]} {name};" for name in SUPPLY_PORTS]
+    lines.append("`endif")
+    lines += [f"{INDENT}output {name};" for name in after]
     return lines
 
 
