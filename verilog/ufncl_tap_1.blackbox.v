@@ -2,9 +2,23 @@
 `timescale 1ns/1ps
 
 (* blackbox *)
-module ufncl_tap_1 (VGND, VNB, VPB, VPWR);
+module ufncl_tap_1 (
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
     inout VGND;
     inout VNB;
     inout VPB;
     inout VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
 endmodule

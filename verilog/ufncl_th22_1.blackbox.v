@@ -2,12 +2,29 @@
 `timescale 1ns/1ps
 
 (* blackbox *)
-module ufncl_th22_1 (A, B, VGND, VNB, VPB, VPWR, Y);
+module ufncl_th22_1 (
+    A,
+    B,
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    Y
+);
     input A;
     input B;
+`ifdef USE_POWER_PINS
     inout VGND;
     inout VNB;
     inout VPB;
     inout VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
     output Y;
 endmodule

@@ -19,13 +19,30 @@ primitive ufncl_th22_1_state (Y, A, B);
     endtable
 endprimitive
 
-module ufncl_th22_1 (A, B, VGND, VNB, VPB, VPWR, Y);
+module ufncl_th22_1 (
+    A,
+    B,
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    Y
+);
     input A;
     input B;
+`ifdef USE_POWER_PINS
     inout VGND;
     inout VNB;
     inout VPB;
     inout VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
     output Y;
 
     ufncl_th22_1_state gate (Y, A, B);

@@ -37,14 +37,32 @@ primitive ufncl_th23_1_state (Y, A, B, C);
     endtable
 endprimitive
 
-module ufncl_th23_1 (A, B, C, VGND, VNB, VPB, VPWR, Y);
+module ufncl_th23_1 (
+    A,
+    B,
+    C,
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    Y
+);
     input A;
     input B;
     input C;
+`ifdef USE_POWER_PINS
     inout VGND;
     inout VNB;
     inout VPB;
     inout VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
     output Y;
 
     ufncl_th23_1_state gate (Y, A, B, C);

@@ -103,15 +103,34 @@ primitive ufncl_th24comp_1_state (Y, A, B, C, D);
     endtable
 endprimitive
 
-module ufncl_th24comp_1 (A, B, C, D, VGND, VNB, VPB, VPWR, Y);
+module ufncl_th24comp_1 (
+    A,
+    B,
+    C,
+    D,
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    Y
+);
     input A;
     input B;
     input C;
     input D;
+`ifdef USE_POWER_PINS
     inout VGND;
     inout VNB;
     inout VPB;
     inout VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
     output Y;
 
     ufncl_th24comp_1_state gate (Y, A, B, C, D);

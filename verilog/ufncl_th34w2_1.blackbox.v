@@ -2,14 +2,33 @@
 `timescale 1ns/1ps
 
 (* blackbox *)
-module ufncl_th34w2_1 (A, B, C, D, VGND, VNB, VPB, VPWR, Y);
+module ufncl_th34w2_1 (
+    A,
+    B,
+    C,
+    D,
+`ifdef USE_POWER_PINS
+    VGND,
+    VNB,
+    VPB,
+    VPWR,
+`endif
+    Y
+);
     input A;
     input B;
     input C;
     input D;
+`ifdef USE_POWER_PINS
     inout VGND;
     inout VNB;
     inout VPB;
     inout VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
     output Y;
 endmodule
