@@ -26,7 +26,10 @@ VERILOG_INPUTS = $(wildcard cells/ufncl_*.behaviour.toml) ufncl/verilog.py ufncl
 .PHONY: all cells extract characterise corners verilog views signoff pytest test clean
 .DELETE_ON_ERROR:
 
-all: $(STAMP) $(LIBERTY) $(VERILOG)
+# The corners run in parallel, so the Liberty is always made through the characterise target.
+all:
+	@$(MAKE) --no-print-directory characterise
+	@$(MAKE) --no-print-directory verilog
 
 # GDS, LEF, figures and .mag under build/. `make cells` always draws; the other steps draw only after a change.
 cells:
@@ -66,13 +69,13 @@ $(VERILOG) &: $(TT_LIBERTY) $(VERILOG_INPUTS)
 	$(PYTHON) -m ufncl.verilog --liberty $(TT_LIBERTY) --out build/verilog cells/ufncl_*.behaviour.toml
 
 # Copy the built views over the committed ones
-views: $(LEF) $(LIBERTY) $(VERILOG)
+views: all
 	mkdir -p lef verilog lib
 	cp $(LEF) lef/
 	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
 
-signoff: $(STAMP) $(LIBERTY) $(VERILOG)
+signoff: all
 	$(SIGNOFF) run signoff/ufncl.toml | tee build/signoff_ufncl.txt; test $${PIPESTATUS[0]} -eq 0
 	@tail -n 1 build/signoff_ufncl.txt | grep -q -E '^SIGNOFF (PASS|OPEN)'
 

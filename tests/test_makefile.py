@@ -35,10 +35,14 @@ def count(calls, words):
     return sum(1 for call in calls if call.startswith(words))
 
 
-def later(path):
-    """Give a file a time after every output of the build."""
-    moment = time.time() + 100
-    os.utime(path, (moment, moment))
+def later(project, changed):
+    """Date the sources before the build's outputs and the changed file after them, none in the future."""
+    now = time.time()
+    for path in project.rglob("*"):
+        if path.is_file():
+            moment = now - 100 if path.is_relative_to(project / "build") else now - 200
+            os.utime(path, (moment, moment))
+    os.utime(project / changed, (now, now))
 
 
 def test_make_test_runs_each_step_once(project):
@@ -79,7 +83,7 @@ def test_views_of_a_current_build_only_copy(project):
 ])
 def test_views_after_a_change_characterise_again(project, changed):
     run(project, "all")
-    later(project / changed)
+    later(project, changed)
     calls = run(project, "views")
     assert sorted(call for call in calls if call.startswith("-m ufncl.characterise")) == \
         sorted(f"-m ufncl.characterise --corner {corner}" for corner in CORNERS)
@@ -89,13 +93,13 @@ def test_views_after_a_change_characterise_again(project, changed):
 @pytest.mark.parametrize("changed", ["README.md", "tests/test_build.py", "ufncl/verilog.py"])
 def test_views_after_an_unrelated_change_do_not_characterise(project, changed):
     run(project, "all")
-    later(project / changed)
+    later(project, changed)
     assert count(run(project, "views"), "-m ufncl.characterise") == 0
 
 
 def test_touched_rule_table_draws_but_extracts_nothing(project):
     run(project, "all")
-    later(project / "rules" / "sky130_thick.toml")
+    later(project, "rules/sky130_thick.toml")
     calls = run(project, "views")
     assert count(calls, "-m ufncl.build") == 1
     assert count(calls, "extract") == 0
@@ -106,7 +110,7 @@ def test_changed_rule_table_draws_extracts_and_characterises(project):
     run(project, "all")
     table = project / "rules" / "sky130_thick.toml"
     table.write_text(table.read_text() + "# changed\n")
-    later(table)
+    later(project, "rules/sky130_thick.toml")
     calls = run(project, "views")
     assert count(calls, "-m ufncl.build") == 1
     assert count(calls, "extract") == 1

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Stand-in for python3 and signoff in Makefile tests: logs each call and writes outputs where the step would.
 
-As the real build does, it leaves a view alone when its bytes would not change. Its layout views carry the
-rule table's text, so a changed rule table changes them.
+As the real build does, it leaves a layout view alone when its bytes would not change, and those views carry the
+rule table's text, so a changed rule table changes them. Every other step writes its outputs anew.
 """
 
 import os
@@ -15,10 +15,10 @@ with log.open("a") as handle:
     handle.write(" ".join(arguments) + "\n")
 
 
-def touch(path, extra=""):
+def touch(path, extra="", keep=False):
     path = Path(path)
     text = f"stub output of {' '.join(arguments)}\n{extra}"
-    if path.is_file() and path.read_text() == text:
+    if keep and path.is_file() and path.read_text() == text:
         return
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -29,7 +29,7 @@ if arguments[:2] == ["-m", "ufncl.build"]:
     rules = Path("rules/sky130_thick.toml").read_text()
     for name in cells:
         for folder, suffix in (("gds", "gds"), ("lef", "lef"), ("reports", "json"), ("mag", "mag")):
-            touch(f"build/{folder}/{name}.{suffix}", rules)
+            touch(f"build/{folder}/{name}.{suffix}", rules, keep=True)
     touch("build/cells.done")
 elif arguments[:2] == ["-m", "ufncl.characterise"]:
     corner = arguments[arguments.index("--corner") + 1]
