@@ -6,12 +6,14 @@ import pytest
 
 from ufncl import assemble, cell, lef, rules
 from ufncl.devices import draw
-from ufncl.geometry import Rect
+from ufncl.geometry import Rect, snap
 from ufncl.placer import place
+from ufncl.router.channel import Segment
 from ufncl.wiring import Wiring, WiringError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "cells"
+BACKTRACK = ROOT / "tests" / "cases" / "channels" / "ufncl_backtrack_1.toml"
 TABLE = rules.load()
 
 
@@ -143,6 +145,64 @@ def test_refused_trunk_names_each_track_and_its_blocker():
     assert "track 4: the stack of Y in column 5 meets met1 of SN1 at (3.120, 1.365)" in text
     assert "track 9: taken by HP1 at columns 6 to 12" in text
     assert text.endswith("channel density 9 at column 6 on 9 tracks)")
+
+
+def test_column_that_fails_to_solve_again_refuses_the_track(monkeypatch):
+    failures = []
+    refresh = Wiring._refresh
+
+    def counted(self, placed):
+        try:
+            failed = refresh(self, placed)
+        except WiringError as error:
+            failures.append(str(error))
+            raise
+        if failed:
+            failures.append(failed)
+        return failed
+
+    monkeypatch.setattr(Wiring, "_refresh", counted)
+    layout = assemble.build(cell.load(BACKTRACK), TABLE)
+    assert (16, "the stack of SN1 in column 16 meets met1 of HN1 at (7.945, 0.810)") in failures
+    # The search moves HN1 from track 2 to track 3 instead, and the cell passes its final check.
+    assert layout.figures["tracks"] == [1, 2, 3, 4, 5, 6, 7, 9]
+    trunks = [shape for shape in layout.shapes if shape.net == "HN1" and shape.layer == "met1" and shape.width > 2.0]
+    assert [snap((shape.y0 + shape.y1) / 2) for shape in trunks] == [TABLE.template.track_y(3)]
+
+
+def test_fits_refuses_a_track_after_a_backtrack_that_breaks_a_column():
+    routed = wiring(BACKTRACK)
+    routed.prepare()
+    zn, sn1, hn1 = Segment("ZN", 5, 1, 26), Segment("SN1", 1, 10, 16), Segment("HN1", 2, 14, 24)
+    placed = [zn, sn1]
+    for segment in (hn1, Segment("HP1", 9, 4, 16)):
+        assert routed.fits(segment, placed) is None
+        placed.append(segment)
+    # HP1 leaves track 9, so columns 14 and 16 are solved again without it.
+    placed.pop()
+    for _ in range(2):
+        reason = routed.fits(Segment("HP1", 8, 4, 16), placed)
+        assert reason == ("the stack of SN1 in column 16 meets met1 of HN1 at (7.945, 0.810), "
+                          "with the trunks placed before it solved again after a backtrack")
+        assert 16 not in routed.cache
+        assert all(key == routed._key(column, placed) for column, (key, _) in routed.cache.items())
+    # One step further back the same columns solve again.
+    assert routed.fits(Segment("HN1", 3, 14, 24), placed[:2]) is None
+    assert 16 in routed.cache
+
+
+def test_routed_channel_that_does_not_solve_again_is_a_fault(monkeypatch):
+    routed = wiring(ROOT / "cells" / "ufncl_th22_1.toml")
+    count = len(routed.run().segments)
+    refresh = Wiring._refresh
+
+    def broken(self, placed):
+        return (3, "the stack of ZN in column 3 meets met1 of A at (1.680, 2.105)") if len(placed) == count else refresh(self, placed)
+
+    monkeypatch.setattr(Wiring, "_refresh", broken)
+    with pytest.raises(WiringError, match=r"^ufncl_th22_1: the routed channel does not solve in column 3 "
+                                          r"\(the stack of ZN in column 3 meets met1 of A at \(1\.680, 2\.105\)\), .*fault of the wiring"):
+        wiring(ROOT / "cells" / "ufncl_th22_1.toml").run()
 
 
 def test_single_column_pins_keep_two_access_places():

@@ -256,9 +256,11 @@ class Wiring:
         trunk = self.trunk(segment)
         if blocker := self.obstacles.blocker(trunk):
             return f"the trunk meets {describe(blocker, trunk)}"
+        # Columns solved again in a new order after a backtrack may no longer fit together.
+        if failed := self._refresh(placed):
+            return f"{failed[1]}, with the trunks placed before it solved again after a backtrack"
         segments = list(placed) + [segment]
         trunks = [self.trunk(other) for other in segments]
-        self._refresh(placed)
         columns = range(max(0, segment.left - 2), min(len(self.columns), segment.right + 3))
         solved = {}
         for column in columns:
@@ -286,7 +288,12 @@ class Wiring:
         return shapes
 
     def _refresh(self, placed):
-        """Solve again each column whose stacks changed since it was last solved, as after a backtrack."""
+        """Solve again each column whose stacks changed since it was last solved, as after a backtrack.
+
+        Returns None, or the first column that does not solve and why. That
+        column and the stale ones after it stay out of the cache, so the next
+        call solves them again.
+        """
         trunks = [self.trunk(other) for other in placed]
         keys = {column: self._key(column, placed) for column in range(len(self.columns))}
         stale = [column for column, key in keys.items() if column not in self.cache or self.cache[column][0] != key]
@@ -296,8 +303,9 @@ class Wiring:
         for column in stale:
             result = self.solve(column, placed, trunks, self._beside(column, {}))
             if isinstance(result, tuple):
-                raise WiringError(f"{self.cell}: column {column} no longer solves after a backtrack: {result[1]}")
+                return column, result[1]
             self.cache[column] = (keys[column], result)
+        return None
 
     # The whole channel
 
@@ -332,11 +340,16 @@ class Wiring:
         return sum(1 for track in self.tracks
                    if probe.blocker(Rect("met1", -0.5, snap(t.track_y(track) - half), 0.5, snap(t.track_y(track) + half), "trunk")))
 
-    def run(self):
+    def prepare(self):
+        """The nets that the channel wires, with the pins' access places reserved before any trunk is placed."""
         wired = sorted(net for net, columns in self.columns_of.items() if len(columns) > 1)
         self._reserve_pins(set(wired))
         self.obstacles = Obstacles(self.rules, self.shapes)
         self.local = {}
+        return wired
+
+    def run(self):
+        wired = self.prepare()
         windows = {(net, column): self.window(net, column) for net in wired for column in sorted(self.columns_of[net])}
         terminals = [terminal for terminal in self.terminals if terminal.net in wired]
         flat = {column.index for column in self.columns if self.roomy(column.index)}
@@ -347,7 +360,10 @@ class Wiring:
                              flat=flat, fits=self.fits, busy=busy)
         except RoutingError as error:
             raise WiringError(str(error)) from error
-        self._refresh(segments)
+        if failed := self._refresh(segments):
+            column, text = failed
+            raise WiringError(f"{self.cell}: the routed channel does not solve in column {column} ({text}), "
+                              "although the search accepted every trunk; this is a fault of the wiring, not of the hints")
         self.shapes += [self.trunk(segment) for segment in segments]
         self.shapes += [shape for _, result in self.cache.values() for pieces in result.values() for shape in pieces]
         self.shapes = [shape for shape in self.shapes if not shape.net.endswith(ACCESS)]
