@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp and rows E1 to E4 from the work on the characteriser.
+This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp, rows E1 to E4 from the work on the characteriser and rows F1 to F10 from a trial of the build as a new user would make it, with bad input and broken tools.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ This table lists every finding of the design review and every case found after i
      - The characteriser wrote straight into ``lib/``, so CI replaced the committed Liberty before signoff ran. The check of committed against rebuilt views then compared a file with itself or did not run, and a change that slows TH34w2 by 10 % would land with the old Liberty and the old specify delays.
      - Medium
      - Every generator writes under ``build/``, and ``make views`` copies the results into the committed folders. ``[[rebuilt]]`` entries hold LEF, Verilog, datasheets and the two CI Liberty files to the rebuilt ones. ``make corners`` has its own signoff configuration.
-     - Every generator writes under ``build/``, and ``make views`` copies into ``lef/``, ``verilog/`` and ``lib/``. The ``[[rebuilt]]`` entries in ``signoff/ufncl.toml`` hold the committed LEF, Verilog models, blackboxes and both CI Liberty files to the rebuilt ones, judged by signoff's own rebuilt check. Datasheets are not built yet (``unbuilt:views:datasheets``).
+     - Every generator writes under ``build/``, and ``make views`` copies into ``lef/``, ``verilog/`` and ``lib/``. The ``[[rebuilt]]`` entries in ``signoff/ufncl.toml`` hold the committed LEF, Verilog models, blackboxes and both CI Liberty files to the rebuilt ones, judged by signoff's own rebuilt check. Datasheets are not built yet (``unbuilt:views:datasheets``). Row F4 makes ``make views`` characterise again after a change to any input of the Liberty.
    * - 8\. Characterisation time depends on the step setting
      - A corner needs about 1,700 transient runs. On TH34w2 a corner takes about 4 minutes under ngspice's own step control, 29 minutes with a 5 ps maximum step and 134 minutes with a 1 ps step, which is past CI's limit. Loading the models through ``.lib`` takes 7.9 s, against 0.4 s with direct includes.
      - Medium
@@ -192,3 +192,53 @@ This table lists every finding of the design review and every case found after i
      - Medium
      - Each run echoes its values under its own index, and the reader requires every index once with exactly its count of numbers. It also requires Y at 0 before the set edge, at 1 before the reset edge and back at 0 at the end, and every grid point for every arc. Each failure names the cell, the arc and the grid point.
      - ``tests/test_characterise.py``: a garbled value, a truncated printout, a missing grid point, an output that did not hold, a negative leakage and an extra run each fail.
+   * - F1\. No kit gives a silent empty build
+     - With ``PDK_ROOT`` unset or naming a folder that holds no kit, Magic started without the kit's start-up file and saved every cell as an empty 41-byte .mag of the technology ``minimum``. ``make cells`` exited 0, because its check only asked for a file that was not empty.
+     - High
+     - ``make cells`` looks for the kit's Magic start-up file before it draws or writes anything and stops with the missing file named. Each .mag Magic saves must name the kit's technology and hold at least one painted layer, or it is removed and the cell fails.
+     - ``tests/test_build.py``: ``test_unset_kit_stops_before_anything_is_written`` and ``test_wrong_kit_stops_and_names_the_missing_file`` (``PDK_ROOT`` naming a folder ``nokit``) run ``make cells`` in a scratch copy and expect no ``build/``. ``test_magic_that_writes_an_empty_cell_fails`` and the ``mag.check`` cases refuse a .mag without the kit's technology or without paint.
+   * - F2\. A missing or failing Magic hides its error
+     - With ``magic`` off the PATH, ``make cells`` stopped with only ``Error 1``, and "command not found" was left in a log.
+     - Medium
+     - ``make cells`` checks that Magic is on the PATH before the first cell is drawn. When Magic fails on a cell, the build prints the cell, the reason and the last 15 lines of the cell's Magic log.
+     - ``tests/test_build.py``: ``test_missing_magic_stops_before_the_first_cell`` and ``test_failing_magic_names_the_cell_and_its_log``, with a stand-in ``magic`` that exits 3.
+   * - F3\. A failed cell build leaves its old outputs
+     - After a cell source stopped parsing, its previous GDS, LEF, report and .mag stayed in ``build/``, and ``signoff run --only drc,lvs`` passed the old layout. The LEF of a deleted cell stayed too and failed the rebuilt check with "5 files are committed and 6 built".
+     - High
+     - A cell whose build fails loses its GDS, LEF, report, .mag and extracted netlist, and the build stamp ``build/cells.done`` is written only when every cell built. Files of a cell that has no source are removed from every folder of ``build/`` at the start of each build. A view is rewritten only when its bytes change, and then the cell's extracted netlist is removed.
+     - ``tests/test_build.py``: ``test_failed_cell_leaves_none_of_its_outputs`` and ``test_cell_without_a_source_loses_its_outputs``.
+   * - F4\. Stale Liberty goes into the committed views
+     - ``make views`` copied whatever stood in ``build/lib``, even after a cell changed or a characterisation was cut short, because the Liberty had no prerequisites.
+     - High
+     - Each Liberty is a make target that depends on the extracted netlists, the cell reports, every file in ``cells/``, ``rules/characterisation.toml``, the corner list and the characteriser's code. The characteriser removes its Liberty or ``partial.lib`` and ``results.json`` when it starts and writes them through a temporary name when it ends.
+     - ``tests/test_makefile.py`` runs the Makefile in a scratch copy with a stub that logs each call (``test_views_after_a_change_characterise_again`` for nine inputs, and three unrelated files that must not). ``tests/test_characterise.py``: a failed ngspice, a printout cut short, a missing netlist and an interrupted write leave no Liberty, ``partial.lib`` or results.
+   * - F5\. The rule table is not checked as a whole
+     - A removed rule that the code reads ended in a bare ``KeyError``, and a removed rule that the code never reads gave no error. A cell source's W written as a string (``"0.84"``) was accepted. The rule table itself already refused string values at 6c41d9a.
+     - Medium
+     - ``ufncl/rules.py`` lists every rule the table must hold, and the loader refuses a missing, extra or repeated rule and any value that is not a number, with the file and the rule named. A look-up of a rule outside the table names the file. The cell source reader checks the type of every key, including W, L and fingers, with the file and the device or key named. ``make cells`` reports a bad rule table or source on one line.
+     - ``tests/test_rules.py`` (the rule list, a scan of every rule name the code reads, and each refusal) and ``tests/test_cell.py`` (each key with each wrong type, missing keys, and random edits of a source and a CDL with fixed seeds, each of which must load or raise the source error).
+   * - F6\. A device placed twice is reported as ``missing []``
+     - A device listed twice in a row passed the count check on names and failed with an empty list of missing devices.
+     - Low
+     - The reader names the device placed twice and the rows it stands in.
+     - ``tests/test_cell.py``: a device placed twice in one row and across both rows.
+   * - F7\. A failure inside the router's search aborts the cell
+     - On a four-input gate, a backtrack made the wiring solve the stack forms of two columns again in a new order. A flat stack of the first then reached into the empty column where the second's stack lay, so the second no longer solved, and ``Wiring._refresh`` raised an error that stopped the whole route instead of refusing the track.
+     - Medium
+     - A column that no longer solves is the refusal of the track being tried, with the blocking shape named, and the search goes on or backs up further. That column and the stale ones after it stay out of the cache, so the next try solves them again. Once the search has accepted every trunk, a column that does not solve is a fault of the wiring and stops the cell with a message that says so. The order in which stale columns are solved again is unchanged, so a state refused this way might route in another order. This is left as it is, because the search then backs up and finds another track.
+     - ``tests/test_wiring.py`` on two TH44 sources in ``tests/cases/channels/``, found by building generated four-input gates with fixed seeds. ``ufncl_backtrack_1`` meets the failure in its search and then routes, with HN1 moved from track 2 to track 3. ``ufncl_backtrack_2`` meets it and still does not route, and its error names the net, every track and the shape that blocked it. A test of ``fits`` alone and a test of the final check complete the row.
+   * - F8\. The README section on the TH23 hold bench was cut off
+     - The section stopped at "HOLD_" and seven rows of the characterisation table followed it.
+     - Low
+     - The section is mended and a section on adding a cell is added, tried on a new two-input cell in a scratch copy.
+     - Read in the README.
+   * - F9\. Views differ from the kit's and between builds
+     - The Verilog models always listed the supplies as ports, so a gate-level netlist without supplies left them floating. Two builds of one source gave different GDS bytes, because gdstk stores the time of writing.
+     - Medium
+     - The models and blackboxes list the supplies as ports only under ``USE_POWER_PINS`` and otherwise declare them as supply nets, as the kit's models do. The GDS carries a fixed timestamp.
+     - ``tests/test_verilog.py``: a full-adder netlist of TH23 and TH34w2 models with no supplies simulates with its supplies driven, and the supply ports appear only with the define. ``tests/test_build.py``: ``test_two_builds_of_one_source_give_the_same_bytes``.
+   * - F10\. ``make test`` draws the cells three times
+     - The cells, characterise and signoff stages each drew every cell, and ``make test`` after ``make`` characterised again, because every target was phony.
+     - Low
+     - Each step after ``make cells`` is a file target with its inputs as prerequisites, and the build rewrites a view only when its bytes change, so an unchanged layout is not extracted or characterised again.
+     - ``tests/test_makefile.py``: ``test_make_test_runs_each_step_once`` and ``test_make_test_after_make_draws_once_and_characterises_nothing``.

@@ -14,6 +14,7 @@ from ufncl.wiring import Wiring, WiringError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "cells"
 BACKTRACK = ROOT / "tests" / "cases" / "channels" / "ufncl_backtrack_1.toml"
+UNROUTED = ROOT / "tests" / "cases" / "channels" / "ufncl_backtrack_2.toml"
 TABLE = rules.load()
 
 
@@ -168,6 +169,27 @@ def test_column_that_fails_to_solve_again_refuses_the_track(monkeypatch):
     assert layout.figures["tracks"] == [1, 2, 3, 4, 5, 6, 7, 9]
     trunks = [shape for shape in layout.shapes if shape.net == "HN1" and shape.layer == "met1" and shape.width > 2.0]
     assert [snap((shape.y0 + shape.y1) / 2) for shape in trunks] == [TABLE.template.track_y(3)]
+
+
+def test_cell_that_still_does_not_route_names_net_tracks_and_blockers(monkeypatch):
+    failures = []
+    refresh = Wiring._refresh
+
+    def counted(self, placed):
+        failed = refresh(self, placed)
+        if failed:
+            failures.append(failed)
+        return failed
+
+    monkeypatch.setattr(Wiring, "_refresh", counted)
+    with pytest.raises(assemble.AssemblyError) as caught:
+        assemble.build(cell.load(UNROUTED), TABLE)
+    assert failures
+    text = str(caught.value)
+    assert text.startswith("ufncl_backtrack_2: no track for net B at columns 3 to 15 (track 9: the stack of C in column 5 "
+                           "meets met1 of HP1 at (3.120, 2.845), with this trunk in place; track 8: taken by C")
+    assert all(f"track {track}: " in text for track in range(1, 10))
+    assert "no longer solves" not in text
 
 
 def test_fits_refuses_a_track_after_a_backtrack_that_breaks_a_column():

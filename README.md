@@ -11,6 +11,21 @@ ufncl_thick is a library of thick-oxide NULL convention logic (NCL) threshold ga
 
 The steps can also be run alone. `make cells` draws the cells, `make characterise` extracts them with `signoff extract` and characterises both corners in parallel, `make characterise CELL=ufncl_th22_1` characterises one cell at the typical corner into `build/char/tt_025C_3v30/partial.lib`, and `make verilog` writes each cell's Verilog model and blackbox into `build/verilog/`. `make views` copies the built LEF, Liberty, Verilog models and blackboxes over the committed copies in `lef/`, `lib/` and `verilog/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
 
+`make cells` always draws. Every other step runs only when one of its inputs is newer than its output, so `make test` after `make` draws once and characterises nothing. The Liberty depends on the extracted netlists, the cell reports (for the area), every file in `cells/`, `rules/characterisation.toml`, the corner list and the characteriser's code, so `make views` after a change to any of them characterises again. The build writes a GDS, LEF or report only when its bytes change, and a GDS carries a fixed timestamp, so two builds of one source give the same bytes and an unchanged cell is not extracted again.
+
+A step that fails says why and leaves nothing that a later step could take as current.
+
+| failure | what `make` prints | what is left |
+|---|---|---|
+| `PDK_ROOT` unset or naming no kit | the kit file that is missing (`.../sky130A/libs.tech/magic/sky130A.magicrc`) | nothing, the check comes before any drawing |
+| `magic` not on PATH | `magic is not on PATH` | nothing |
+| Magic fails on a cell, or saves a .mag without the kit's technology or with no painted layer | the cell, the reason and the last lines of its Magic log | no .mag of that cell |
+| a cell source, CDL or layout step fails | `FAIL` with the cell and the reason, which names the file and the device, key or rule | none of that cell's GDS, LEF, report, .mag or extracted netlist |
+| a cell source is deleted | the outputs removed | none of its files under `build/` |
+| a characterisation stops | the corner and the reason | no Liberty, `partial.lib` or `results.json` of that corner |
+
+Liberty, results and views are written through a temporary name, so an interrupted write never leaves a part under the real name. The rule table must hold exactly the rules that `ufncl/rules.py` lists, with a number for each value.
+
 ## Sign-off
 
 The project needs the `signoff` command of this machine's image. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the one list of what is not met yet. That list also names every cell, fault and proof of the specification that is not built.
@@ -63,7 +78,7 @@ A set arc runs from every input with every side state that lets exactly that inp
 | `ufncl_th24comp_1` | `tt_025C_3v30` | 0.519 to 0.585 | 0.736 to 0.868 | 0.091 to 0.105 | 0.203 to 0.235 | A 7.2, B 6.7, C 7.5, D 8.1 |
 | `ufncl_th24comp_1` | `ss_100C_3v00` | 0.745 to 0.844 | 1.065 to 1.262 | 0.076 to 0.089 | 0.167 to 0.194 | A 7.2, B 6.7, C 7.4, D 8.0 |
 
-Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range over the cell's input pins, and the capacitance is the mean of rise and fall. They come from `build/char/<corner>/results.json` of the `make characterise` stage of `.ci/run` on a clean clone of this change, run on two cores (`taskset -c 0,1`). Each deck held 1,035 transient runs, 62 of them for leakage states. In the two clean-clone runs made for this change the two corners ran in parallel in 87 and 91 s (typical) and 84 and 89 s (slow), within a stage of 94 and 98 s, and the figures were the same in both. The liberty, arcs and logic checks of signoff passed for every logic cell at both corners in the same run.
+Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range over the cell's input pins, and the capacitance is the mean of rise and fall. They come from `build/char/<corner>/results.json` of the `make characterise` stage of `.ci/run` on a clean clone of this change, run on two cores (`taskset -c 0,1`). Each deck held 1,035 transient runs, 62 of them for leakage states. In the two clean-clone runs made when the characteriser was added, the two corners ran in parallel in 87 and 91 s (typical) and 84 and 89 s (slow), within a stage of 94 and 98 s, and the figures were the same in both. The liberty, arcs and logic checks of signoff passed for every logic cell at both corners in the same run.
 
 ## Verilog views
 
@@ -74,20 +89,49 @@ Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range
 
 `python3 -m ufncl.verilog` writes both from `cells/<cell>.behaviour.toml`. The UDP holds Y wherever an unknown input cannot change it, and gives x where it could. Each timing group of Y in the typical Liberty gives one specify path, with the `cell_rise` and `cell_fall` values at input slew 0.072 ns and load 0.010 pF. `make verilog` stops when that Liberty is missing, lacks a logic cell or lacks that grid point. `ufncl/libread.py` reads the Liberty.
 
+As in the kit's models, VGND, VNB, VPB and VPWR are ports only when `USE_POWER_PINS` is defined. Without it they are supply nets inside the module (`supply0` for VGND and VNB, `supply1` for VPB and VPWR), so a gate-level netlist that connects no supplies simulates. `tests/cases/behaviour/full_adder_netlist.v` is such a netlist, and its `_pg` twin connects the supplies under the define.
+
 ## Planted faults
 
 `signoff/ufncl.toml` lists the specification's four faults. Each is a patch whose first lines say that it is a deliberate test bug, and signoff remakes the copy's GDS with `make cells` before it judges it. Three are caught by lvs: `th34w2_weight_swap` (A and B exchanged in the TH34w2 source), `th24comp_ac_swap` (A and C exchanged in the TH24comp source) and `contacts_removed` (every contact of TH22's N-row ZN node left out). `th23_hold1_removed` takes the hold1 network out of the TH23 source and schematic alike, so lvs still passes, and the `th23_hold` bench catches it. In those two runs of `.ci/run` the faults check took 25 and 24 s of a signoff stage of 70 and 72 s. Removing one of the two contacts of TH22's N-row ZN node changes no signoff result (review row D3). `tests/cases/yield/one_contact_th22.patch` keeps that case for the yield checker.
 
 ## TH23 hold bench
 
-`benches/th23_hold.sp` judges the locked row `th23_hold`. It steps TH23 through every hold state at Y = 0 (one input asserted from NULL) and at Y = 1 (two inputs asserted, then one dropped), and in each it pulls ZN towards the wrong rail with 100 nA for 1 us. `hold_ratio` is the worst of Y/VDD at Y = 1 and 1 - Y/VDD at Y = 0 at the end of each pull, and it must be at least 0.9. HOLD_| `ufncl_th22_1` | `tt_025C_3v30` | 0.365 to 0.376 | 0.428 to 0.430 | 0.064 to 0.078 | 0.168 to 0.176 | A 7.0, B 7.9 |
-| `ufncl_th22_1` | `ss_100C_3v00` | 0.518 to 0.529 | 0.600 to 0.602 | 0.055 to 0.066 | 0.139 to 0.145 | A 6.9, B 7.9 |
-| `ufncl_th23_1` | `tt_025C_3v30` | 0.469 to 0.507 | 0.667 to 0.707 | 0.073 to 0.101 | 0.224 to 0.232 | A 10.8, B 11.5, C 11.8 |
-| `ufncl_th23_1` | `ss_100C_3v00` | 0.674 to 0.722 | 0.950 to 1.011 | 0.063 to 0.085 | 0.183 to 0.191 | A 10.6, B 11.3, C 11.6 |
-| `ufncl_th34w2_1` | `tt_025C_3v30` | 0.586 to 0.842 | 0.962 to 1.156 | 0.082 to 0.095 | 0.355 to 0.402 | A 7.8, B 11.1, C 10.3, D 10.8 |
-| `ufncl_th34w2_1` | `ss_100C_3v00` | 0.842 to 1.244 | 1.405 to 1.664 | 0.069 to 0.081 | 0.289 to 0.326 | A 7.7, B 11.0, C 10.3, D 10.7 |
-| `ufncl_th24comp_1` | `tt_025C_3v30` | 0.519 to 0.585 | 0.736 to 0.868 | 0.091 to 0.105 | 0.203 to 0.235 | A 7.2, B 6.7, C 7.5, D 8.1 |
-| `ufncl_th24comp_1` | `ss_100C_3v00` | 0.745 to 0.844 | 1.065 to 1.262 | 0.076 to 0.089 | 0.167 to 0.194 | A 7.2, B 6.7, C 7.4, D 8.0 |
+`benches/th23_hold.sp` judges the locked row `th23_hold`. It steps TH23 through every hold state at Y = 0 (one input asserted from NULL) and at Y = 1 (two inputs asserted, then one dropped), and in each it pulls ZN towards the wrong rail with 100 nA for 1 us. `hold_ratio` is the worst of Y/VDD at Y = 1 and 1 - Y/VDD at Y = 0 at the end of each pull, and it must be at least 0.9. In the `.ci/run` of this change on a clean clone, the clean cell read 1.000 at both CI corners, and the fault `th23_hold1_removed` read −1.3e-5 at the typical corner and −1.0e-5 at the slow one, so the bench catches a gate without its hold1 network.
+
+## Adding a cell
+
+A new cell needs three hand-written files in `cells/`, named after the cell (`ufncl_<function>_<drive>`), and a few lines elsewhere. A two-input gate is a good first case.
+
+| file | contents |
+|---|---|
+| `cells/<cell>.toml` | the ports (inputs, then VGND, VNB, VPB, VPWR, then outputs), one `[[device]]` table per transistor with its drain, gate, source, body, W and L, and the `[placement]` hints |
+| `cells/<cell>.cdl` | the schematic, typed apart from the source, with one `.SUBCKT` line in the port order above, a `*.PININFO` line right after it that gives each port its direction (`A:I`, `Y:O`, the supplies `:I`), the devices by their kit model names with W and L, and a `.ENDS` that names the cell |
+| `cells/<cell>.behaviour.toml` | the function, which the Verilog model, the Liberty and the characteriser's arcs come from |
+
+Every device is drawn at its row's W (0.84 um N, 1.26 um P) with L = 0.5 um, one finger each, with the NMOS body on VNB and the PMOS body on VPB. Net names are compared without case by LVS, so the CDL may write `zn` where the source writes `ZN`. A threshold gate with hysteresis has a set, hold1, reset and hold0 network around ZN and an output inverter, as `cells/ufncl_th22_1.toml` shows. A TH1n gate has no hysteresis of its own and needs only its set and reset networks and the output inverter.
+
+The hints give the devices of each row from left to right (`n_row` and `p_row` in `[placement]`), with `"|"` where the diffusion breaks. The placer turns each device so that neighbours share an S/D net, and `flip = ["MN3"]` in the same table exchanges the sides that a device would get. The N and P gates of one column must belong to one input. Start from the order of an existing cell of the same shape and change it when the router says where it is stuck.
+
+The behaviour table takes one of three forms.
+
+| `function` | fields | example |
+|---|---|---|
+| `threshold` | `threshold`, `weights`, `set`, `reset` | `ufncl_th22_1.behaviour.toml`, and TH12 as `threshold = 1`, `weights = { A = 1, B = 1 }`, `set = "A \| B"`, `reset = "all"` |
+| `combinational` | `expression`, a table with one entry per output | `expression = { Y = "!(A \| B)" }` |
+| `none` | none | `ufncl_tap_1.behaviour.toml` |
+
+A `set` that is not a weighted count (TH24comp's) stands without `threshold` and `weights`. The characteriser handles the `threshold` form only today. It stops on a `combinational` cell with `function 'combinational' has no characterisation (threshold gates only)`, so a TH1n gate is written in the `threshold` form and gets a statetable like the other gates.
+
+1. Run `make cells`. The cell is drawn into `build/` with a report of its width, density and tracks in `build/reports/<cell>.json`. A placement or routing failure names the net, the columns and what blocked each track.
+2. Add the cell to `cells` in the `[library]` table of `signoff/ufncl.toml`, in any place of the list.
+3. Run `make views`, which extracts, characterises both CI corners, writes the Verilog views and copies LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`.
+4. Copy the cell's group from `build/lib/ufncl_thick__tt_025C_3v30.lib` into `tests/cases/liberty/ufncl_thick__fixture.lib`, because the tests of the Verilog writer run on every behaviour file against that fixture.
+5. Run `make test`. Every check of signoff must pass for the new cell.
+6. Remove the cell's `unbuilt:cell:<cell>` row from `signoff/pending`. Rows may only be dropped or narrowed there, and a new row must start its reason with `tool:`. Signoff does not tell you that a row has nothing under it, so this step is yours to remember.
+7. The routed block must use every row cell, so once `block/fa_stage.v` exists the new cell must appear in it. The block is not built yet (`unbuilt:block:fa_stage` in `signoff/pending`).
+8. Give the cell a row in the table of cells and in the characterisation table above, from its report and `build/char/<corner>/results.json`, and bring the count of transient runs up to date.
+9. Commit the three sources, the views, the fixture, `signoff/ufncl.toml`, `signoff/pending` and this README together.
 
 ## Layout
 
