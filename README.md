@@ -144,6 +144,8 @@ A `set` that is not a weighted count (TH24comp's) stands without `threshold` and
 | `ufncl/router/channel.py` | left-edge channel router with track windows, a weighted vertical constraint graph, doglegs and a search bounded by a count of tries |
 | `ufncl/wiring.py` | the channel over tracks 1 to 9: track windows, stack forms solved column by column, trunks and pin landing places |
 | `ufncl/assemble.py` | the three steps in turn, then the check of the whole cell with each net's shapes merged |
+| `ufncl/build.py` | `make cells`: the kit and Magic checked, each cell drawn and its GDS, LEF and report written when their bytes change, and the outputs of a failed or deleted cell removed |
+| `ufncl/mag.py` | the kit's Magic start-up file, the read-back of each GDS into a .mag and the check of that .mag |
 | `ufncl/characterise/` | arcs and states from the behaviour tables, the ngspice session of a corner and the reader of its printout |
 | `ufncl/liberty.py` | the Liberty writer |
 | `rules/characterisation.toml` | the characterisation grid, thresholds, tolerances and timeline |
