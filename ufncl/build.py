@@ -23,10 +23,10 @@ def sources(root=ROOT):
     return sorted(path for path in (root / "cells").glob("ufncl_*.toml") if not path.name.endswith(".behaviour.toml"))
 
 
-def outputs(out, name, folders=LAYOUT_FOLDERS):
+def outputs(out, name):
     """The files under the build folder that a cell's layout gave, by this step or by a later one."""
     found = []
-    for folder in folders:
+    for folder in LAYOUT_FOLDERS:
         found += [path for path in (out / folder).glob(f"{name}.*") if path.name.split(".")[0] == name]
     return sorted(found)
 
@@ -76,10 +76,11 @@ def build_cell(path, table, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ufncl.build")
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell source)")
-    parser.add_argument("--out", default=str(ROOT / "build"))
     parser.add_argument("--root", default=str(ROOT), help="the project folder whose cells/ and rules/ are read")
+    parser.add_argument("--out", help="the build folder (default: build/ of the project folder)")
     args = parser.parse_args(argv)
-    root, out = Path(args.root), Path(args.out)
+    root = Path(args.root)
+    out = Path(args.out) if args.out else root / "build"
     stamp = out / STAMP
     try:
         rc = mag.preflight()
