@@ -76,7 +76,8 @@ def read_back(cell, gds, folder, rc):
     script = folder / f"{cell}.tcl"
     log = folder / f"{cell}.magic.log"
     mag.unlink(missing_ok=True)
-    script.write_text(f"gds read {Path(gds).resolve()}\nload {cell}\nsave {cell}\nquit -noprompt\n")
+    # Braces keep a path with spaces whole in Tcl.
+    script.write_text(f"gds read {{{Path(gds).resolve()}}}\nload {cell}\nsave {cell}\nquit -noprompt\n")
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name]
     try:
         with log.open("w") as output:
