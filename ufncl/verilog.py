@@ -168,22 +168,10 @@ def _header(behaviour: Behaviour) -> list[str]:
     Without the define the supplies are supply nets inside the module,
     so that a netlist which connects no supplies still simulates.
     """
-    before, after = behaviour.inputs, behaviour.outputs
-    lines = [f"module {behaviour.cell} ("]
-    for index, name in enumerate(before):
-        comma = "," if index < len(before) - 1 or after else ""
-        lines.append(f"{INDENT}{name}{comma}")
-    lines.append(f"`ifdef {POWER_DEFINE}")
-    for index, name in enumerate(SUPPLY_PORTS):
-        # A comma ahead of the first supply only when no port follows them
-        lead = ", " if index == 0 and before and not after else ""
-        comma = "," if index < len(SUPPLY_PORTS) - 1 or after else ""
-        lines.append(f"{INDENT}{lead}{name}{comma}")
-    lines.append("`endif")
-    for index, name in enumerate(after):
-        comma = "," if index < len(after) - 1 else ""
-        lines.append(f"{INDENT}{name}{comma}")
-    lines.append(");")
+    before, after = list(behaviour.inputs), list(behaviour.outputs)
+    powered = before + list(SUPPLY_PORTS) + after
+    lines = [f"`ifdef {POWER_DEFINE}", f"module {behaviour.cell} ({', '.join(powered)});", "`else",
+             f"module {behaviour.cell} ({', '.join(before + after)});", "`endif"]
     lines += [f"{INDENT}input {name};" for name in before]
     lines.append(f"`ifdef {POWER_DEFINE}")
     lines += [f"{INDENT}inout {name};" for name in SUPPLY_PORTS]

@@ -2,14 +2,11 @@
 `timescale 1ns/1ps
 
 (* blackbox *)
-module ufncl_tap_1 (
 `ifdef USE_POWER_PINS
-    VGND,
-    VNB,
-    VPB,
-    VPWR
+module ufncl_tap_1 (VGND, VNB, VPB, VPWR);
+`else
+module ufncl_tap_1 ();
 `endif
-);
 `ifdef USE_POWER_PINS
     inout VGND;
     inout VNB;

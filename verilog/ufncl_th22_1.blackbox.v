@@ -2,17 +2,11 @@
 `timescale 1ns/1ps
 
 (* blackbox *)
-module ufncl_th22_1 (
-    A,
-    B,
 `ifdef USE_POWER_PINS
-    VGND,
-    VNB,
-    VPB,
-    VPWR,
+module ufncl_th22_1 (A, B, VGND, VNB, VPB, VPWR, Y);
+`else
+module ufncl_th22_1 (A, B, Y);
 `endif
-    Y
-);
     input A;
     input B;
 `ifdef USE_POWER_PINS

@@ -19,17 +19,11 @@ primitive ufncl_th22_1_state (Y, A, B);
     endtable
 endprimitive
 
-module ufncl_th22_1 (
-    A,
-    B,
 `ifdef USE_POWER_PINS
-    VGND,
-    VNB,
-    VPB,
-    VPWR,
+module ufncl_th22_1 (A, B, VGND, VNB, VPB, VPWR, Y);
+`else
+module ufncl_th22_1 (A, B, Y);
 `endif
-    Y
-);
     input A;
     input B;
 `ifdef USE_POWER_PINS

@@ -2,18 +2,11 @@
 `timescale 1ns/1ps
 
 (* blackbox *)
-module ufncl_th23_1 (
-    A,
-    B,
-    C,
 `ifdef USE_POWER_PINS
-    VGND,
-    VNB,
-    VPB,
-    VPWR,
+module ufncl_th23_1 (A, B, C, VGND, VNB, VPB, VPWR, Y);
+`else
+module ufncl_th23_1 (A, B, C, Y);
 `endif
-    Y
-);
     input A;
     input B;
     input C;

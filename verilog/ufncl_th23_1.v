@@ -37,18 +37,11 @@ primitive ufncl_th23_1_state (Y, A, B, C);
     endtable
 endprimitive
 
-module ufncl_th23_1 (
-    A,
-    B,
-    C,
 `ifdef USE_POWER_PINS
-    VGND,
-    VNB,
-    VPB,
-    VPWR,
+module ufncl_th23_1 (A, B, C, VGND, VNB, VPB, VPWR, Y);
+`else
+module ufncl_th23_1 (A, B, C, Y);
 `endif
-    Y
-);
     input A;
     input B;
     input C;

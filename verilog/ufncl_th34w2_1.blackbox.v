@@ -2,19 +2,11 @@
 `timescale 1ns/1ps
 
 (* blackbox *)
-module ufncl_th34w2_1 (
-    A,
-    B,
-    C,
-    D,
 `ifdef USE_POWER_PINS
-    VGND,
-    VNB,
-    VPB,
-    VPWR,
+module ufncl_th34w2_1 (A, B, C, D, VGND, VNB, VPB, VPWR, Y);
+`else
+module ufncl_th34w2_1 (A, B, C, D, Y);
 `endif
-    Y
-);
     input A;
     input B;
     input C;

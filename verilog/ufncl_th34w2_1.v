@@ -103,19 +103,11 @@ primitive ufncl_th34w2_1_state (Y, A, B, C, D);
     endtable
 endprimitive
 
-module ufncl_th34w2_1 (
-    A,
-    B,
-    C,
-    D,
 `ifdef USE_POWER_PINS
-    VGND,
-    VNB,
-    VPB,
-    VPWR,
+module ufncl_th34w2_1 (A, B, C, D, VGND, VNB, VPB, VPWR, Y);
+`else
+module ufncl_th34w2_1 (A, B, C, D, Y);
 `endif
-    Y
-);
     input A;
     input B;
     input C;
