@@ -1,12 +1,14 @@
 """Placer, cell wiring and LEF of the generated cells."""
 
+import math
 import re
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from ufncl import assemble, cell, lef, rules
-from ufncl.geometry import Rect, gap, merged_faults, spacing_faults
+from ufncl.geometry import LAYERS, Rect, gap, merged_faults, spacing_faults
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = rules.load()
@@ -148,6 +150,197 @@ def test_tap_lef_is_a_well_tap(tmp_path):
     path = tmp_path / "tap.lef"
     lef.write(assemble.build(source, TABLE), source, path)
     assert "  CLASS CORE WELLTAP ;" in path.read_text()
+
+
+# Fill
+
+FILL = ROOT / "cells" / "ufncl_fill_1.toml"
+STRIPS = ("nwell", "hvi", "nsdm", "psdm", "hvntm")
+
+
+@pytest.fixture(scope="module")
+def fill():
+    source = cell.load(FILL)
+    return source, assemble.build(source, TABLE)
+
+
+@pytest.fixture(scope="module")
+def tap():
+    return assemble.build(cell.load(ROOT / "cells" / "ufncl_tap_1.toml"), TABLE)
+
+
+def test_fill_is_one_site_without_a_device(fill):
+    source, layout = fill
+    assert not source.devices and not source.taps
+    assert layout.width == pytest.approx(TABLE.template.site_width) and layout.height == TABLE.template.height
+    assert layout.figures == {"sites": 1, "width_um": layout.width, "area_um2": round(layout.width * layout.height, 4),
+                              "transistors": 0}
+    drawn = {shape.layer for shape in layout.shapes}
+    assert drawn == {"li1", "met1", "mcon", "boundary"} | set(STRIPS)
+    # No diffusion, tap, poly or contact to either, and no npc without a poly contact in it
+    assert not drawn & {"diff", "tap", "poly", "licon", "npc"}
+    assert set(layout.pins) == {"VGND", "VPWR"}
+
+
+def full_width(layout, name):
+    """The y edges of the shapes of one layer that run across the whole cell."""
+    return sorted((shape.y0, shape.y1) for shape in layout.layer(name) if shape.x0 <= 0 and shape.x1 >= layout.width - 1e-9)
+
+
+@pytest.mark.parametrize("name", STRIPS + ("li1", "met1"))
+def test_fill_strips_have_the_edges_of_the_row_cell(fill, th22, name):
+    _, layout = fill
+    _, row = th22
+    strips = full_width(layout, name)
+    assert strips and len(strips) == len(layout.layer(name))
+    assert strips == full_width(row, name)
+
+
+@pytest.mark.parametrize("name", ("nwell", "hvi", "hvntm", "li1", "met1"))
+def test_fill_strips_have_the_edges_of_the_tap(fill, tap, name):
+    assert full_width(fill[1], name) == full_width(tap, name)
+
+
+def test_fill_edges_carry_the_implants_of_the_tap(fill, tap):
+    _, layout = fill
+    bottom, top = TABLE.relaxed("nsdm.2"), TABLE.template.height - TABLE.relaxed("psdm.2")
+    assert edge_implants(layout, 0.0, bottom) == edge_implants(tap, 0.0, bottom) == {"nsdm"}
+    assert edge_implants(layout, top, TABLE.template.height) == edge_implants(tap, top, TABLE.template.height) == {"psdm"}
+
+
+def test_fill_rail_cuts_keep_the_row_pitch(fill, th22):
+    _, layout = fill
+    _, row = th22
+    assert {(round(cut.x0, 3), cut.y0, cut.y1) for cut in layout.layer("mcon")} \
+        <= {(round(cut.x0, 3), cut.y0, cut.y1) for cut in row.layer("mcon") if cut.net in ("VGND", "VPWR")}
+
+
+def test_two_site_spacer_is_twice_as_wide(fill):
+    source, layout = fill
+    wide = cell.Source("ufncl_wide_2", source.ports, [], [], sites=2)
+    drawn = assemble.build(wide, TABLE)
+    assert drawn.width == pytest.approx(2 * layout.width) and drawn.figures["sites"] == 2
+    assert all(full_width(drawn, name) == full_width(layout, name) for name in STRIPS)
+
+
+@pytest.mark.parametrize("sites, taps, text", [
+    (0, [], "a source with neither devices nor taps needs sites of at least 1, not 0"),
+    (-1, [], "a source with neither devices nor taps needs sites of at least 1, not -1"),
+    (0, [{"type": "ptap", "net": "VGND"}], "a tap cell needs sites of at least 1, not 0"),
+])
+def test_cell_without_devices_and_sites_is_refused(fill, sites, taps, text):
+    source, _ = fill
+    bare = cell.Source("ufncl_bare_1", source.ports, [], [], taps=taps, sites=sites)
+    with pytest.raises(assemble.AssemblyError, match=f"^ufncl_bare_1: {re.escape(text)}$"):
+        assemble.build(bare, TABLE)
+
+
+def test_fill_source_without_sites_is_refused(tmp_path):
+    path = tmp_path / "ufncl_fill_1.toml"
+    path.write_text("".join(line for line in FILL.read_text().splitlines(keepends=True) if not line.startswith("sites")))
+    source = cell.load(path)
+    with pytest.raises(assemble.AssemblyError, match="ufncl_fill_1: a source with neither devices nor taps needs sites"):
+        assemble.build(source, TABLE)
+
+
+# Fill beside a row cell, merged with gdstk as a DRC deck would
+
+def gds_cell(layout, name):
+    top = gdstk.Cell(name)
+    for shape in layout.shapes:
+        layer, datatype = LAYERS[shape.layer]
+        top.add(gdstk.rectangle((shape.x0, shape.y0), (shape.x1, shape.y1), layer=layer, datatype=datatype))
+    return top
+
+
+def placed(cells, mirrored, flipped):
+    """The cells side by side from x = 0, each mirrored left to right if asked, all in a flipped row if asked."""
+    top, x = gdstk.Cell("row"), 0.0
+    for layout, gds in cells:
+        # Rotation by pi after the x reflection mirrors left to right. Either alone flips the row.
+        turned = mirrored.get(layout.cell, False) != flipped
+        origin = (x + layout.width if mirrored.get(layout.cell, False) else x, layout.height if flipped else 0.0)
+        top.add(gdstk.Reference(gds, origin, rotation=math.pi if mirrored.get(layout.cell, False) else 0.0,
+                                x_reflection=turned))
+        x += layout.width
+    return top.flatten(), x
+
+
+def joint_faults(cells, mirrored=None, flipped=False):
+    """The strip layers that do not merge into one rectangle across the whole row of cells."""
+    row, width = placed(cells, mirrored or {}, flipped)
+    faults = []
+    for name in STRIPS:
+        layer, datatype = LAYERS[name]
+        merged = gdstk.boolean(row.get_polygons(layer=layer, datatype=datatype), [], "or", precision=1e-4)
+        if len(merged) != 1:
+            faults.append(f"{name} in {len(merged)} pieces")
+            continue
+        (x0, y0), (x1, y1) = merged[0].bounding_box()
+        if abs(merged[0].area() - (x1 - x0) * (y1 - y0)) > 1e-6 or abs(x0) > 1e-6 or abs(x1 - width) > 1e-6:
+            faults.append(f"{name} is no strip across the row")
+    return faults
+
+
+@pytest.mark.parametrize("flipped", [False, True], ids=["row", "flipped_row"])
+@pytest.mark.parametrize("mirrored", [False, True], ids=["th22", "th22_mirrored"])
+@pytest.mark.parametrize("fill_left", [True, False], ids=["fill_left", "fill_right"])
+def test_fill_beside_th22_leaves_no_well_gap(fill, th22, fill_left, mirrored, flipped):
+    pair = [(fill[1], gds_cell(fill[1], "fill")), (th22[1], gds_cell(th22[1], "th22"))]
+    if not fill_left:
+        pair.reverse()
+    assert joint_faults(pair, {th22[1].cell: mirrored}, flipped) == []
+
+
+def test_fills_side_by_side_leave_no_well_gap(fill):
+    _, layout = fill
+    assert joint_faults([(layout, gds_cell(layout, f"fill{index}")) for index in range(3)]) == []
+
+
+def test_fill_between_tap_and_th22_joins_as_the_tap_does(fill, th22, tap):
+    # The tap keeps its own implants inside the edge bands, so only those two layers are in more than one piece.
+    row = [(tap, gds_cell(tap, "tap")), (fill[1], gds_cell(fill[1], "fill")), (th22[1], gds_cell(th22[1], "th22"))]
+    assert joint_faults(row) == joint_faults([row[0], row[2]]) == ["nsdm in 2 pieces", "psdm in 2 pieces"]
+    for flipped in (False, True):
+        assert joint_faults(row[:2], flipped=flipped) == ["nsdm in 2 pieces", "psdm in 2 pieces"]
+
+
+def test_joint_check_finds_a_gap_and_a_notch(fill, th22):
+    _, row = th22
+    # One site apart with no fill between: each strip is in two pieces
+    spaced = assemble.Layout(row.cell, row.width + fill[1].width, row.height, row.shapes)
+    cells = [(spaced, gds_cell(spaced, "spaced")), (row, gds_cell(row, "th22"))]
+    assert joint_faults(cells) == [f"{name} in 2 pieces" for name in STRIPS]
+    # An n-well 5 nm short at the top of the fill leaves a notch
+    well = fill[1].layer("nwell")[0]
+    short = assemble.Layout("ufncl_short_1", fill[1].width, fill[1].height,
+                            [shape for shape in fill[1].shapes if shape is not well]
+                            + [Rect("nwell", well.x0, well.y0, well.x1, round(well.y1 - 0.005, 4))])
+    cells = [(short, gds_cell(short, "short")), (row, gds_cell(row, "th22"))]
+    assert joint_faults(cells) == ["nwell is no strip across the row"]
+
+
+def test_fill_lef_is_a_spacer(fill, tmp_path):
+    source, layout = fill
+    path = tmp_path / "fill.lef"
+    lef.write(layout, source, path)
+    text = path.read_text()
+    assert "  CLASS CORE SPACER ;" in text and "SIZE 0.48 BY 4.07 ;" in text
+    assert re.findall(r"^  PIN (\S+)", text, re.M) == ["VGND", "VNB", "VPB", "VPWR"]
+    assert "ANTENNA" not in text
+
+
+@pytest.mark.parametrize("devices, taps, kind", [
+    (False, False, "CORE SPACER"),
+    (False, True, "CORE WELLTAP"),
+    (True, False, "CORE"),
+])
+def test_lef_class_follows_what_the_source_holds(th22, devices, taps, kind):
+    source, _ = th22
+    probe = cell.Source("ufncl_probe_1", source.ports, source.inputs, source.outputs,
+                        devices=dict(source.devices) if devices else {},
+                        taps=[{"type": "ntap", "net": "VPWR"}] if taps else [])
+    assert lef.cell_class(probe) == kind
 
 
 def source_text():

@@ -197,3 +197,18 @@ def test_unchanged_views_keep_their_time(project):
         os.utime(path, (old, old))
     assert make_cells(project).returncode == 0
     assert [path.stat().st_mtime for path in paths] == [old] * 3
+
+
+# A cell with no device
+
+def test_fill_is_drawn_and_read_back_by_magic(tmp_path):
+    project = copy_project(tmp_path / "project", kept=("ufncl_fill_1",))
+    result = make_cells(project)
+    assert result.returncode == 0, result.stderr
+    assert "built ufncl_fill_1: 1 sites, " in result.stdout and result.stdout.rstrip().endswith("0 transistors")
+    assert all(path.is_file() for path in views_of(project, "ufncl_fill_1"))
+    # Magic keeps the rails and the n-well of the fill.
+    painted = mag.check(project / "build" / "mag" / "ufncl_fill_1.mag", "ufncl_fill_1")
+    assert {"locali", "metal1", "nwell"} <= painted
+    assert "  CLASS CORE SPACER ;" in (project / "build" / "lef" / "ufncl_fill_1.lef").read_text()
+    assert (project / "build" / "cells.done").read_text() == "ufncl_fill_1\n"

@@ -17,6 +17,7 @@ from ufncl.cdl import CdlError, check
 ROOT = Path(__file__).resolve().parent.parent
 TH22 = ROOT / "cells" / "ufncl_th22_1.toml"
 TAP = ROOT / "cells" / "ufncl_tap_1.toml"
+FILL = ROOT / "cells" / "ufncl_fill_1.toml"
 DEVICE_TEXT = ("name", "type", "drain", "gate", "source", "body")
 
 
@@ -82,7 +83,7 @@ def refused(path, *fragments):
 
 
 def test_writer_keeps_the_sources():
-    for path in (TH22, TAP):
+    for path in (TH22, TAP, FILL):
         data = data_of(path)
         assert tomllib.loads(toml_text(data)) == data
 
@@ -235,11 +236,12 @@ def test_device_named_as_a_break_fails(tmp_path):
     refused(written(tmp_path, th22_with(lambda data: device(data, "MN3").update(name="|"))), "device |", "diffusion break")
 
 
+@pytest.mark.parametrize("original", [TAP, FILL], ids=lambda path: path.stem)
 @pytest.mark.parametrize("value, ok", [(0, False), (-3, False), (1, True), (3, True)])
-def test_sites_limit(tmp_path, value, ok):
-    data = data_of(TAP)
+def test_sites_limit(tmp_path, original, value, ok):
+    data = data_of(original)
     data["sites"] = value
-    path = written(tmp_path, data, "ufncl_tap_1")
+    path = written(tmp_path, data, original.stem)
     if ok:
         assert cell.load(path).sites == value
     else:
@@ -287,7 +289,7 @@ def replaced(data, at, value):
     return data
 
 
-@pytest.mark.parametrize("path", [TH22, TAP], ids=lambda path: path.stem)
+@pytest.mark.parametrize("path", [TH22, TAP, FILL], ids=lambda path: path.stem)
 def test_sweep_every_place_with_every_wrong_value(tmp_path, path):
     """Each place of the source given each WRONG value, and each place removed. The load either passes or raises a
     SourceError that names the file."""
@@ -356,6 +358,13 @@ def cdl_refused(path, source, fragment):
     with pytest.raises(CdlError) as caught:
         check(path, source)
     assert str(path) in str(caught.value) and fragment in str(caught.value).replace(str(path), "")
+
+
+def test_fill_source_and_schematic_hold_no_device():
+    source = cell.load(FILL)
+    assert (source.devices, source.taps, source.inputs, source.outputs, source.sites) == ({}, [], [], [], 1)
+    check(FILL.with_suffix(".cdl"), source)
+    assert not [line for line in FILL.with_suffix(".cdl").read_text().splitlines() if line[:1].upper() in ("M", "X")]
 
 
 def test_cdl_binary_junk_fails(tmp_path, th22):

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from ufncl import assemble, rules
+from ufncl import cell as source
 from ufncl.behaviour import load
 from ufncl.characterise import arcs, deck, measure
 from ufncl.characterise.__main__ import main as characterise_main
@@ -77,9 +79,10 @@ def test_held_state_is_reached_from_the_far_rail():
     assert arcs.route_to_state(gate, held_low) == ({"A": 0, "B": 0}, {"A": +1})
 
 
-def test_tap_is_refused():
+@pytest.mark.parametrize("cell", ["ufncl_tap_1", "ufncl_fill_1"])
+def test_cell_without_logic_is_refused(cell):
     with pytest.raises(ValueError, match="threshold gates only"):
-        arcs.arc_runs(behaviour("ufncl_tap_1"))
+        arcs.arc_runs(behaviour(cell))
 
 
 # Decks
@@ -255,6 +258,17 @@ def test_liberty_of_a_clean_session():
     rise = text[text.index("cell_rise"):]
     row = rise.split("values ( \\\n")[1].splitlines()[2]
     assert row.strip().strip('",\\ ').split(", ")[3] == "1.2"
+
+
+def test_liberty_holds_the_fill_with_its_area_and_supplies_only():
+    area = assemble.build(source.load(CELLS / "ufncl_fill_1.toml"), rules.load()).figures["area_um2"]
+    session = session_for(["ufncl_th22_1"])
+    results = measure.collect(fake_output(session), session)
+    entries = [(behaviour("ufncl_th22_1"), 29.304, results["ufncl_th22_1"]), (behaviour("ufncl_fill_1"), area, None)]
+    text = library_text(session.corner, session.settings, entries, "test tables")
+    fill = text[text.index('cell ("ufncl_fill_1")'):]
+    assert f"area : {area:g};" in fill and not re.search(r"\bpin \(", fill)
+    assert re.findall(r'pg_pin \("(\w+)"\)', fill) == ["VGND", "VNB", "VPB", "VPWR"]
 
 
 # Leakage against a DC operating point

@@ -19,6 +19,7 @@ TESTBENCH = ROOT / "tests" / "cases" / "behaviour" / "ufncl_th22_1_tb.v"
 FIXTURE = ROOT / "tests" / "cases" / "liberty" / "ufncl_thick__fixture.lib"
 FIXTURE_SHOWN = "tests/cases/liberty/ufncl_thick__fixture.lib"
 LOGIC_CELLS = ["ufncl_th22_1", "ufncl_th23_1", "ufncl_th24comp_1", "ufncl_th34w2_1"]
+NO_LOGIC = ["ufncl_tap_1", "ufncl_fill_1"]
 
 
 def preprocessed(text, power, tmp_path):
@@ -104,11 +105,12 @@ def test_half_adder_sum_from_two_th24comp(tmp_path):
     assert "FAIL" not in printout and "PASS" in printout, printout
 
 
-def test_tap_has_only_supply_ports(tmp_path):
-    text = model_text(load(CELLS / "ufncl_tap_1.behaviour.toml"))
-    assert module_ports(preprocessed(text, True, tmp_path), "ufncl_tap_1") == [
+@pytest.mark.parametrize("name", NO_LOGIC)
+def test_cell_without_logic_has_only_supply_ports(tmp_path, name):
+    text = model_text(load(CELLS / f"{name}.behaviour.toml"))
+    assert module_ports(preprocessed(text, True, tmp_path), name) == [
         "VGND", "VNB", "VPB", "VPWR"]
-    assert module_ports(preprocessed(text, False, tmp_path), "ufncl_tap_1") == []
+    assert module_ports(preprocessed(text, False, tmp_path), name) == []
     assert "primitive" not in text
     assert "assign" not in text
 
@@ -235,9 +237,11 @@ def test_sense_gives_path_operator(tmp_path):
     assert [arc.sense for arc in delays.arcs] == ["-=>", "=>"]
 
 
-def test_tap_has_no_specify_with_liberty():
-    tap = load(CELLS / "ufncl_tap_1.behaviour.toml")
-    assert read_delays(tap, libread.load(FIXTURE)) is None
+@pytest.mark.parametrize("name", NO_LOGIC)
+def test_cell_without_logic_has_no_specify_with_liberty(name):
+    # The fixture Liberty holds no fill, and a cell without outputs needs none.
+    behaviour = load(CELLS / f"{name}.behaviour.toml")
+    assert read_delays(behaviour, libread.load(FIXTURE)) is None
 
 
 def test_specify_delays_in_icarus(tmp_path):
@@ -291,7 +295,7 @@ def test_other_time_unit_fails(tmp_path):
 
 # Blackboxes
 
-@pytest.mark.parametrize("name", LOGIC_CELLS + ["ufncl_tap_1"])
+@pytest.mark.parametrize("name", LOGIC_CELLS + NO_LOGIC)
 @pytest.mark.parametrize("power", [False, True])
 def test_blackbox_has_ports_and_no_body(tmp_path, name, power):
     behaviour = load(CELLS / f"{name}.behaviour.toml")
@@ -342,7 +346,7 @@ def test_supply_ports_only_with_define(tmp_path, view, name):
 
 
 @pytest.mark.parametrize("view", VIEWS)
-@pytest.mark.parametrize("name", LOGIC_CELLS + ["ufncl_tap_1"])
+@pytest.mark.parametrize("name", LOGIC_CELLS + NO_LOGIC)
 def test_supplies_are_nets_without_define(tmp_path, view, name):
     text = VIEWS[view](load(CELLS / f"{name}.behaviour.toml"))
     unpowered = declarations(preprocessed(text, False, tmp_path), name)
@@ -355,7 +359,7 @@ def test_supplies_are_nets_without_define(tmp_path, view, name):
 
 @pytest.mark.parametrize("power", [False, True])
 @pytest.mark.parametrize("view", VIEWS)
-@pytest.mark.parametrize("name", LOGIC_CELLS + ["ufncl_tap_1"])
+@pytest.mark.parametrize("name", LOGIC_CELLS + NO_LOGIC)
 def test_views_compile_without_warning(tmp_path, name, view, power):
     behaviour = load(CELLS / f"{name}.behaviour.toml")
     path = tmp_path / f"{name}.{view}.v"

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from .devices import RAILS, DrawingError, draw, frame
+from .devices import RAILS, DrawingError, draw, frame, implants
 from .geometry import Rect, merged_faults, snap
 from .placer import PlacementError, place
 from .primitives.tap import tap as draw_tap
@@ -43,9 +43,13 @@ def check_all(cell, shapes, rules):
 def build(source, rules):
     if source.devices:
         return _logic(source, rules)
+    # A cell without devices is as wide as its sites.
+    if source.sites < 1:
+        held = "a tap cell" if source.taps else "a source with neither devices nor taps"
+        raise AssemblyError(f"{source.cell}: {held} needs sites of at least 1, not {source.sites}")
     if source.taps:
         return _tap_cell(source, rules)
-    raise AssemblyError(f"{source.cell}: the source holds neither devices nor taps")
+    return _spacer(source, rules)
 
 
 def _logic(source, rules):
@@ -65,12 +69,30 @@ def _logic(source, rules):
     return layout
 
 
-def _tap_cell(source, rules):
+def _bare(source, rules):
+    """Rails, wells and pins of a cell without devices, as wide as its sites."""
     t = rules.template
     width = snap(source.sites * t.site_width)
     drawn = frame(rules, width, gates=False)
     layout = Layout(source.cell, width, t.height, drawn.shapes, drawn.labels)
     layout.pins = {net: [shape for shape in shapes if shape.layer == "met1"] for net, shapes in drawn.rails.items()}
+    layout.figures = {"sites": source.sites, "width_um": width, "area_um2": round(width * t.height, 4), "transistors": 0}
+    return layout
+
+
+def _spacer(source, rules):
+    # The row cells' strips run on through the spacer with the same edges. It draws no npc. The kit's licon.18
+    # wants a poly contact inside every npc, and one site between two row cells' npc is wider than npc.2.
+    layout = _bare(source, rules)
+    layout.shapes += implants(rules, layout.width)
+    check_all(source.cell, layout.shapes, rules)
+    return layout
+
+
+def _tap_cell(source, rules):
+    t = rules.template
+    layout = _bare(source, rules)
+    width = layout.width
     # Each edge keeps the row cells' implant in a band as wide as the implant rule, as the kit's tap cell does, and
     # the tap's own implant lies inside it. Otherwise two taps in neighbouring rows meet corner to corner.
     low, high = rules.relaxed("nsdm.2"), snap(t.height - rules.relaxed("psdm.2"))
@@ -97,5 +119,4 @@ def _tap_cell(source, rules):
         y0, y1 = (0.0, strip.y1) if entry["net"] == "VGND" else (strip.y0, t.height)
         layout.shapes.append(Rect("li1", strip.x0, y0, strip.x1, y1, entry["net"]))
     check_all(source.cell, layout.shapes, rules)
-    layout.figures = {"sites": source.sites, "width_um": width, "area_um2": round(width * t.height, 4), "transistors": 0}
     return layout

@@ -49,6 +49,13 @@ def frame(rules, width, gates):
     return drawn
 
 
+def implants(rules, width):
+    """The row cells' implant and hvntm strips, each the whole width of the cell."""
+    t = rules.template
+    return [Rect("nsdm", 0.0, 0.0, width, t.nsdm_top), Rect("hvntm", 0.0, 0.0, width, t.hvntm_top),
+            Rect("psdm", 0.0, t.psdm_bottom, width, t.height)]
+
+
 def check_sizes(source, rules):
     """Each device at the one W of its row and the one L that the gate pitch was chosen for, or an error naming it."""
     t = rules.template
@@ -73,9 +80,7 @@ def draw(source, placement, rules):
     width = placement.width
     gates = [column for column in placement.columns if column.kind == "gate"]
     drawn = frame(rules, width, bool(gates))
-    drawn.shapes.append(Rect("nsdm", 0.0, 0.0, width, t.nsdm_top))
-    drawn.shapes.append(Rect("hvntm", 0.0, 0.0, width, t.hvntm_top))
-    drawn.shapes.append(Rect("psdm", 0.0, t.psdm_bottom, width, t.height))
+    drawn.shapes += implants(rules, width)
 
     uses = placement.uses()
     ports = set(source.ports)

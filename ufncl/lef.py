@@ -26,11 +26,19 @@ def rect_line(shape):
     return f"        RECT {number(shape.x0)} {number(shape.y0)} {number(shape.x1)} {number(shape.y1)} ;\n"
 
 
+def cell_class(source):
+    """A tap cell is a well tap, and a cell with neither devices nor taps a spacer for the filler."""
+    if source.taps:
+        return "CORE WELLTAP"
+    if not source.devices:
+        return "CORE SPACER"
+    return "CORE"
+
+
 def macro_text(layout, source, site="ufncl_site"):
     pins = layout.pins
     pinned = {id(shape) for shapes in pins.values() for shape in shapes}
-    welltap = bool(source.taps)
-    lines = [f"MACRO {layout.cell}\n", f"  CLASS CORE{' WELLTAP' if welltap else ''} ;\n", "  ORIGIN 0 0 ;\n", f"  FOREIGN {layout.cell} 0 0 ;\n",
+    lines = [f"MACRO {layout.cell}\n", f"  CLASS {cell_class(source)} ;\n", "  ORIGIN 0 0 ;\n", f"  FOREIGN {layout.cell} 0 0 ;\n",
              f"  SIZE {number(layout.width)} BY {number(layout.height)} ;\n", "  SYMMETRY X Y ;\n", f"  SITE {site} ;\n"]
     gate_area = {}
     for device in source.devices.values():
