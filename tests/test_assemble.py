@@ -216,8 +216,8 @@ def test_fill_rail_cuts_keep_the_row_pitch(fill, th22):
 
 
 def test_two_site_spacer_is_twice_as_wide(fill):
-    source, layout = fill
-    wide = cell.Source("ufncl_wide_2", source.ports, [], [], sites=2)
+    _, layout = fill
+    wide = cell.Source("ufncl_wide_2", list(cell.SUPPLIES), [], [], sites=2)
     drawn = assemble.build(wide, TABLE)
     assert drawn.width == pytest.approx(2 * layout.width) and drawn.figures["sites"] == 2
     assert all(full_width(drawn, name) == full_width(layout, name) for name in STRIPS)
@@ -228,9 +228,8 @@ def test_two_site_spacer_is_twice_as_wide(fill):
     (-1, [], "a source with neither devices nor taps needs sites of at least 1, not -1"),
     (0, [{"type": "ptap", "net": "VGND"}], "a tap cell needs sites of at least 1, not 0"),
 ])
-def test_cell_without_devices_and_sites_is_refused(fill, sites, taps, text):
-    source, _ = fill
-    bare = cell.Source("ufncl_bare_1", source.ports, [], [], taps=taps, sites=sites)
+def test_cell_without_devices_and_sites_is_refused(sites, taps, text):
+    bare = cell.Source("ufncl_bare_1", list(cell.SUPPLIES), [], [], taps=taps, sites=sites)
     with pytest.raises(assemble.AssemblyError, match=f"^ufncl_bare_1: {re.escape(text)}$"):
         assemble.build(bare, TABLE)
 
