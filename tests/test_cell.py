@@ -411,3 +411,16 @@ def test_cdl_sweep_random_cuts(tmp_path, th22):
             check(path, th22)
         except CdlError as error:
             assert str(path) in str(error)
+
+
+def test_devices_beside_taps_are_refused(tmp_path):
+    data = data_of(TH22)
+    data["tap"] = data_of(TAP)["tap"]
+    refused(written(tmp_path, data), "devices or taps, not both")
+
+
+@pytest.mark.parametrize("value", [1, 15])
+def test_sites_beside_devices_are_refused(tmp_path, value):
+    data = data_of(TH22)
+    data["sites"] = value
+    refused(written(tmp_path, data), "sites is for cells without devices")

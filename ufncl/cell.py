@@ -179,4 +179,9 @@ def load(path):
             if not isinstance(entry[key], str) or not entry[key]:
                 raise SourceError(f"{where}: {key} must be a non-empty string, not {entry[key]!r}")
     source.taps = [dict(entry) for entry in taps]
+    # A logic cell's width follows its placement, and its LEF class would say WELLTAP for a tap beside devices.
+    if source.devices and source.taps:
+        raise SourceError(f"{path}: a cell holds devices or taps, not both; place a tap cell beside it")
+    if source.devices and "sites" in data:
+        raise SourceError(f"{path}: sites is for cells without devices; a logic cell's width follows its placement")
     return source
