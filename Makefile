@@ -23,7 +23,7 @@ CHARACTERISER = $(wildcard cells/ufncl_*) rules/characterisation.toml signoff/uf
   $(wildcard ufncl/characterise/*.py) ufncl/liberty.py ufncl/behaviour.py
 VERILOG_INPUTS = $(wildcard cells/ufncl_*.behaviour.toml) ufncl/verilog.py ufncl/libread.py ufncl/behaviour.py
 
-.PHONY: all cells extract characterise corners verilog views signoff pytest test clean
+.PHONY: all cells extract characterise corners verilog views signoff pytest block-tb test clean
 .DELETE_ON_ERROR:
 
 # The corners run in parallel, so the Liberty is always made through the characterise target.
@@ -81,6 +81,18 @@ signoff: all
 
 pytest:
 	$(PYTHON) -m pytest -q
+
+# Handshake bench of the hand block netlist on the committed cell models, with their specify delays
+IVERILOG ?= iverilog
+VVP ?= vvp
+BLOCK_TB = build/block_tb
+
+block-tb:
+	rm -rf $(BLOCK_TB)
+	mkdir -p $(BLOCK_TB)
+	$(IVERILOG) -g2012 -gspecify -o $(BLOCK_TB)/fa_stage_tb.vvp $(wildcard verilog/ufncl_*_1.v) block/fa_stage.v block/fa_stage_tb.v
+	$(VVP) -n $(BLOCK_TB)/fa_stage_tb.vvp | tee $(BLOCK_TB)/fa_stage_tb.log; test $${PIPESTATUS[0]} -eq 0
+	@tail -n 1 $(BLOCK_TB)/fa_stage_tb.log | grep -qx 'fa_stage_tb: PASS 8 of 8 DATA vectors'
 
 # Each step runs once: the later stages find the earlier ones' outputs current.
 test:
