@@ -18,12 +18,15 @@ VERILOG = $(CELLS:%=build/verilog/%.v) $(CELLS:%=build/verilog/%.blackbox.v)
 
 # What each step reads
 LAYOUT_INPUTS = $(SOURCES) $(wildcard cells/ufncl_*.cdl) rules/sky130_thick.toml \
-  $(wildcard ufncl/*.py ufncl/primitives/*.py ufncl/router/*.py)
+  $(filter-out ufncl/block.py ufncl/netcompare.py,$(wildcard ufncl/*.py)) $(wildcard ufncl/primitives/*.py ufncl/router/*.py)
 CHARACTERISER = $(wildcard cells/ufncl_*) rules/characterisation.toml signoff/ufncl.limits.toml \
   $(wildcard ufncl/characterise/*.py) ufncl/liberty.py ufncl/behaviour.py
 VERILOG_INPUTS = $(wildcard cells/ufncl_*.behaviour.toml) ufncl/verilog.py ufncl/libread.py ufncl/behaviour.py
+BLOCK = build/block/6_final.odb
+BLOCK_INPUTS = block/fa_stage.v block/config.mk block/fa_stage.sdc $(wildcard platform/ufncl/*) lef/ufncl_site.lef \
+  ufncl/block.py ufncl/netcompare.py
 
-.PHONY: all cells extract characterise corners verilog views signoff pytest block-tb test clean
+.PHONY: all cells extract characterise corners verilog views block block-tb signoff pytest test clean
 .DELETE_ON_ERROR:
 
 # The corners run in parallel, so the Liberty is always made through the characterise target.
@@ -75,7 +78,14 @@ views: all
 	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
 
+# The routed block, through OpenROAD-flow-scripts on platform/ufncl
+block: $(BLOCK)
+
+$(BLOCK): $(BLOCK_INPUTS) $(GDS) $(LEF) $(TT_LIBERTY)
+	$(PYTHON) -m ufncl.block
+
 signoff: all
+	@$(MAKE) --no-print-directory block
 	$(SIGNOFF) run signoff/ufncl.toml | tee build/signoff_ufncl.txt; test $${PIPESTATUS[0]} -eq 0
 	@tail -n 1 build/signoff_ufncl.txt | grep -q -E '^SIGNOFF (PASS|OPEN)'
 
@@ -99,6 +109,8 @@ test:
 	@scripts/stage pytest $(MAKE) --no-print-directory pytest
 	@scripts/stage cells $(MAKE) --no-print-directory cells
 	@scripts/stage characterise $(MAKE) --no-print-directory characterise
+	@scripts/stage block $(MAKE) --no-print-directory block
+	@scripts/stage handshake $(MAKE) --no-print-directory block-tb
 	@scripts/stage signoff $(MAKE) --no-print-directory signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -76,8 +76,8 @@ def test_tap_and_fill_instances_are_left_out_in_either_file(tmp_path):
 def test_class_is_read_from_the_lef(tmp_path):
     # The same instances under a LEF that calls the fill cell CORE count as logic
     lef = changed((CASES / "extra.lef").read_text(), "CLASS CORE SPACER ;", "CLASS CORE ;")
-    lefs = sorted((ROOT / "lef").glob("*.lef")) + [write(tmp_path, "extra.lef", lef)]
-    found = differences(HAND, ROUTED, lefs)
+    library = [path for path in sorted((ROOT / "lef").glob("*.lef")) if path.name != "ufncl_fill_1.lef"]
+    found = differences(HAND, ROUTED, library + [write(tmp_path, "extra.lef", lef)])
     assert found == [Difference("instance", "FILLER_0_0", None, "ufncl_fill_1"),
                      Difference("instance", "FILLER_1_31", None, "ufncl_fill_1")]
 
@@ -270,7 +270,8 @@ def test_master_without_lef_in_the_first_file(tmp_path, capsys):
 
 def test_tap_and_fill_need_their_lef_too(capsys):
     # Without the fill cell's LEF its instances cannot be judged
-    assert "master ufncl_fill_1 has no LEF" in refused(capsys, HAND, ROUTED, sorted((ROOT / "lef").glob("*.lef")))
+    lefs = [path for path in sorted((ROOT / "lef").glob("*.lef")) if path.name != "ufncl_fill_1.lef"]
+    assert "master ufncl_fill_1 has no LEF" in refused(capsys, HAND, ROUTED, lefs)
 
 
 def test_pin_that_the_lef_does_not_hold(tmp_path, capsys):
@@ -313,3 +314,44 @@ def test_macro_that_differs_between_lefs(tmp_path):
     lef = write(tmp_path, "other.lef", changed((CASES / "extra.lef").read_text(), "CLASS CORE SPACER ;", "CLASS CORE ;"))
     with pytest.raises(NetlistError, match="macro ufncl_fill_1 differs"):
         read_lefs([CASES / "extra.lef", lef])
+
+
+# The flow's own output
+
+REAL = ROOT / "tests" / "fixtures" / "block" / "fa_stage_6_final.v"
+
+
+def real_with(tmp_path, old, new):
+    return write(tmp_path, "real.v", changed(REAL.read_text(), old, new))
+
+
+def test_real_routed_netlist_equals_the_hand_netlist():
+    result = compare(read_netlist(HAND), read_netlist(REAL), read_lefs(LEFS))
+    assert (result.differences, result.instances, result.ports) == ([], 9, 13)
+
+
+def test_real_routed_netlist_without_an_instance(tmp_path):
+    real = real_with(tmp_path, " ufncl_th22_1 complete (.A(sum_carry_complete),\n    .B(propagate_sum_complete),\n"
+                     "    .Y(ko));\n", "")
+    assert differences(HAND, real) == [Difference("instance", "complete", "ufncl_th22_1", None)]
+
+
+def test_real_routed_netlist_with_a_buffer(tmp_path):
+    text = changed(REAL.read_text(), " ufncl_th22_1 complete (.A(sum_carry_complete),",
+                   " ufncl_buf_1 rebuffer1 (.A(sum_carry_complete),\n    .Y(net2));\n ufncl_th22_1 complete (.A(net2),")
+    assert differences(HAND, write(tmp_path, "real.v", text)) == [
+        Difference("instance", "rebuffer1", None, "ufncl_buf_1"),
+        Difference("pin", "complete.A", "net sum_carry_complete", "net net2"),
+    ]
+
+
+def test_real_routed_netlist_with_swapped_pins(tmp_path):
+    real = real_with(tmp_path, "(.A(Co1),\n    .B(X0),", "(.A(X0),\n    .B(Co1),")
+    assert differences(HAND, real) == [Difference("pin", "sum0.A", "net Co1", "net X0"),
+                                       Difference("pin", "sum0.B", "net X0", "net Co1")]
+
+
+def test_real_routed_netlist_garbled(tmp_path):
+    real = real_with(tmp_path, "    .Y(P1));\n", "    .Y(P1)\n")
+    with pytest.raises(NetlistError):
+        compare(read_netlist(HAND), read_netlist(real), read_lefs(LEFS))

@@ -1,4 +1,4 @@
-# Hand-made LEF for the netcompare tests: a buffer and a fill cell, which the library does not hold yet.
+# Hand-made LEF for the netcompare tests: a buffer, which the library does not hold yet, and a fill cell with the class and pins of the library's own.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -62,6 +62,22 @@ MACRO ufncl_fill_1
         RECT 0 -0.24 0.48 0.24 ;
     END
   END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0 0 0.48 1.83 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0 1.83 0.48 4.47 ;
+    END
+  END VPB
   PIN VPWR
     DIRECTION INOUT ;
     USE POWER ;

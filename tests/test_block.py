@@ -1,0 +1,125 @@
+"""make block's driver run on a stand-in of the flow, in a scratch project."""
+
+import json
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ufncl import block
+
+ROOT = Path(__file__).resolve().parent.parent
+STUB = ROOT / "tests" / "cases" / "block"
+PRODUCTS = ("6_final.odb", "6_final.gds", "6_final.v", "6_final.def")
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """The cells' CDLs, LEFs and the block's sources, with stand-in build files beside them."""
+    root = tmp_path / "project"
+    for folder in ("cells", "block", "lef"):
+        shutil.copytree(ROOT / folder, root / folder)
+    for name in ("gds", "lef", "lib"):
+        (root / "build" / name).mkdir(parents=True)
+    for cdl in (root / "cells").glob("ufncl_*.cdl"):
+        (root / "build" / "gds" / f"{cdl.stem}.gds").write_bytes(b"")
+        shutil.copyfile(root / "lef" / f"{cdl.stem}.lef", root / "build" / "lef" / f"{cdl.stem}.lef")
+    (root / "build" / "lib" / "ufncl_thick__tt_025C_3v30.lib").write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(STUB))
+    monkeypatch.setenv("STUB_NETLIST", str(root / "block" / "fa_stage.v"))
+    for name in ("STUB_FAIL", "STUB_VIOLATIONS", "STUB_METRICS"):
+        monkeypatch.delenv(name, raising=False)
+    return root
+
+
+def run(root):
+    return block.main(["--root", str(root)])
+
+
+def test_clean_run_publishes_products_and_figures(project, capsys):
+    assert run(project) == 0
+    out = project / "build" / "block"
+    for product in PRODUCTS:
+        assert (out / product).is_file()
+    figures = json.loads((out / "figures.json").read_text())
+    assert figures["instances"] == 19
+    assert figures["route_violations"] == 0
+    assert figures["wire_length_um"] == 380
+    assert "utilisation 0.446" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("stage, target", [("floorplan", "do-floorplan"), ("route", "do-route"), ("gds", "do-gds")])
+def test_failed_stage_is_named_and_leaves_no_products(project, monkeypatch, capsys, stage, target):
+    assert run(project) == 0
+    monkeypatch.setenv("STUB_FAIL", target)
+    assert run(project) == 1
+    error = capsys.readouterr().err
+    assert f"the flow's {stage} stage stopped with exit code" in error
+    assert f"stub: {target} failed" in error
+    out = project / "build" / "block"
+    assert not [product for product in PRODUCTS + ("figures.json",) if (out / product).exists()]
+
+
+def test_one_route_violation_fails(project, monkeypatch, capsys):
+    monkeypatch.setenv("STUB_VIOLATIONS", "1")
+    assert run(project) == 1
+    assert "detailed routing left 1 violations" in capsys.readouterr().err
+    assert not (project / "build" / "block" / "6_final.odb").exists()
+
+
+def test_changed_netlist_fails(project, monkeypatch, tmp_path, capsys):
+    routed = tmp_path / "routed.v"
+    text = (project / "block" / "fa_stage.v").read_text()
+    routed.write_text(text.replace(".A(X0), .B(Y0), .C(Ci0)", ".A(Y0), .B(X0), .C(Ci0)", 1))
+    assert routed.read_text() != text
+    monkeypatch.setenv("STUB_NETLIST", str(routed))
+    assert run(project) == 1
+    assert "the flow changed the netlist" in capsys.readouterr().err
+    assert not (project / "build" / "block" / "6_final.v").exists()
+
+
+@pytest.mark.parametrize("metrics, says", [('{"finish__design__instance__count": 19', "cannot read the flow's metrics"),
+                                           ('{"finish__design__instance__count": 19}', "no number finish__design__core__area"),
+                                           ('{"finish__design__instance__count": "19", "finish__design__core__area": 1, '
+                                            '"finish__design__instance__utilization": 0.4}', "no number finish__design__instance__count")])
+def test_garbled_or_missing_metrics_fail(project, monkeypatch, capsys, metrics, says):
+    monkeypatch.setenv("STUB_METRICS", metrics)
+    assert run(project) == 1
+    assert says in capsys.readouterr().err
+
+
+def test_unset_flow_stops_before_running(project, monkeypatch, capsys):
+    monkeypatch.delenv("FLOW_HOME")
+    assert run(project) == 1
+    assert "FLOW_HOME is not set" in capsys.readouterr().err
+    assert not (project / "build" / "block" / "flow").exists()
+
+
+def test_flow_without_makefile_stops(project, monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    assert run(project) == 1
+    assert "holds no Makefile" in capsys.readouterr().err
+
+
+def test_wrong_kit_names_the_technology_lef(project, monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert run(project) == 1
+    error = capsys.readouterr().err
+    assert "nokit/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef is missing" in error
+
+
+def test_missing_view_is_named(project, capsys):
+    (project / "build" / "gds" / "ufncl_th23_1.gds").unlink()
+    assert run(project) == 1
+    assert "missing build/gds/ufncl_th23_1.gds" in capsys.readouterr().err
+
+
+def test_missing_tool_is_named(project, monkeypatch, tmp_path, capsys):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    for tool in ("make", "openroad", "yosys"):
+        os.symlink(shutil.which(tool), bin_folder / tool)
+    monkeypatch.setenv("PATH", str(bin_folder))
+    assert run(project) == 1
+    assert "klayout is not on PATH" in capsys.readouterr().err
