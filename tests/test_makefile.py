@@ -24,7 +24,8 @@ def run(project, target):
     log = project / "calls.log"
     log.unlink(missing_ok=True)
     log.touch()
-    result = subprocess.run(["make", "--no-print-directory", target, f"PYTHON={STUB}", f"SIGNOFF={STUB}"], cwd=project,
+    result = subprocess.run(["make", "--no-print-directory", target, f"PYTHON={STUB}", f"SIGNOFF={STUB}", f"IVERILOG={STUB}",
+                             f"VVP={STUB}"], cwd=project,
                             env=dict(os.environ, STUB_LOG=str(log)), capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -53,6 +54,8 @@ def test_make_test_runs_each_step_once(project):
     assert sorted(call for call in calls if call.startswith("-m ufncl.characterise")) == \
         sorted(f"-m ufncl.characterise --corner {corner}" for corner in CORNERS)
     assert count(calls, "-m ufncl.verilog") == 1
+    assert count(calls, "-m ufncl.block") == 1
+    assert count(calls, "-g2012") == 1
     assert count(calls, "run signoff/ufncl.toml") == 1
 
 
@@ -115,3 +118,27 @@ def test_changed_rule_table_draws_extracts_and_characterises(project):
     assert count(calls, "-m ufncl.build") == 1
     assert count(calls, "extract") == 1
     assert count(calls, "-m ufncl.characterise") == 2
+
+
+def test_current_block_is_not_routed_again(project):
+    run(project, "all")
+    assert count(run(project, "block"), "-m ufncl.block") == 1
+    assert run(project, "block") == []
+
+
+@pytest.mark.parametrize("changed", ["block/fa_stage.v", "block/config.mk", "platform/ufncl/pdn.tcl",
+                                     "build/gds/ufncl_th22_1.gds", "build/lib/ufncl_thick__tt_025C_3v30.lib",
+                                     "ufncl/netcompare.py"])
+def test_block_after_a_change_is_routed_again(project, changed):
+    run(project, "all")
+    run(project, "block")
+    later(project, changed)
+    assert count(run(project, "block"), "-m ufncl.block") == 1
+
+
+@pytest.mark.parametrize("changed", ["ufncl/block.py", "ufncl/netcompare.py"])
+def test_block_code_does_not_redraw_the_cells(project, changed):
+    run(project, "all")
+    later(project, changed)
+    calls = run(project, "views")
+    assert count(calls, "-m ufncl.build") == 0

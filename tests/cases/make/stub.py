@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stand-in for python3 and signoff in Makefile tests: logs each call and writes outputs where the step would.
+"""Stand-in for python3, signoff, iverilog and vvp in Makefile tests: logs each call and writes outputs where the step would.
 
 As the real build does, it leaves a layout view alone when its bytes would not change, and those views carry the
 rule table's text, so a changed rule table changes them. Every other step writes its outputs anew.
@@ -39,6 +39,13 @@ elif arguments[:2] == ["-m", "ufncl.verilog"]:
     for name in cells:
         touch(f"{out}/{name}.v")
         touch(f"{out}/{name}.blackbox.v")
+elif arguments[:2] == ["-m", "ufncl.block"]:
+    for suffix in ("odb", "gds", "v", "def"):
+        touch(f"build/block/6_final.{suffix}")
+elif arguments[:1] == ["-g2012"]:
+    touch(arguments[arguments.index("-o") + 1])
+elif arguments[:1] == ["-n"]:
+    print("fa_stage_tb: PASS 8 of 8 DATA vectors")
 elif arguments[:1] == ["extract"]:
     for name in arguments[2:]:
         touch(f"build/extracted/{name}.spice")
