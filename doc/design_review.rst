@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp, rows E1 to E4 from the work on the characteriser and rows F1 to F10 from a trial of the build as a new user would make it, with bad input and broken tools.
+This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp, rows E1 to E4 from the work on the characteriser, rows F1 to F10 from a trial of the build as a new user would make it, with bad input and broken tools, and rows G1 to G6 from the work on the platform and the routed block.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ This table lists every finding of the design review and every case found after i
      - In its default settings OpenROAD-flow-scripts removes the hand-placed buffers and adds new ones at the ports and in its repair steps. The routed ``fa_stage`` would then hold cells that its schematic lacks, so the block's LVS fails.
      - High
      - The platform sets ``DONT_BUFFER_PORTS``, turns off timing-driven placement and every repair step, and marks all instances and nets ``dont_touch`` as soon as the netlist is read.
-     - Comes with the block (``platform/ufncl/`` and ``block/fa_stage.v``). A test compares the logic instances and connections of ``6_final.v`` with ``block/fa_stage.v``, and the block's lvs item in ``signoff/ufncl.toml`` judges the routed layout.
+     - ``make block`` compares the ports, instances, masters and pin connections of ``6_final.v`` with ``block/fa_stage.v`` after every flow run (``ufncl/netcompare.py``, taps and fill left out by their LEF class) and publishes nothing when they differ. ``tests/test_netcompare.py`` holds the cases on a hand-made sample and on a ``6_final.v`` that the flow wrote (``tests/fixtures/block/``): a missing instance, an added buffer, swapped connections and a garbled file each fail, in both orders. ``tests/test_block.py`` checks that a changed netlist stops ``make block``. The ``routed`` check of ``signoff run signoff/ufncl.toml`` judges the merged GDS (every row cell as drawn, drc and lvs), and it passed in the ``.ci/run`` of this change.
    * - 3\. TH22n has no arc for reset release
      - With A and B held asserted, RST falling makes Y rise. The plan measured only RST rising, so the Liberty check fails ``ufncl_th22n_1/<corner>/complete`` at both CI corners.
      - High
@@ -242,3 +242,33 @@ This table lists every finding of the design review and every case found after i
      - Low
      - Each step after ``make cells`` is a file target with its inputs as prerequisites, and the build rewrites a view only when its bytes change, so an unchanged layout is not extracted or characterised again.
      - ``tests/test_makefile.py``: ``test_make_test_runs_each_step_once`` and ``test_make_test_after_make_draws_once_and_characterises_nothing``.
+   * - G1\. ``dont_touch`` cuts the supplies
+     - ``global_connect`` skips an instance or a net marked ``dont_touch``. With every instance marked when the netlist was read, no cell's VPWR, VGND, VPB or VNB was connected. With every net marked after the supplies existed, the taps were left unconnected too, and the PDN stage stopped.
+     - High
+     - ``platform/ufncl/dont_touch.tcl`` takes the netlist's nets first, connects the supplies, and then marks every instance and those nets. The supply nets are never marked, so the taps and fill placed later are still connected.
+     - The ``routed`` check of ``signoff run signoff/ufncl.toml`` (lvs of the merged GDS with every body compared) in the ``.ci/run`` of this change.
+   * - G2\. The routed block fails the n-well spacing at every gap
+     - A trial route of six gates without a fill cell failed nwell.8 three times and nwell.2a once in Magic, and nwell.2a once in the kit's KLayout deck, at the gaps between cells.
+     - High
+     - ``ufncl_fill_1`` continues every row cell's well, marker, implant and rail strips, and the flow fills every gap with it after detailed routing.
+     - ``tests/test_assemble.py``: the fill's strips have the row cells' and the tap's edges, and fill beside TH22 in every flip and row leaves no well gap. The ``routed`` check's drc in the ``.ci/run`` of this change.
+   * - G3\. The core corner is moved by the floorplan
+     - A core lower-left corner at y = 4.81 um (a whole met1 track but not a whole row) was moved to 8.14 um (IFP-0028), so the block's margins were not those of ``block/config.mk``.
+     - Low
+     - The core starts and ends on whole rows (4.07 um) and whole sites (0.48 um).
+     - The floorplan log of ``make block`` has no IFP-0028 in the ``.ci/run`` of this change.
+   * - G4\. A completion gate without P passes the bench
+     - With the typical specify delays P completes before S and resets before S in every vector, so a completion gate that leaves out P passed all eight vectors.
+     - Medium
+     - The bench holds each of S, Co and P by force through a whole wait, under DATA and under NULL, and ``ko`` must wait for it.
+     - ``tests/test_fa_stage_tb.py``: the planted ``completion_without_propagate`` patch fails the held-P check.
+   * - G5\. A source with devices and taps, or with devices and sites
+     - Such a source drew only the logic cell, while its LEF said CORE WELLTAP, and ``sites`` was ignored without a word.
+     - Low
+     - The source reader refuses devices beside taps and ``sites`` beside devices.
+     - ``tests/test_cell.py``: ``test_devices_beside_taps_are_refused`` and ``test_sites_beside_devices_are_refused``.
+   * - G6\. A change to the block's code redraws every cell
+     - The layout step took every module of ``ufncl/`` as its input, so a change to ``ufncl/block.py`` or ``ufncl/netcompare.py`` drew every cell again.
+     - Low
+     - The layout step leaves those two modules out.
+     - ``tests/test_makefile.py``: ``test_block_code_does_not_redraw_the_cells``.

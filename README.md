@@ -7,9 +7,9 @@ ufncl_thick is a library of thick-oxide NULL convention logic (NCL) threshold ga
 | command | what it does |
 |---|---|
 | `make` | builds the library under `build/`: GDS, Magic .mag, LEF and a figure report for each cell, the Liberty of both CI corners and the Verilog views |
-| `make test` | runs pytest, rebuilds every cell, characterises both CI corners, writes the Verilog views and runs `signoff run signoff/ufncl.toml`, with the time of each stage, then prints `signoff/pending` |
+| `make test` | runs pytest, rebuilds every cell, characterises both CI corners, places and routes the block, runs the block's Icarus bench, writes the Verilog views and runs `signoff run signoff/ufncl.toml`, with the time of each stage, then prints `signoff/pending` |
 
-The steps can also be run alone. `make cells` draws the cells, `make characterise` extracts them with `signoff extract` and characterises both corners in parallel, `make characterise CELL=ufncl_th22_1` characterises one cell at the typical corner into `build/char/tt_025C_3v30/partial.lib`, and `make verilog` writes each cell's Verilog model and blackbox into `build/verilog/`. `make views` copies the built LEF, Liberty, Verilog models and blackboxes over the committed copies in `lef/`, `lib/` and `verilog/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
+The steps can also be run alone. `make cells` draws the cells, `make characterise` extracts them with `signoff extract` and characterises both corners in parallel, `make characterise CELL=ufncl_th22_1` characterises one cell at the typical corner into `build/char/tt_025C_3v30/partial.lib`, and `make verilog` writes each cell's Verilog model and blackbox into `build/verilog/`. `make block` places and routes `block/fa_stage.v` into `build/block/`, and `make block-tb` runs its Icarus bench (see the block section below). `make views` copies the built LEF, Liberty, Verilog models and blackboxes over the committed copies in `lef/`, `lib/` and `verilog/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
 
 `make cells` always draws. Every other step runs only when one of its inputs is newer than its output, so `make test` after `make` draws once and characterises nothing. The Liberty depends on the extracted netlists, the cell reports (for the area), every file in `cells/`, `rules/characterisation.toml`, the corner list and the characteriser's code, so `make views` after a change to any of them characterises again. The build writes a GDS, LEF or report only when its bytes change, and a GDS carries a fixed timestamp, so two builds of one source give the same bytes and an unchanged cell is not extracted again.
 
@@ -23,6 +23,11 @@ A step that fails says why and leaves nothing that a later step could take as cu
 | a cell source, CDL or layout step fails | `FAIL` with the cell and the reason, which names the file and the device, key or rule | none of that cell's GDS, LEF, report, .mag or extracted netlist |
 | a cell source is deleted | the outputs removed | none of its files under `build/` |
 | a characterisation stops | the corner and the reason | no Liberty, `partial.lib` or `results.json` of that corner |
+| `FLOW_HOME` unset or holding no flow Makefile, or `openroad`, `yosys` or `klayout` not on PATH | what is missing | no `6_final` file or `figures.json` in `build/block/`, the check comes before the flow |
+| a view of the library is missing when `make block` starts | each missing file | the same |
+| a stage of the flow fails | the stage, its exit code and the last lines of its log under `build/block/flow/` | the same |
+| detailed routing leaves a violation, or the flow's metrics cannot be read | the count, or the metrics file and key | the same |
+| the routed netlist differs from the hand netlist | each port, instance or pin that differs | the same |
 
 Liberty, results and views are written through a temporary name, so an interrupted write never leaves a part under the real name. The rule table must hold exactly the rules that `ufncl/rules.py` lists, with a number for each value.
 
@@ -39,8 +44,9 @@ The project needs the `signoff` command of this machine's image. Its last line i
 | `ufncl_th34w2_1` | Y asserts when 2A + B + C + D reaches 3 (A weighs 2) and deasserts when all four are deasserted | 31 sites (14.88 um) | 8, at column 14 | 1, 3, 4, 6, 7, 9 | 26 |
 | `ufncl_th24comp_1` | Y asserts on AC + BC + AD + BD and deasserts when all four are deasserted | 25 sites (12.0 um) | 7, at column 7 | 1, 2, 3, 5, 6, 7, 8, 9 | 20 |
 | `ufncl_tap_1` | n-well and substrate taps for the tapless row cells (LEF class CORE WELLTAP) | 3 sites (1.44 um) | | | 0 |
+| `ufncl_fill_1` | rails, n-well, implants and the thick-oxide marker with no device, for every gap of a routed row (LEF class CORE SPACER) | 1 site (0.48 um) | | | 0 |
 
-The figures are those that the `make cells` run of `.ci/run` on a clean clone of this change wrote into `build/reports/<cell>.json`. The channel density of a column counts each trunk that passes it as one track and each stack in it as the two tracks that it covers. The remaining cells of the library stand in `signoff/pending`. The site is `ufncl_site` (0.48 by 4.07 um, `lef/ufncl_site.lef`).
+The figures are those that the `make cells` run of `.ci/run` on a clean clone of this change wrote into `build/reports/<cell>.json`. The channel density of a column counts each trunk that passes it as one track and each stack in it as the two tracks that it covers. A source with no device draws a tap cell when it lists taps and a spacer otherwise, each `sites` wide. The remaining cells of the library stand in `signoff/pending`. The site is `ufncl_site` (0.48 by 4.07 um, `lef/ufncl_site.lef`).
 
 The placement hints of a cell source give the left-to-right device order of each row, with `"|"` for a diffusion break, and a `flip` list of devices whose source and drain sides are exchanged. When a cell does not route, the error names the net, its columns and, for each track, what refused it, so the hints can be changed without reading the code.
 
@@ -65,7 +71,7 @@ Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gat
 | pin capacitance | charge over swing of the pin's source, rising and falling alone with the other inputs low |
 | leakage | each input vector with each value of Y that it can hold, reached from all inputs low or all high and read after 1 ms |
 
-A set arc runs from every input with every side state that lets exactly that input complete the threshold. At each grid point the timing group of a pin holds the side state with the longest delay, so no `when` is written. The grid is six input slews (0.026 to 2.5 ns) by five loads (0.001 to 0.05 pF) at both corners. Each state-holding output is modelled by a `statetable` with the internal node `IQ`, and the tap appears with its area and supply pins only. The tables come from states that have settled for 1 us, because the floating nodes of the networks keep charging for hundreds of ns and a 1 ns hold made TH34w2's reset 12 % faster at the slow corner (review row E1).
+A set arc runs from every input with every side state that lets exactly that input complete the threshold. At each grid point the timing group of a pin holds the side state with the longest delay, so no `when` is written. The grid is six input slews (0.026 to 2.5 ns) by five loads (0.001 to 0.05 pF) at both corners. Each state-holding output is modelled by a `statetable` with the internal node `IQ`, and the tap and the fill appear with their area and supply pins only. The tables come from states that have settled for 1 us, because the floating nodes of the networks keep charging for hundreds of ns and a 1 ns hold made TH34w2's reset 12 % faster at the slow corner (review row E1).
 
 | cell | corner | set delay (ns) | reset delay (ns) | set energy (pJ) | reset energy (pJ) | pin capacitance (fF) |
 |---|---|---|---|---|---|---|
@@ -99,6 +105,39 @@ As in the kit's models, VGND, VNB, VPB and VPWR are ports only when `USE_POWER_P
 
 `benches/th23_hold.sp` judges the locked row `th23_hold`. It steps TH23 through every hold state at Y = 0 (one input asserted from NULL) and at Y = 1 (two inputs asserted, then one dropped), and in each it pulls ZN towards the wrong rail with 100 nA for 1 us. `hold_ratio` is the worst of Y/VDD at Y = 1 and 1 - Y/VDD at Y = 0 at the end of each pull, and it must be at least 0.9. In the `.ci/run` of this change on a clean clone, the clean cell read 1.000 at both CI corners, and the fault `th23_hold1_removed` read −1.3e-5 at the typical corner and −1.0e-5 at the slow one, so the bench catches a gate without its hold1 network.
 
+## The block
+
+`block/fa_stage.v` is the hand-written netlist of the block, and `block/README.md` gives its ports, instances and bench. Its first version holds the dual-rail full adder, the half-adder sum and the completion of the outputs, nine gates in all. `make block` places and routes it through OpenROAD-flow-scripts (`$FLOW_HOME`) on our own platform in `platform/ufncl/`, with the design's settings in `block/config.mk`.
+
+| platform file | what it does |
+|---|---|
+| `config.mk` | plain variables. The kit's technology LEF is copied into `build/platform/` by `make block`, and the cells' LEF, GDS and typical Liberty come from `build/` |
+| `make_tracks.tcl` | li1, met1 and met2 tracks on x = 0.24 + 0.48 j and y = 0.185 + 0.37 k, met3 to met5 on multiples of that grid |
+| `dont_touch.tcl` | right after the netlist is read, connects the supplies and marks every instance and net of the netlist `dont_touch` |
+| `keep_netlist.tcl` | turns every step that would add, remove or resize a cell into a message, sourced before each stage that has such a step |
+| `tapcell.tcl` | one `ufncl_tap_1` every 28.8 um of a row, staggered between rows |
+| `pdn.tcl` | met1 follow-pins 0.48 um wide over the rails, straps on met4 and met5 |
+| `setRC.tcl` | wire parasitics from the technology LEF's own values |
+| `ufncl.lyt` | the layer map for merging the routed DEF with the cells' GDS |
+
+The fill cell `ufncl_fill_1` fills every gap after detailed routing. Without it the kit's 2.0 um spacing between thick-oxide n-wells (nwell.8) fails at every gap.
+
+`global_connect` skips an instance or a net marked `dont_touch`, so the supplies are connected before the marks are set, and the supply nets are never marked. A core corner off a whole row is moved by the floorplan, so the core starts at y = 4.07 um.
+
+After the flow `make block` checks that detailed routing left no violation and compares `6_final.v` with the hand netlist (`ufncl/netcompare.py`, taps and fill left out by their LEF class). Only then does it copy `6_final.odb`, `.gds`, `.v` and `.def` into `build/block/` with `figures.json`. Signoff's `routed` check then judges the merged GDS (`[routed]` in `signoff/ufncl.toml`).
+
+| figure | value |
+|---|---|
+| gates from the netlist | 9 |
+| taps and fills placed by the flow | 10 and 319 |
+| core | 34.56 by 32.56 um (8 rows), 1125.27 um² |
+| utilisation | 44.6 % |
+| detailed-routing violations | 0 |
+| routed wire length | 380 um |
+| flow time, netlist to merged GDS, one thread | 54.3 s |
+
+The figures come from `build/block/figures.json` and signoff's `report.json` of the `.ci/run` of commit bd3c61d on a clean clone, run on two cores (`taskset -c 0,1`). In that run the `routed` check of signoff passed with 338 instances, and the `make block` stage took 55 s.
+
 ## Adding a cell
 
 A new cell needs three hand-written files in `cells/`, named after the cell (`ufncl_<function>_<drive>`), and a few lines elsewhere. A two-input gate is a good first case.
@@ -119,7 +158,7 @@ The behaviour table takes one of three forms.
 |---|---|---|
 | `threshold` | `threshold`, `weights`, `set`, `reset` | `ufncl_th22_1.behaviour.toml`, and TH12 as `threshold = 1`, `weights = { A = 1, B = 1 }`, `set = "A \| B"`, `reset = "all"` |
 | `combinational` | `expression`, a table with one entry per output | `expression = { Y = "!(A \| B)" }` |
-| `none` | none | `ufncl_tap_1.behaviour.toml` |
+| `none` | none | `ufncl_tap_1.behaviour.toml` and `ufncl_fill_1.behaviour.toml` |
 
 A `set` that is not a weighted count (TH24comp's) stands without `threshold` and `weights`. The characteriser handles the `threshold` form only today. It stops on a `combinational` cell with `function 'combinational' has no characterisation (threshold gates only)`, so a TH1n gate is written in the `threshold` form and gets a statetable like the other gates.
 

@@ -52,6 +52,10 @@ The last check is needed because with the typical specify delays P completes bef
 
 The bench prints one line per vector with the rails of S, Co and P (rail 1 first) and the time from the first operand to `ko`, one line per held output, and a last line. On a failure it calls `$fatal`.
 
+## Place and route
+
+`make block` routes this netlist on our own platform in `platform/ufncl/` with the settings of `config.mk` and `fa_stage.sdc`. The SDC holds only a virtual clock and input and output delays, because the block has no clock, and its STA reports are information only. The project's README describes the platform and gives the block's figures.
+
 ## Comparing with the routed netlist
 
 `python3 -m ufncl.netcompare block/fa_stage.v ROUTED --lef lef/*.lef` compares the ports, instances and pin connections of the hand netlist with a routed one, such as the flow's `6_final.v`. Instances whose master has the LEF class CORE WELLTAP or CORE SPACER are left out. It exits with 0 when the two are equal, 1 with each difference printed, and 2 when a file cannot be read. Its docstring lists how it treats assigns, escaped names and unconnected pins.
