@@ -255,8 +255,8 @@ This table lists every finding of the design review and every case found after i
    * - G3\. The core corner is moved by the floorplan
      - A core lower-left corner at y = 4.81 um (a whole met1 track but not a whole row) was moved to 8.14 um (IFP-0028), so the block's margins were not those of ``block/config.mk``.
      - Low
-     - The core starts and ends on whole rows (4.07 um) and whole sites (0.48 um).
-     - The floorplan log of ``make block`` has no IFP-0028 in the ``.ci/run`` of this change.
+     - The core starts and ends on whole rows (4.07 um) and whole sites (0.48 um), and ``make block`` refuses a die or core corner off them before the flow starts.
+     - ``tests/test_block.py``: a corner 0.005 um off a site or a row and the old corner at 4.81 um are refused, the block's own floorplan passes, and a refused floorplan stops ``make block`` before the flow.
    * - G4\. A completion gate without P passes the bench
      - With the typical specify delays P completes before S and resets before S in every vector, so a completion gate that leaves out P passed all eight vectors.
      - Medium

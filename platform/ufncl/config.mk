@@ -9,6 +9,8 @@ export SC_LEF = $(UFNCL_ROOT)/lef/ufncl_site.lef
 export ADDITIONAL_LEFS = $(sort $(wildcard $(UFNCL_ROOT)/build/lef/ufncl_*.lef))
 export LIB_FILES = $(UFNCL_ROOT)/build/lib/ufncl_thick__tt_025C_3v30.lib
 export GDS_FILES = $(sort $(wildcard $(UFNCL_ROOT)/build/gds/ufncl_*.gds))
+# Site, tracks, rails and tap pitch of the rule table, written by make block
+export UFNCL_TEMPLATE = $(UFNCL_ROOT)/build/platform/template.tcl
 
 # Floorplan
 export PLACE_SITE = ufncl_site

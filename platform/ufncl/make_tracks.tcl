@@ -1,7 +1,6 @@
-# Tracks on the cells' own grid
-make_tracks li1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
-make_tracks met1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
-make_tracks met2 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37
-make_tracks met3 -x_offset 0.24 -x_pitch 0.96 -y_offset 0.185 -y_pitch 0.74
-make_tracks met4 -x_offset 0.24 -x_pitch 0.96 -y_offset 0.185 -y_pitch 1.11
-make_tracks met5 -x_offset 1.68 -x_pitch 3.36 -y_offset 1.665 -y_pitch 3.33
+# li1 to met2 on the cells' own grid, the upper layers on multiples of it
+source $::env(UFNCL_TEMPLATE)
+foreach {layer x_steps y_steps} {li1 1 1 met1 1 1 met2 1 1 met3 2 2 met4 2 3 met5 7 9} {
+  make_tracks $layer -x_offset $ufncl(vertical_offset) -x_pitch [expr {$x_steps * $ufncl(vertical_pitch)}] \
+    -y_offset $ufncl(met1_offset) -y_pitch [expr {$y_steps * $ufncl(met1_pitch)}]
+}

@@ -111,18 +111,18 @@ As in the kit's models, VGND, VNB, VPB and VPWR are ports only when `USE_POWER_P
 
 | platform file | what it does |
 |---|---|
-| `config.mk` | plain variables. The kit's technology LEF is copied into `build/platform/` by `make block`, and the cells' LEF, GDS and typical Liberty come from `build/` |
+| `config.mk` | plain variables. `make block` copies the kit's technology LEF into `build/platform/` and writes the site, track, rail and tap rows of the rule table there as `template.tcl`, which the hooks read. The cells' LEF, GDS and typical Liberty come from `build/` |
 | `make_tracks.tcl` | li1, met1 and met2 tracks on x = 0.24 + 0.48 j and y = 0.185 + 0.37 k, met3 to met5 on multiples of that grid |
 | `dont_touch.tcl` | right after the netlist is read, connects the supplies and marks every instance and net of the netlist `dont_touch` |
 | `keep_netlist.tcl` | turns every step that would add, remove or resize a cell into a message, sourced before each stage that has such a step |
-| `tapcell.tcl` | one `ufncl_tap_1` every 28.8 um of a row, staggered between rows |
-| `pdn.tcl` | met1 follow-pins 0.48 um wide over the rails, straps on met4 and met5 |
+| `tapcell.tcl` | one `ufncl_tap_1` every `tap_pitch` (28.8 um) of a row, staggered between rows |
+| `pdn.tcl` | met1 follow-pins as wide as the rails, straps on met4 and met5 |
 | `setRC.tcl` | wire parasitics from the technology LEF's own values |
 | `ufncl.lyt` | the layer map for merging the routed DEF with the cells' GDS |
 
 The fill cell `ufncl_fill_1` fills every gap after detailed routing. Without it the kit's 2.0 um spacing between thick-oxide n-wells (nwell.8) fails at every gap.
 
-`global_connect` skips an instance or a net marked `dont_touch`, so the supplies are connected before the marks are set, and the supply nets are never marked. A core corner off a whole row is moved by the floorplan, so the core starts at y = 4.07 um.
+`global_connect` skips an instance or a net marked `dont_touch`, so the supplies are connected before the marks are set, and the supply nets are never marked. The floorplan moves a core corner that is off a whole row without stopping, so `make block` refuses a `DIE_AREA` or `CORE_AREA` corner off a whole site or row before the flow starts.
 
 After the flow `make block` checks that detailed routing left no violation and compares `6_final.v` with the hand netlist (`ufncl/netcompare.py`, taps and fill left out by their LEF class). Only then does it copy `6_final.odb`, `.gds`, `.v` and `.def` into `build/block/` with `figures.json`. Signoff's `routed` check then judges the merged GDS (`[routed]` in `signoff/ufncl.toml`).
 
@@ -136,7 +136,7 @@ After the flow `make block` checks that detailed routing left no violation and c
 | routed wire length | 380 um |
 | flow time, netlist to merged GDS, one thread | 54.3 s |
 
-The figures come from `build/block/figures.json` and signoff's `report.json` of the `.ci/run` of commit bd3c61d on a clean clone, run on two cores (`taskset -c 0,1`). In that run the `routed` check of signoff passed with 338 instances, and the `make block` stage took 55 s.
+The figures come from `build/block/figures.json` and signoff's `report.json` of the `.ci/run` of commit bd3c61d on a clean clone, run on two cores (`taskset -c 0,1`). In that run the `routed` check of signoff passed with 338 instances, and the `make block` stage took 55 s. The core area and utilisation agree with a hand calculation from the cells' areas (502.08 um² of gates and taps in 34.56 by 32.56 um), and a sum of the routed segments in that run's `6_final.def`, made once by a short script, gave 380.3 um of wire (201.8 on met2, 140.9 on met3 and 37.6 on met1).
 
 ## Adding a cell
 
