@@ -23,7 +23,7 @@ CHARACTERISER = $(wildcard cells/ufncl_*) rules/characterisation.toml signoff/uf
   $(wildcard ufncl/characterise/*.py) ufncl/liberty.py ufncl/behaviour.py
 VERILOG_INPUTS = $(wildcard cells/ufncl_*.behaviour.toml) ufncl/verilog.py ufncl/libread.py ufncl/behaviour.py
 BLOCK = build/block/6_final.odb
-BLOCK_INPUTS = block/fa_stage.v block/config.mk block/fa_stage.sdc $(wildcard platform/ufncl/*) lef/ufncl_site.lef \
+BLOCK_INPUTS = block/fa_stage.v block/config.mk block/fa_stage.sdc $(wildcard platform/ufncl/*) lef/ufncl_site.lef rules/sky130_thick.toml \
   ufncl/block.py ufncl/netcompare.py
 
 .PHONY: all cells extract characterise corners verilog views block block-tb signoff pytest test clean
@@ -92,15 +92,16 @@ signoff: all
 pytest:
 	$(PYTHON) -m pytest -q
 
-# Handshake bench of the hand block netlist on the committed cell models, with their specify delays
+# Handshake bench of a block netlist, the hand one unless NETLIST names another, on the committed cell models
 IVERILOG ?= iverilog
 VVP ?= vvp
-BLOCK_TB = build/block_tb
+NETLIST ?= block/fa_stage.v
+BLOCK_TB = build/block_tb/$(basename $(notdir $(NETLIST)))
 
 block-tb:
 	rm -rf $(BLOCK_TB)
 	mkdir -p $(BLOCK_TB)
-	$(IVERILOG) -g2012 -gspecify -o $(BLOCK_TB)/fa_stage_tb.vvp $(wildcard verilog/ufncl_*_1.v) block/fa_stage.v block/fa_stage_tb.v
+	$(IVERILOG) -g2012 -gspecify -o $(BLOCK_TB)/fa_stage_tb.vvp $(wildcard verilog/ufncl_*_1.v) $(NETLIST) block/fa_stage_tb.v
 	$(VVP) -n $(BLOCK_TB)/fa_stage_tb.vvp | tee $(BLOCK_TB)/fa_stage_tb.log; test $${PIPESTATUS[0]} -eq 0
 	@tail -n 1 $(BLOCK_TB)/fa_stage_tb.log | grep -qx 'fa_stage_tb: PASS 8 of 8 DATA vectors'
 
@@ -111,6 +112,7 @@ test:
 	@scripts/stage characterise $(MAKE) --no-print-directory characterise
 	@scripts/stage block $(MAKE) --no-print-directory block
 	@scripts/stage handshake $(MAKE) --no-print-directory block-tb
+	@scripts/stage handshake-routed $(MAKE) --no-print-directory block-tb NETLIST=$(BLOCK:.odb=.v)
 	@scripts/stage signoff $(MAKE) --no-print-directory signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -118,7 +118,18 @@ def test_make_block_tb_passes(tmp_path):
     project = copy_project(tmp_path / "project")
     result = make_block_tb(project)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert (project / "build" / "block_tb" / "fa_stage_tb.log").read_text().splitlines()[-1] == PASS
+    assert (project / "build" / "block_tb" / "fa_stage" / "fa_stage_tb.log").read_text().splitlines()[-1] == PASS
+
+
+def test_make_block_tb_runs_the_netlist_it_is_given(tmp_path):
+    # The routed netlist goes through the same target, so a netlist that fails the bench must fail it
+    project = copy_project(tmp_path / "project")
+    broken = project / "build" / "block" / "6_final.v"
+    broken.parent.mkdir(parents=True)
+    broken.write_text(NETLIST.read_text().replace(".Y(ko)", ".Y(unused)"))
+    result = make_block_tb(project, f"NETLIST={broken.relative_to(project)}")
+    assert result.returncode != 0, result.stdout + result.stderr
+    assert (project / "build" / "block_tb" / "6_final" / "fa_stage_tb.log").is_file()
 
 
 @pytest.mark.parametrize("printout, status", [

@@ -55,7 +55,7 @@ def test_make_test_runs_each_step_once(project):
         sorted(f"-m ufncl.characterise --corner {corner}" for corner in CORNERS)
     assert count(calls, "-m ufncl.verilog") == 1
     assert count(calls, "-m ufncl.block") == 1
-    assert count(calls, "-g2012") == 1
+    assert count(calls, "-g2012") == 2
     assert count(calls, "run signoff/ufncl.toml") == 1
 
 

@@ -7,9 +7,9 @@ ufncl_thick is a library of thick-oxide NULL convention logic (NCL) threshold ga
 | command | what it does |
 |---|---|
 | `make` | builds the library under `build/`: GDS, Magic .mag, LEF and a figure report for each cell, the Liberty of both CI corners and the Verilog views |
-| `make test` | runs pytest, rebuilds every cell, characterises both CI corners, places and routes the block, runs the block's Icarus bench, writes the Verilog views and runs `signoff run signoff/ufncl.toml`, with the time of each stage, then prints `signoff/pending` |
+| `make test` | runs pytest, rebuilds every cell, characterises both CI corners, places and routes the block, runs the block's Icarus bench on the hand and the routed netlist, writes the Verilog views and runs `signoff run signoff/ufncl.toml`, with the time of each stage, then prints `signoff/pending` |
 
-The steps can also be run alone. `make cells` draws the cells, `make characterise` extracts them with `signoff extract` and characterises both corners in parallel, `make characterise CELL=ufncl_th22_1` characterises one cell at the typical corner into `build/char/tt_025C_3v30/partial.lib`, and `make verilog` writes each cell's Verilog model and blackbox into `build/verilog/`. `make block` places and routes `block/fa_stage.v` into `build/block/`, and `make block-tb` runs its Icarus bench (see the block section below). `make views` copies the built LEF, Liberty, Verilog models and blackboxes over the committed copies in `lef/`, `lib/` and `verilog/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
+The steps can also be run alone. `make cells` draws the cells, `make characterise` extracts them with `signoff extract` and characterises both corners in parallel, `make characterise CELL=ufncl_th22_1` characterises one cell at the typical corner into `build/char/tt_025C_3v30/partial.lib`, and `make verilog` writes each cell's Verilog model and blackbox into `build/verilog/`. `make block` places and routes `block/fa_stage.v` into `build/block/`, and `make block-tb` runs its Icarus bench on the hand netlist, or on the routed one with `NETLIST=build/block/6_final.v` (see the block section below). `make views` copies the built LEF, Liberty, Verilog models and blackboxes over the committed copies in `lef/`, `lib/` and `verilog/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
 
 `make cells` always draws. Every other step runs only when one of its inputs is newer than its output, so `make test` after `make` draws once and characterises nothing. The Liberty depends on the extracted netlists, the cell reports (for the area), every file in `cells/`, `rules/characterisation.toml`, the corner list and the characteriser's code, so `make views` after a change to any of them characterises again. The build writes a GDS, LEF or report only when its bytes change, and a GDS carries a fixed timestamp, so two builds of one source give the same bytes and an unchanged cell is not extracted again.
 

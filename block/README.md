@@ -34,7 +34,7 @@ A TH24comp asserts on AC + BC + AD + BD, which is (A + B)(C + D). So `propagate0
 
 ## Bench
 
-`make block-tb` compiles `fa_stage_tb.v` with the netlist and the committed models `verilog/ufncl_*_1.v` (Icarus, `-g2012 -gspecify`) into `build/block_tb/` and runs it. The target fails unless the last line is `fa_stage_tb: PASS 8 of 8 DATA vectors`.
+`make block-tb` compiles `fa_stage_tb.v` with the netlist and the committed models `verilog/ufncl_*_1.v` (Icarus, `-g2012 -gspecify`) into `build/block_tb/fa_stage/` and runs it. The target fails unless the last line is `fa_stage_tb: PASS 8 of 8 DATA vectors`. `make block-tb NETLIST=build/block/6_final.v` runs the same bench on the routed netlist into `build/block_tb/6_final/`, and `make test` runs both.
 
 The bench applies each of the eight inputs of X, Y and Ci as DATA, one operand at a time, and waits for `ko`. It then applies NULL and waits for `ko` to deassert. A wait gives up after `WAIT_STEPS` steps of 0.01 ns (2000 by default), so a dead netlist fails and the run ends.
 
