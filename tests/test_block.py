@@ -29,7 +29,7 @@ def project(tmp_path, monkeypatch):
     (root / "build" / "lib" / "ufncl_thick__tt_025C_3v30.lib").write_text("")
     monkeypatch.setenv("FLOW_HOME", str(STUB))
     monkeypatch.setenv("STUB_NETLIST", str(root / "block" / "fa_stage.v"))
-    for name in ("STUB_FAIL", "STUB_VIOLATIONS", "STUB_METRICS"):
+    for name in ("STUB_FAIL", "STUB_VIOLATIONS", "STUB_METRICS", "STUB_NO_GDS"):
         monkeypatch.delenv(name, raising=False)
     return root
 
@@ -60,6 +60,16 @@ def test_failed_stage_is_named_and_leaves_no_products(project, monkeypatch, caps
     assert f"stub: {target} failed" in error
     out = project / "build" / "block"
     assert not [product for product in PRODUCTS + ("figures.json",) if (out / product).exists()]
+
+
+def test_stage_that_writes_no_gds_fails(project, monkeypatch, capsys):
+    assert run(project) == 0
+    monkeypatch.setenv("STUB_NO_GDS", "1")
+    assert run(project) == 1
+    assert "the flow wrote no 6_final.gds" in capsys.readouterr().err
+    out = project / "build" / "block"
+    assert not [product for product in PRODUCTS + ("figures.json",) if (out / product).exists()]
+    assert not list(out.glob("*.partial"))
 
 
 def test_one_route_violation_fails(project, monkeypatch, capsys):

@@ -137,7 +137,6 @@ def main(argv=None):
     for product in PRODUCTS + ("figures.json",):
         (out / product).unlink(missing_ok=True)
     environ = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    environ["NUM_CORES"] = "1"
     try:
         flow, tech = preflight(root, environ)
         template = rules.load(root / "rules" / "sky130_thick.toml").template
@@ -167,13 +166,18 @@ def main(argv=None):
         if result.differences:
             raise BlockError("the flow changed the netlist:\n"
                              + "\n".join("  " + item.describe("the hand netlist", "6_final.v") for item in result.differences))
+        if missing := [product for product in PRODUCTS if not (results / product).is_file()]:
+            raise BlockError(f"the flow wrote no {', '.join(missing)} in {results}")
+        for product in PRODUCTS:
+            partial = out / (product + ".partial")
+            shutil.copyfile(results / product, partial)
+            os.replace(partial, out / product)
     except (BlockError, netcompare.NetlistError, rules.RuleError, OSError) as error:
+        for product in PRODUCTS:
+            (out / product).unlink(missing_ok=True)
+            (out / (product + ".partial")).unlink(missing_ok=True)
         print(f"make block: {error}", file=sys.stderr)
         return 1
-    for product in PRODUCTS:
-        partial = out / (product + ".partial")
-        shutil.copyfile(results / product, partial)
-        os.replace(partial, out / product)
     found["flow_seconds"] = round(wall, 1)
     found["compared_instances"] = result.instances
     (out / "figures.json").write_text(json.dumps(found, indent=1, sort_keys=True) + "\n")
