@@ -1,9 +1,5 @@
-// One dual-rail NCL full adder with a half-adder sum and output completion, first version.
-// Carry and sum follow the floating-point multiplier paper's full adder (section 4.1.2, equation 2).
-// Each TH24comp gives (A + B)(C + D). A dual-rail signal never asserts both rails, so
-//   P0 = (X0 + Y1)(X1 + Y0) = X0 Y0 + X1 Y1
-//   P1 = (X0 + Y0)(X1 + Y1) = X0 Y1 + X1 Y0
-// ko asserts once S, Co and P are all DATA and deasserts once all are NULL.
+// One dual-rail NCL full adder with the half-adder sum of X and Y and the completion of its outputs.
+// Each TH24comp gives (A + B)(C + D), so with no rail pair ever asserting both rails P0 = X0 Y0 + X1 Y1 and P1 = X0 Y1 + X1 Y0.
 `timescale 1ns/1ps
 
 module fa_stage (X0, X1, Y0, Y1, Ci0, Ci1, S0, S1, Co0, Co1, P0, P1, ko);

@@ -1,21 +1,4 @@
-// Handshake bench of block/fa_stage.v on the cell models with their specify delays.
-// Each of the eight inputs of X, Y and Ci is applied as DATA and then as NULL, and the
-// bench waits for ko after each. A wait gives up after WAIT_STEPS steps of STEP ns.
-// Monitors judge every change, not only the sample points.
-//
-// | check | when |
-// |---|---|
-// | S, Co and P against dual-rail truth | once ko asserts |
-// | every output NULL | once ko deasserts |
-// | no output asserts both rails | at any time |
-// | ko asserts only with S, Co and P all DATA | at any time |
-// | ko deasserts only with S, Co and P all NULL | at any time |
-// | no rail falls under DATA or rises under NULL | at any time |
-// | ko waits for each output in turn | that output held by force through a whole wait |
-//
-// The last check holds one output by force while the others move. With the typical delays
-// P completes before S and resets before S in every vector, so timing alone never shows a
-// completion gate that leaves out P.
+// Handshake bench of the block netlist on the cell models with their specify delays
 `timescale 1ns/1ps
 
 module fa_stage_tb;

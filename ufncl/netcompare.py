@@ -1,27 +1,4 @@
-"""Compare two flat structural Verilog netlists by ports, instances and pin connections.
-
-Usage: python3 -m ufncl.netcompare HAND ROUTED --lef lef/*.lef
-
-The hand netlist and the one that OpenROAD's write_verilog gives are read by the same parser.
-Each file holds one module of named connections to cell instances, as both write them.
-Instances whose master has the LEF class CORE WELLTAP or CORE SPACER are left out, because the
-flow places taps and fill and write_verilog may or may not list them.
-
-| rule | choice |
-|---|---|
-| plain alias, `assign a = b;` with a net on each side | the two names become one net |
-| any other assign | a difference, also when both files hold it |
-| escaped name `\\n[0] ` and bit `n[0]` of a vector | the same net `n[0]`, as OpenSTA writes either |
-| both of those in one file | refused, since they would merge two nets |
-| net used without a declaration | an implicit scalar wire, as in Verilog |
-| internal net | matched by name, since the flow keeps the hand netlist's names |
-| a net joined to ports | named by those ports |
-| pin written as `.A()` | the same as a pin left out, unconnected |
-
-The exit status is 0 when the netlists are equal and 1 with each difference printed. It is 2
-when a file cannot be read, which covers a garbled or truncated netlist or LEF, a statement that
-the parser does not know, a master with no LEF and a pin that its LEF does not hold.
-"""
+"""Compares two flat structural Verilog netlists by ports, instances and pin connections."""
 
 from __future__ import annotations
 

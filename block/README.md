@@ -58,4 +58,15 @@ The bench prints one line per vector with the rails of S, Co and P (rail 1 first
 
 ## Comparing with the routed netlist
 
-`python3 -m ufncl.netcompare block/fa_stage.v ROUTED --lef lef/*.lef` compares the ports, instances and pin connections of the hand netlist with a routed one, such as the flow's `6_final.v`. Instances whose master has the LEF class CORE WELLTAP or CORE SPACER are left out. It exits with 0 when the two are equal, 1 with each difference printed, and 2 when a file cannot be read. Its docstring lists how it treats assigns, escaped names and unconnected pins.
+`python3 -m ufncl.netcompare block/fa_stage.v ROUTED --lef lef/*.lef` compares the ports, instances and pin connections of the hand netlist with a routed one, such as the flow's `6_final.v`. Instances whose master has the LEF class CORE WELLTAP or CORE SPACER are left out. It exits with 0 when the two are equal, 1 with each difference printed, and 2 when a file cannot be read. A file cannot be read when it is garbled or truncated, holds a statement that the parser does not know, or names a master with no LEF or a pin that its LEF does not hold. `make block` makes the same comparison after every flow run.
+
+| netlist construct | how it is compared |
+|---|---|
+| plain alias, `assign a = b;` with a net on each side | the two names become one net |
+| any other assign | a difference, also when both files hold it |
+| escaped name `\n[0] ` and bit `n[0]` of a vector | the same net `n[0]`, as OpenSTA writes either |
+| both of those in one file | refused, since they would merge two nets |
+| net used without a declaration | an implicit scalar wire, as in Verilog |
+| internal net | matched by name, since the flow keeps the hand netlist's names |
+| a net joined to ports | named by those ports |
+| pin written as `.A()` | the same as a pin left out, unconnected |
