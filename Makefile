@@ -18,13 +18,13 @@ VERILOG = $(CELLS:%=build/verilog/%.v) $(CELLS:%=build/verilog/%.blackbox.v)
 
 # What each step reads
 LAYOUT_INPUTS = $(SOURCES) $(wildcard cells/ufncl_*.cdl) rules/sky130_thick.toml \
-  $(filter-out ufncl/block.py ufncl/netcompare.py,$(wildcard ufncl/*.py)) $(wildcard ufncl/primitives/*.py ufncl/router/*.py)
+  $(wildcard ufncl/*.py) $(wildcard ufncl/primitives/*.py ufncl/router/*.py)
 CHARACTERISER = $(wildcard cells/ufncl_*) rules/characterisation.toml signoff/ufncl.limits.toml \
   $(wildcard ufncl/characterise/*.py) ufncl/liberty.py ufncl/behaviour.py
 VERILOG_INPUTS = $(wildcard cells/ufncl_*.behaviour.toml) ufncl/verilog.py ufncl/libread.py ufncl/behaviour.py
 BLOCK = build/block/6_final.odb
 BLOCK_INPUTS = block/fa_stage.v block/config.mk block/fa_stage.sdc $(wildcard platform/ufncl/*) lef/ufncl_site.lef rules/sky130_thick.toml \
-  ufncl/block.py ufncl/netcompare.py
+  $(wildcard ufncl/block/*.py)
 
 .PHONY: all cells extract characterise corners verilog views block block-tb signoff pytest test clean
 .DELETE_ON_ERROR:

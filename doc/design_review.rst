@@ -21,7 +21,7 @@ This table lists every finding of the design review and every case found after i
      - In its default settings OpenROAD-flow-scripts removes the hand-placed buffers and adds new ones at the ports and in its repair steps. The routed ``fa_stage`` would then hold cells that its schematic lacks, so the block's LVS fails.
      - High
      - The platform sets ``DONT_BUFFER_PORTS``, turns off timing-driven placement and every repair step, and marks all instances and nets ``dont_touch`` as soon as the netlist is read.
-     - ``make block`` compares the ports, instances, masters and pin connections of ``6_final.v`` with ``block/fa_stage.v`` after every flow run (``ufncl/netcompare.py``, taps and fill left out by their LEF class) and publishes nothing when they differ. ``tests/test_netcompare.py`` holds the cases on a hand-made sample and on a ``6_final.v`` that the flow wrote (``tests/fixtures/block/``): a missing instance, an added buffer, swapped connections and a garbled file each fail, in both orders. ``tests/test_block.py`` checks that a changed netlist stops ``make block``. The ``routed`` check of ``signoff run signoff/ufncl.toml`` judges the merged GDS (every row cell as drawn, drc and lvs), and it passed in the ``.ci/run`` of this change.
+     - ``make block`` compares the ports, instances, masters and pin connections of ``6_final.v`` with ``block/fa_stage.v`` after every flow run (``ufncl/block/netcompare.py``, taps and fill left out by their LEF class) and publishes nothing when they differ. ``tests/test_netcompare.py`` holds the cases on a hand-made sample and on a ``6_final.v`` that the flow wrote (``tests/fixtures/block/``): a missing instance, an added buffer, swapped connections and a garbled file each fail, in both orders. ``tests/test_block.py`` checks that a changed netlist stops ``make block``. The ``routed`` check of ``signoff run signoff/ufncl.toml`` judges the merged GDS (every row cell as drawn, drc and lvs), and it passed in the ``.ci/run`` of this change.
    * - 3\. TH22n has no arc for reset release
      - With A and B held asserted, RST falling makes Y rise. The plan measured only RST rising, so the Liberty check fails ``ufncl_th22n_1/<corner>/complete`` at both CI corners.
      - High
@@ -268,7 +268,7 @@ This table lists every finding of the design review and every case found after i
      - The source reader refuses devices beside taps and ``sites`` beside devices.
      - ``tests/test_cell.py``: ``test_devices_beside_taps_are_refused`` and ``test_sites_beside_devices_are_refused``.
    * - G6\. A change to the block's code redraws every cell
-     - The layout step took every module of ``ufncl/`` as its input, so a change to ``ufncl/block.py`` or ``ufncl/netcompare.py`` drew every cell again.
+     - The layout step took every module of ``ufncl/`` as its input, so a change to the block's driver or comparator drew every cell again.
      - Low
-     - The layout step leaves those two modules out.
+     - Both live in the package ``ufncl/block/``, which the layout step does not read, as ``ufncl/characterise/`` is not read.
      - ``tests/test_makefile.py``: ``test_block_code_does_not_redraw_the_cells``.

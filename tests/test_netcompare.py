@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ufncl.netcompare import Difference, NetlistError, compare, main, read_lef, read_lefs, read_netlist
+from ufncl.block.netcompare import Difference, NetlistError, compare, main, read_lef, read_lefs, read_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "netcompare"
@@ -58,7 +58,7 @@ def test_hand_netlist_equals_routed_sample_with_taps_and_fill_left_out():
 
 
 def test_entry_point_passes_equal_netlists():
-    result = subprocess.run([sys.executable, "-m", "ufncl.netcompare", str(HAND), str(ROUTED), "--lef", *map(str, LEFS)],
+    result = subprocess.run([sys.executable, "-m", "ufncl.block.netcompare", str(HAND), str(ROUTED), "--lef", *map(str, LEFS)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.startswith("netcompare: equal")

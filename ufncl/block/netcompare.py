@@ -733,7 +733,7 @@ def describe_net(connection: tuple[str, str] | None, names: dict[str, str]) -> s
 
 
 def main(arguments: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m ufncl.netcompare",
+    parser = argparse.ArgumentParser(prog="python3 -m ufncl.block.netcompare",
                                      description="Compare two structural Verilog netlists.")
     parser.add_argument("hand", help="the hand netlist")
     parser.add_argument("routed", help="the netlist written after routing")

@@ -1,0 +1,1 @@
+"""Place and route of the block, and the comparison of its netlists."""

@@ -124,7 +124,7 @@ The fill cell `ufncl_fill_1` fills every gap after detailed routing. Without it 
 
 `global_connect` skips an instance or a net marked `dont_touch`, so the supplies are connected before the marks are set, and the supply nets are never marked. The floorplan moves a core corner that is off a whole row without stopping, so `make block` refuses a `DIE_AREA` or `CORE_AREA` corner off a whole site or row before the flow starts.
 
-After the flow `make block` checks that detailed routing left no violation and compares `6_final.v` with the hand netlist (`ufncl/netcompare.py`, taps and fill left out by their LEF class). Only then does it copy `6_final.odb`, `.gds`, `.v` and `.def` into `build/block/` with `figures.json`. Signoff's `routed` check then judges the merged GDS (`[routed]` in `signoff/ufncl.toml`).
+After the flow `make block` checks that detailed routing left no violation and compares `6_final.v` with the hand netlist (`ufncl/block/netcompare.py`, taps and fill left out by their LEF class). Only then does it copy `6_final.odb`, `.gds`, `.v` and `.def` into `build/block/` with `figures.json`. Signoff's `routed` check then judges the merged GDS (`[routed]` in `signoff/ufncl.toml`).
 
 | figure | value |
 |---|---|

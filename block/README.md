@@ -58,7 +58,7 @@ The bench prints one line per vector with the rails of S, Co and P (rail 1 first
 
 ## Comparing with the routed netlist
 
-`python3 -m ufncl.netcompare block/fa_stage.v ROUTED --lef lef/*.lef` compares the ports, instances and pin connections of the hand netlist with a routed one, such as the flow's `6_final.v`. Instances whose master has the LEF class CORE WELLTAP or CORE SPACER are left out. It exits with 0 when the two are equal, 1 with each difference printed, and 2 when a file cannot be read. A file cannot be read when it is garbled or truncated, holds a statement that the parser does not know, or names a master with no LEF or a pin that its LEF does not hold. `make block` makes the same comparison after every flow run.
+`python3 -m ufncl.block.netcompare block/fa_stage.v ROUTED --lef lef/*.lef` compares the ports, instances and pin connections of the hand netlist with a routed one, such as the flow's `6_final.v`. Instances whose master has the LEF class CORE WELLTAP or CORE SPACER are left out. It exits with 0 when the two are equal, 1 with each difference printed, and 2 when a file cannot be read. A file cannot be read when it is garbled or truncated, holds a statement that the parser does not know, or names a master with no LEF or a pin that its LEF does not hold. `make block` makes the same comparison after every flow run.
 
 | netlist construct | how it is compared |
 |---|---|
