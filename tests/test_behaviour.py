@@ -203,3 +203,53 @@ def test_next_or_hold_of_th23():
     assert gate.next_or_hold({"A": 0, "B": 0, "C": 0}) == 0
     assert gate.next_or_hold({"A": 1, "B": 0, "C": 0}) is None
     assert gate.next_or_hold({"A": 1, "B": 0, "C": 1}) == 1
+
+
+# Reset pin
+
+RESET_GATE = 'threshold = 2\nset = "A & B"\nreset_pin = "RST"'
+
+
+def test_reset_pin_forces_null_from_every_state(tmp_path):
+    th22n = load(gate(tmp_path, RESET_GATE, inputs="A B RST"))
+    assert th22n.data_inputs == ("A", "B")
+    for a, b in ((0, 0), (0, 1), (1, 0), (1, 1)):
+        for state in (0, 1):
+            assert th22n.next_state({"A": a, "B": b, "RST": 1}, state) == 0
+
+
+def test_reset_pin_low_leaves_the_c_element(tmp_path):
+    th22n = load(gate(tmp_path, RESET_GATE, inputs="A B RST"))
+    assert th22n.next_state({"A": 1, "B": 1, "RST": 0}, 0) == 1
+    assert th22n.next_state({"A": 1, "B": 0, "RST": 0}, 1) == 1
+    assert th22n.next_state({"A": 0, "B": 1, "RST": 0}, 0) == 0
+    assert th22n.next_state({"A": 0, "B": 0, "RST": 0}, 1) == 0
+    assert th22n.next_or_hold({"A": 1, "B": 0, "RST": 0}) is None
+    assert th22n.next_or_hold({"A": 1, "B": 0, "RST": 1}) == 0
+
+
+def test_reset_pin_not_an_input_fails(tmp_path):
+    assert_fails(gate(tmp_path, 'threshold = 2\nreset_pin = "R"', inputs="A B"), "reset_pin")
+
+
+def test_reset_pin_not_a_string_fails(tmp_path):
+    assert_fails(gate(tmp_path, 'threshold = 2\nreset_pin = 1', inputs="A B RST"), "reset_pin")
+
+
+def test_reset_pin_as_the_only_input_fails(tmp_path):
+    assert_fails(gate(tmp_path, 'threshold = 1\nreset_pin = "RST"', inputs="RST"), "reset_pin")
+
+
+def test_weight_on_reset_pin_fails(tmp_path):
+    text = 'threshold = 2\nweights = { A = 1, B = 1, RST = 1 }\nreset_pin = "RST"'
+    assert_fails(gate(tmp_path, text, inputs="A B RST"), "weights")
+
+
+def test_set_naming_reset_pin_fails(tmp_path):
+    text = 'set = "A & B | RST"\nreset_pin = "RST"'
+    assert_fails(gate(tmp_path, text, inputs="A B RST"), "set")
+
+
+def test_reset_pin_on_combinational_cell_fails(tmp_path):
+    text = 'inputs = ["A", "RST"]\noutputs = ["Y"]\nfunction = "combinational"\nexpression = { Y = "!A" }\nreset_pin = "RST"'
+    assert_fails(write(tmp_path, text), "reset_pin")

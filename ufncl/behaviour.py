@@ -14,7 +14,7 @@ FUNCTIONS = ("threshold", "combinational", "none")
 
 COMMON_FIELDS = ("cell", "inputs", "outputs", "function")
 FUNCTION_FIELDS = {
-    "threshold": ("threshold", "weights", "set", "reset"),
+    "threshold": ("threshold", "weights", "set", "reset", "reset_pin"),
     "combinational": ("expression",),
     "none": (),
 }
@@ -179,7 +179,13 @@ class Behaviour:
     weights: dict[str, int] = field(default_factory=dict)
     set_condition: Expression | None = None
     reset: str | None = None
+    reset_pin: str | None = None
     expressions: dict[str, Expression] = field(default_factory=dict)
+
+    @property
+    def data_inputs(self) -> tuple[str, ...]:
+        """The inputs that the threshold counts, without the reset pin."""
+        return tuple(name for name in self.inputs if name != self.reset_pin)
 
     def vectors(self) -> list[dict[str, int]]:
         """Every input vector, first input most significant."""
@@ -189,7 +195,7 @@ class Behaviour:
         ]
 
     def sets(self, vector: dict[str, int]) -> bool:
-        """The set condition of a threshold gate."""
+        """The set condition of a threshold gate, whatever the reset pin is."""
         self._require("threshold")
         self._check_vector(vector)
         if self.set_condition is not None:
@@ -200,9 +206,12 @@ class Behaviour:
         """Output of a threshold gate after the vector, from the held state."""
         if state not in (0, 1):
             raise ValueError(f"{self.cell}: state must be 0 or 1, not {state!r}")
+        self._check_vector(vector)
+        if self.reset_pin is not None and vector[self.reset_pin]:
+            return 0
         if self.sets(vector):
             return 1
-        if not any(vector.values()):
+        if not any(vector[name] for name in self.data_inputs):
             return 0
         return state
 
@@ -221,7 +230,7 @@ class Behaviour:
         }
 
     def _weighted_sum(self, vector: dict[str, int]) -> int:
-        return sum(self.weights[name] * vector[name] for name in self.inputs)
+        return sum(self.weights[name] * vector[name] for name in self.data_inputs)
 
     def _require(self, function: str) -> None:
         if self.function != function:
@@ -375,6 +384,9 @@ class _Loader:
         if reset != "all":
             raise self.fail("reset", f"is {reset!r}, expected 'all'")
         behaviour.reset = reset
+        if "reset_pin" in self.data:
+            behaviour.reset_pin = self.reset_pin(behaviour.inputs)
+        data_inputs = behaviour.data_inputs
 
         has_threshold = "threshold" in self.data
         has_set = "set" in self.data
@@ -384,19 +396,31 @@ class _Loader:
             raise self.fail("weights", "needs a threshold")
 
         if has_threshold:
-            behaviour.weights = self.weights(behaviour.inputs)
+            behaviour.weights = self.weights(data_inputs)
             behaviour.threshold = self.threshold(sum(behaviour.weights.values()))
         if has_set:
             behaviour.set_condition = self.expression(
                 "set", self.data["set"], behaviour.inputs
             )
+            if behaviour.reset_pin in behaviour.set_condition.names():
+                raise self.fail("set", f"names the reset pin {behaviour.reset_pin}")
         self.check_set(behaviour, has_threshold and has_set)
+
+    def reset_pin(self, inputs: tuple[str, ...]) -> str:
+        pin = self.data["reset_pin"]
+        if not isinstance(pin, str) or pin not in inputs:
+            raise self.fail("reset_pin", f"is {pin!r}, which is not an input")
+        if len(inputs) < 2:
+            raise self.fail("reset_pin", "leaves no input for the threshold")
+        return pin
 
     def weights(self, inputs: tuple[str, ...]) -> dict[str, int]:
         given = self.data.get("weights", {})
         if not isinstance(given, dict):
             raise self.fail("weights", "must be a table of input weights")
         for name, weight in given.items():
+            if name == self.data.get("reset_pin"):
+                raise self.fail("weights", f"names the reset pin {name}")
             if name not in inputs:
                 raise self.fail("weights", f"names {name}, which is not an input")
             if type(weight) is not int or weight < 1:
@@ -416,7 +440,10 @@ class _Loader:
         return threshold
 
     def check_set(self, behaviour: Behaviour, both_forms: bool) -> None:
-        vectors = behaviour.vectors()
+        vectors = [
+            vector for vector in behaviour.vectors()
+            if behaviour.reset_pin is None or not vector[behaviour.reset_pin]
+        ]
         if both_forms:
             for vector in vectors:
                 by_weights = behaviour._weighted_sum(vector) >= behaviour.threshold
@@ -432,7 +459,7 @@ class _Loader:
         for vector in vectors:
             if not behaviour.sets(vector):
                 continue
-            for name in behaviour.inputs:
+            for name in behaviour.data_inputs:
                 if vector[name]:
                     continue
                 raised = dict(vector, **{name: 1})
