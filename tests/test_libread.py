@@ -170,3 +170,139 @@ def test_number_that_is_not_one_fails(tmp_path):
     text = replace_once(fixture_text(), '"0.3804, 0.3814,', '"0.3804, O.3814,')
     library = load(write(tmp_path, text))
     assert_fails(lambda: library.table(CELL, "Y", "B", "cell_rise"), "not a list of numbers")
+
+
+# Conditional timing groups
+
+CASE = ROOT / "tests" / "cases" / "liberty" / "ufncl_case33n.lib"
+SIDES = "ufncl_case33n_1"
+CLEAR = "ufncl_case33n_2"
+
+
+def case_text():
+    return CASE.read_text()
+
+
+def line_of(text, part, start=0):
+    """The line on which a part of the text begins."""
+    return text.count("\n", 0, text.index(part, start)) + 1
+
+
+def test_reads_when_and_sdf_cond():
+    found = [
+        (timing.related_pin, timing.when, timing.sdf_cond)
+        for timing in load(CASE).timing_groups(SIDES, "Y")
+    ]
+    assert found == [
+        ("A", "!CLR", None),
+        ("B", "!CLR", "CLR == 1'b0"),
+        ("C", "!CLR", None),
+        ("CLR", "A&B&C", None),
+        ("CLR", "A&B&!C", None),
+        ("CLR", "A&!B&C", None),
+        ("CLR", "!A&B&C", None),
+        ("CLR", "(A&!B&!C) | (!A&B&!C) | (!A&!B&C)", None),
+    ]
+
+
+def test_when_is_parsed():
+    timings = load(CASE).timing_groups(SIDES, "Y")
+    last = timings[-1].condition
+    assert last.names() == {"A", "B", "C"}
+    holds = [
+        (a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1)
+        if last.evaluate({"A": a, "B": b, "C": c})
+    ]
+    assert holds == [(0, 0, 1), (0, 1, 0), (1, 0, 0)]
+    assert timings[0].condition.evaluate({"CLR": 0}) == 1
+    assert timings[0].condition.evaluate({"CLR": 1}) == 0
+
+
+def test_group_found_by_related_pin_and_when():
+    library = load(CASE)
+    text = case_text()
+    assert library.timing(SIDES, "Y", "CLR", "A&B&!C").line == line_of(text, 'when : "A&B&!C"') - 2
+    # The same function written otherwise finds the same group
+    assert library.timing(SIDES, "Y", "CLR", "!C & B & A").when == "A&B&!C"
+    assert library.value(SIDES, "Y", "CLR", "cell_rise", 0.072, 0.01, "A&B&C") == 0.541
+    assert library.value(SIDES, "Y", "CLR", "cell_fall", 0.072, 0.01, "A&B&C") == 0.642
+    assert library.value(SIDES, "Y", "CLR", "cell_fall", 0.072, 0.01, "A&!B&C") == 0.662
+    assert library.value(CLEAR, "Y", "CLR", "cell_fall", 0.072, 0.01) == 0.542
+
+
+def test_group_not_found_by_other_when():
+    library = load(CASE)
+    assert_fails(lambda: library.timing(SIDES, "Y", "CLR"),
+                 "no timing group with related_pin CLR and no when")
+    assert_fails(lambda: library.timing(SIDES, "Y", "CLR", "A&B"),
+                 "no timing group with related_pin CLR and when 'A&B'")
+    assert_fails(lambda: library.timing(CLEAR, "Y", "CLR", "A&B&C"),
+                 "no timing group with related_pin CLR and when 'A&B&C'")
+    assert_fails(lambda: library.timing(SIDES, "Y", "CLR", "A&&B"), "cannot be parsed")
+
+
+def test_missing_table_names_when():
+    assert_fails(lambda: load(CASE).table(SIDES, "Y", "CLR", "cell_rise", "A&B&!C"),
+                 "no cell_rise of ufncl_case33n_1 pin Y related to CLR when 'A&B&!C'")
+
+
+def test_same_when_twice_fails(tmp_path):
+    text = replace_once(case_text(), 'when : "A&!B&C";', 'when : "A&B&!C";')
+    first = line_of(text, 'when : "A&B&!C"') - 2
+    second = line_of(text, 'when : "A&B&!C"', text.index('when : "A&B&!C"') + 1) - 2
+    library = load(write(tmp_path, text))
+    assert_fails(lambda: library.timing_groups(SIDES, "Y"),
+                 "two timing groups with related_pin CLR and when 'A&B&!C'",
+                 f"(lines {first} and {second})")
+
+
+def test_same_when_written_otherwise_fails(tmp_path):
+    text = replace_once(case_text(), 'when : "A&!B&C";', 'when : "!C & (B & A)";')
+    library = load(write(tmp_path, text))
+    assert_fails(lambda: library.timing(SIDES, "Y", "CLR", "A&B&C"),
+                 "two timing groups with related_pin CLR and when 'A&B&!C'")
+
+
+def test_two_groups_without_when_fail(tmp_path):
+    text = fixture_text()
+    start = text.index('related_pin : "B";', text.index("timing () {"))
+    text = text[:start] + 'related_pin : "A";' + text[start + len('related_pin : "B";'):]
+    first = line_of(text, 'related_pin : "A"') - 1
+    second = line_of(text, 'related_pin : "A"', text.index('related_pin : "A"') + 1) - 1
+    library = load(write(tmp_path, text))
+    assert_fails(lambda: library.timing_groups(CELL, "Y"),
+                 "two timing groups with related_pin A and no when",
+                 f"(lines {first} and {second})")
+
+
+def test_whens_one_vector_apart_are_two_groups(tmp_path):
+    # A&B holds for A&B&C as well, so it is not the same when as A&B&!C
+    text = replace_once(case_text(), 'when : "A&B&!C";', 'when : "A&B";')
+    library = load(write(tmp_path, text))
+    assert [timing.when for timing in library.timing_groups(SIDES, "Y")][3:5] == ["A&B&C", "A&B"]
+
+
+def test_group_with_and_without_when_are_two_groups(tmp_path):
+    text = replace_once(case_text(), '        when : "A&B&!C";\n', "")
+    library = load(write(tmp_path, text))
+    assert library.timing(SIDES, "Y", "CLR").when is None
+    assert library.timing(SIDES, "Y", "CLR", "A&B&C").when == "A&B&C"
+
+
+@pytest.mark.parametrize("when, words", [
+    ("A&&B", "cannot be parsed"),
+    ("A&(B", "cannot be parsed"),
+    ("", "cannot be parsed"),
+    ("A*B", "cannot be parsed"),
+    ("A+B", "cannot be parsed"),
+    ("A'", "cannot be parsed"),
+    ("A&D", "names D, which is not a pin of the cell"),
+    ("!VPWR", "names VPWR, which is not a pin of the cell"),
+])
+def test_garbled_when_fails(tmp_path, when, words):
+    text = replace_once(case_text(), 'when : "A&!B&C";', f'when : "{when}";')
+    line = line_of(text, f'when : "{when}";')
+    library = load(write(tmp_path, text))
+    assert_fails(lambda: library.timing_groups(SIDES, "Y"),
+                 f"edited.lib:{line}: when {when!r} of a timing group of {SIDES} pin Y",
+                 words)

@@ -523,3 +523,226 @@ def test_command_line_folder_needs_liberty(tmp_path):
     )
     assert result.returncode == 2
     assert "--out needs --liberty" in result.stderr
+
+
+# Conditional specify paths
+
+CASES = ROOT / "tests" / "cases" / "behaviour"
+CASE_LIBERTY = ROOT / "tests" / "cases" / "liberty" / "ufncl_case33n.lib"
+SIDES = "ufncl_case33n_1"
+CLEAR = "ufncl_case33n_2"
+NEW_CELLS = ["ufncl_th22n_1", "ufncl_nor2_1", "ufncl_inv_1"]
+
+
+def case_specify(name, liberty=CASE_LIBERTY):
+    behaviour = load(CASES / f"{name}.behaviour.toml")
+    return specify_lines(model_text(behaviour, read_delays(behaviour, libread.load(liberty))))
+
+
+def edited_case(tmp_path, old, new):
+    text = CASE_LIBERTY.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def assert_case_fails(path, name, *words):
+    behaviour = load(CASES / f"{name}.behaviour.toml")
+    with pytest.raises(libread.LibertyError) as error:
+        read_delays(behaviour, libread.load(path))
+    for word in words:
+        assert word in str(error.value), str(error.value)
+
+
+def test_conditional_paths_written():
+    assert case_specify(SIDES) == [
+        "if (~CLR) (A +=> Y) = (0.211, 0.312);",
+        "if (~CLR) (B +=> Y) = (0.221, 0.322);",
+        "if (~CLR) (C +=> Y) = (0.231, 0.332);",
+        "if (A & B & C) (CLR -=> Y) = (0.541, 0.642);",
+        "if (A & B & ~C) (CLR -=> Y) = (0.652);",
+        "if (A & ~B & C) (CLR -=> Y) = (0.662);",
+        "if (~A & B & C) (CLR -=> Y) = (0.672);",
+        "if ((A & ~B & ~C) | (~A & B & ~C) | (~A & ~B & C)) (CLR -=> Y) = (0.682);",
+    ]
+
+
+def test_clear_group_without_when_gives_plain_path():
+    assert case_specify(CLEAR) == [
+        "if (~CLR) (A +=> Y) = (0.111, 0.212);",
+        "if (~CLR) (B +=> Y) = (0.121, 0.222);",
+        "if (~CLR) (C +=> Y) = (0.131, 0.232);",
+        "(CLR -=> Y) = (0.441, 0.542);",
+    ]
+
+
+ONLY_RISE_AND_ONLY_FALL = '''      timing () {
+        related_pin : "A";
+        when : "!CLR & B & C";
+        timing_sense : positive_unate;
+        cell_rise ("delay_2x2") { values ("0.101, 0.102", "0.103, 0.111"); }
+      }
+      timing () {
+        related_pin : "A";
+        when : "!CLR & !B & !C";
+        timing_sense : positive_unate;
+        cell_fall ("delay_2x2") { values ("0.201, 0.202", "0.203, 0.212"); }
+      }
+'''
+
+
+def clear_a_group():
+    text = CASE_LIBERTY.read_text()
+    start = text.index('      timing () {\n        related_pin : "A";', text.index(f'cell ("{CLEAR}")'))
+    end = text.index("      timing () {", start + 1)
+    return text[start:end]
+
+
+def test_one_table_groups(tmp_path):
+    # A can only raise Y with B and C asserted and only lower it with both deasserted
+    path = edited_case(tmp_path, clear_a_group(), ONLY_RISE_AND_ONLY_FALL)
+    assert case_specify(CLEAR, path)[:2] == [
+        "if (~CLR & B & C) (A +=> Y) = (0.111);",
+        "if (~CLR & ~B & ~C) (A +=> Y) = (0.212);",
+    ]
+
+
+def test_one_table_group_where_other_edge_can_happen_fails(tmp_path):
+    path = edited_case(
+        tmp_path,
+        '        cell_rise ("delay_2x2") { values ("0.501, 0.502", "0.503, 0.541"); }\n', "")
+    assert_case_fails(
+        path, SIDES,
+        "no cell_rise of ufncl_case33n_1 pin Y related to CLR when 'A&B&C', "
+        "but CLR can make Y rise from A=1 B=1 C=1")
+
+
+def test_only_rise_where_fall_can_happen_fails(tmp_path):
+    only_rise = ONLY_RISE_AND_ONLY_FALL.split("      timing () {")[1]
+    path = edited_case(tmp_path, clear_a_group(),
+                       "      timing () {" + only_rise.replace('"!CLR & B & C"', '"!CLR"'))
+    assert_case_fails(
+        path, CLEAR,
+        "no cell_fall of ufncl_case33n_2 pin Y related to A when '!CLR', "
+        "but A can make Y fall from B=0 C=0 CLR=0")
+
+
+def test_edge_without_group_fails(tmp_path):
+    text = CASE_LIBERTY.read_text()
+    start = text.rindex("      timing () {", 0, text.index('when : "!A&B&C";'))
+    end = text.index("      timing () {", start + 1)
+    path = edited_case(tmp_path, text[start:end], "")
+    assert_case_fails(
+        path, SIDES,
+        "no timing group with related_pin CLR whose when holds for A=0 B=1 C=1, "
+        "where CLR can make Y fall")
+
+
+def group_line(part):
+    """The line of the timing group that holds a part of the case Liberty."""
+    text = CASE_LIBERTY.read_text()
+    return text.count("\n", 0, text.rindex("timing () {", 0, text.index(part))) + 1
+
+
+def test_overlapping_whens_fail(tmp_path):
+    path = edited_case(tmp_path, 'when : "A&B&!C";', 'when : "A&B";')
+    assert_case_fails(
+        path, SIDES,
+        f"timing groups with related_pin CLR and when 'A&B&C' (line {group_line('A&B&C')}) and "
+        f"related_pin CLR and when 'A&B' (line {group_line('A&B&!C')}) "
+        "that both hold for A=1 B=1 C=1")
+
+
+def test_plain_group_beside_conditional_fails(tmp_path):
+    path = edited_case(tmp_path, '        when : "A&B&!C";\n', "")
+    assert_case_fails(
+        path, SIDES,
+        f"related_pin CLR and no when (line {group_line('A&B&!C')}) that both hold")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('when : "!CLR";\n        sdf_cond', 'when : "!CLR & !B";\n        sdf_cond',
+     "related_pin B and when '!CLR & !B' names B in its when, "
+     "which may name only the other inputs"),
+    ('when : "!CLR";\n        sdf_cond', 'when : "!CLR & Y";\n        sdf_cond', "names Y in its when"),
+])
+def test_when_outside_other_inputs_fails(tmp_path, old, new, words):
+    assert_case_fails(edited_case(tmp_path, old, new), SIDES, words)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("timing_type : clear;\n        cell_fall (\"delay_2x2\") { values (\"0.604",
+     "timing_type : preset;\n        cell_fall (\"delay_2x2\") { values (\"0.604",
+     "has timing_type 'preset', expected one of ['combinational', 'clear']"),
+    ("timing_type : combinational;\n        cell_rise (\"delay_2x2\") { values (\"0.201",
+     "timing_type : clear;\n        cell_rise (\"delay_2x2\") { values (\"0.201",
+     "has timing_type 'clear', but A is not the reset pin"),
+    ("timing_sense : negative_unate;\n        timing_type : clear;\n        cell_fall (\"delay_2x2\") { values (\"0.604",
+     "timing_sense : negative;\n        timing_type : clear;\n        cell_fall (\"delay_2x2\") { values (\"0.604",
+     "related to CLR is 'negative'"),
+])
+def test_timing_type_and_sense_checked(tmp_path, old, new, words):
+    assert_case_fails(edited_case(tmp_path, old, new), SIDES, words)
+
+
+def test_timing_type_may_be_left_out(tmp_path):
+    path = edited_case(
+        tmp_path,
+        "timing_type : combinational;\n        cell_rise (\"delay_2x2\") { values (\"0.201",
+        "cell_rise (\"delay_2x2\") { values (\"0.201")
+    assert case_specify(SIDES, path) == case_specify(SIDES)
+
+
+def test_group_without_delay_tables_fails(tmp_path):
+    path = edited_case(
+        tmp_path,
+        '        cell_fall ("delay_2x2") { values ("0.604, 0.605", "0.606, 0.652"); }\n', "")
+    assert_case_fails(path, SIDES, "when 'A&B&!C' has neither cell_rise nor cell_fall")
+
+
+def simulate_case(tmp_path, name, bench):
+    """The printout of a bench on a case cell's model with the case Liberty's delays."""
+    behaviour = load(CASES / f"{name}.behaviour.toml")
+    model = tmp_path / f"{name}.v"
+    model.write_text(model_text(behaviour, read_delays(behaviour, libread.load(CASE_LIBERTY))))
+    result = compile_verilog(tmp_path, [model, CASES / bench], True, ["-gspecify"])
+    assert result.returncode == 0 and result.stderr == "", result.stderr
+    assert shutil.which("vvp"), "vvp is not on PATH"
+    return subprocess.run(["vvp", "-n", str(tmp_path / "simulation")],
+                          check=True, capture_output=True, text=True).stdout
+
+
+def test_conditional_paths_in_icarus(tmp_path):
+    printout = simulate_case(tmp_path, SIDES, f"{SIDES}_specify_tb.v")
+    assert printout.count("ok   ") == 20, printout
+    assert "FAIL" not in printout and "PASS" in printout, printout
+
+
+@pytest.mark.parametrize("name", [SIDES, CLEAR])
+@pytest.mark.parametrize("power", [False, True])
+def test_case_models_compile_without_warning(tmp_path, name, power):
+    behaviour = load(CASES / f"{name}.behaviour.toml")
+    path = tmp_path / f"{name}.v"
+    path.write_text(model_text(behaviour, read_delays(behaviour, libread.load(CASE_LIBERTY))))
+    result = compile_verilog(tmp_path, [path], power, ["-gspecify"])
+    assert result.returncode == 0 and result.stderr == "", result.stderr
+
+
+# New cells, whose groups the fixture gains with their Liberty
+
+@pytest.mark.parametrize("name", NEW_CELLS)
+def test_new_cell_models_compile_without_warning(tmp_path, name):
+    behaviour = load(CELLS / f"{name}.behaviour.toml")
+    path = tmp_path / f"{name}.v"
+    path.write_text(model_text(behaviour, read_delays(behaviour, libread.load(FIXTURE))))
+    result = compile_verilog(tmp_path, [path], True, ["-gspecify"])
+    assert result.returncode == 0 and result.stderr == "", result.stderr
+
+
+def test_th22n_data_paths_need_reset_released():
+    lines = specify_lines(model_text(load(CELLS / "ufncl_th22n_1.behaviour.toml"),
+                                     fixture_delays("ufncl_th22n_1")))
+    assert [line.split(" =")[0] for line in lines[:2]] == [
+        "if (~RST) (A +=> Y)", "if (~RST) (B +=> Y)"]
+    assert lines[2:] and all("(RST -=> Y)" in line for line in lines[2:]), lines

@@ -2,10 +2,13 @@
 
 from __future__ import annotations
 
+import itertools
 import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from ufncl.behaviour import Expression, parse_expression
 
 
 class LibertyError(ValueError):
@@ -103,6 +106,7 @@ class Group:
     names: tuple[str, ...]
     line: int
     simple: dict[str, str] = field(default_factory=dict)
+    simple_lines: dict[str, int] = field(default_factory=dict)
     complex: list[tuple[str, tuple[str, ...]]] = field(default_factory=list)
     groups: list["Group"] = field(default_factory=list)
 
@@ -180,6 +184,7 @@ class _Parser:
             self.position += 1
             self.take(";", f"expected ';' after {name.text} : {value.text} on line {name.line}")
             parent.simple[name.text] = value.text
+            parent.simple_lines[name.text] = name.line
             return None
         self.take("(", f"expected ':' or '(' after {name.text}")
         arguments = self.arguments(name.text)
@@ -262,6 +267,41 @@ def _numbers(text: str, where: str) -> tuple[float, ...]:
         raise LibertyError(f"{where} holds {text!r}, which is not a list of numbers") from None
 
 
+# Timing groups
+
+@dataclass(frozen=True)
+class Timing:
+    """One timing group of an output pin for one of its related pins."""
+
+    related_pin: str
+    group: Group
+    when: str | None
+    condition: Expression | None  # the parsed when
+    sdf_cond: str | None
+
+    @property
+    def line(self) -> int:
+        return self.group.line
+
+    def shown(self) -> str:
+        """The related pin and when, as messages give them."""
+        if self.when is None:
+            return f"related_pin {self.related_pin} and no when"
+        return f"related_pin {self.related_pin} and when {self.when!r}"
+
+
+def same_condition(first: Expression | None, second: Expression | None) -> bool:
+    """Whether two whens hold for the same pin values, None being no when."""
+    if first is None or second is None:
+        return first is None and second is None
+    names = sorted(first.names() | second.names())
+    for values in itertools.product((0, 1), repeat=len(names)):
+        vector = dict(zip(names, values))
+        if first.evaluate(vector) != second.evaluate(vector):
+            return False
+    return True
+
+
 # Library
 
 class Library:
@@ -297,8 +337,16 @@ class Library:
             raise LibertyError(f"{self.source}: cell {cell} has no pin {pin}")
         return found[0]
 
-    def timing_groups(self, cell: str, pin: str) -> list[tuple[str, Group]]:
-        """Each timing group of a pin with each of its related pins, in file order."""
+    def pins(self, cell: str) -> list[str]:
+        """The names of a cell's pin groups, without its pg_pins."""
+        return [name for group in self.cell(cell).children("pin") for name in group.names]
+
+    def timing_groups(self, cell: str, pin: str) -> list[Timing]:
+        """Each timing group of a pin with each of its related pins, in file order.
+
+        Two groups with one related pin may not share a when, nor both lack one.
+        """
+        pins = self.pins(cell)
         found = []
         for group in self.pin(cell, pin).children("timing"):
             related = group.attribute("related_pin")
@@ -307,32 +355,66 @@ class Library:
                     f"{self.source}:{group.line}: a timing group of {cell} pin {pin} "
                     "has no related_pin"
                 )
-            found += [(name, group) for name in related.split()]
+            when = group.attribute("when")
+            condition = None if when is None else self._condition(group, when, cell, pin, pins)
+            sdf_cond = group.attribute("sdf_cond")
+            found += [
+                Timing(name, group, when, condition, sdf_cond) for name in related.split()
+            ]
+        for first, second in itertools.combinations(found, 2):
+            if first.related_pin == second.related_pin \
+                    and same_condition(first.condition, second.condition):
+                raise LibertyError(
+                    f"{self.source}: cell {cell} pin {pin} has two timing groups with "
+                    f"{first.shown()} (lines {first.line} and {second.line})"
+                )
         return found
 
-    def timing(self, cell: str, pin: str, related_pin: str) -> Group:
-        """The one timing group of a pin for a related pin."""
-        found = [
-            group for name, group in self.timing_groups(cell, pin) if name == related_pin
-        ]
-        if not found:
-            raise LibertyError(
-                f"{self.source}: cell {cell} pin {pin} has no timing group "
-                f"with related_pin {related_pin}"
-            )
-        if len(found) > 1:
-            lines = ", ".join(str(group.line) for group in found)
-            raise LibertyError(
-                f"{self.source}: cell {cell} pin {pin} has {len(found)} timing groups "
-                f"with related_pin {related_pin} (lines {lines})"
-            )
-        return found[0]
+    def _condition(
+        self, group: Group, when: str, cell: str, pin: str, pins: list[str]
+    ) -> Expression:
+        line = group.simple_lines.get("when", group.line)
+        where = f"{self.source}:{line}: when {when!r} of a timing group of {cell} pin {pin}"
+        try:
+            condition = parse_expression(when)
+        except ValueError as error:
+            raise LibertyError(f"{where} cannot be parsed ({error})") from None
+        unknown = sorted(condition.names() - set(pins))
+        if unknown:
+            raise LibertyError(f"{where} names {unknown[0]}, which is not a pin of the cell")
+        return condition
 
-    def table(self, cell: str, pin: str, related_pin: str, name: str) -> Table:
+    def timing(
+        self, cell: str, pin: str, related_pin: str, when: str | None = None
+    ) -> Timing:
+        """The timing group of a pin for a related pin and when, None for no when."""
+        wanted = None
+        if when is not None:
+            try:
+                wanted = parse_expression(when)
+            except ValueError as error:
+                raise LibertyError(f"when {when!r} cannot be parsed ({error})") from None
+        for timing in self.timing_groups(cell, pin):
+            if timing.related_pin == related_pin and same_condition(timing.condition, wanted):
+                return timing
+        shown = "no when" if when is None else f"when {when!r}"
+        raise LibertyError(
+            f"{self.source}: cell {cell} pin {pin} has no timing group "
+            f"with related_pin {related_pin} and {shown}"
+        )
+
+    def table(
+        self, cell: str, pin: str, related_pin: str, name: str, when: str | None = None
+    ) -> Table:
         """One table of a timing group, such as cell_rise."""
-        timing = self.timing(cell, pin, related_pin)
-        where = f"{name} of {cell} pin {pin} related to {related_pin}"
-        found = timing.children(name)
+        return self.timing_table(cell, pin, self.timing(cell, pin, related_pin, when), name)
+
+    def timing_table(self, cell: str, pin: str, timing: Timing, name: str) -> Table:
+        """One table of a timing group already found."""
+        where = f"{name} of {cell} pin {pin} related to {timing.related_pin}"
+        if timing.when is not None:
+            where += f" when {timing.when!r}"
+        found = timing.group.children(name)
         if not found:
             raise LibertyError(f"{self.source}:{timing.line}: no {where}")
         group = found[0]
@@ -374,10 +456,11 @@ class Library:
         raise LibertyError(f"{self.source}: {where} and its template have no {name}")
 
     def value(
-        self, cell: str, pin: str, related_pin: str, name: str, index_1: float, index_2: float
+        self, cell: str, pin: str, related_pin: str, name: str, index_1: float, index_2: float,
+        when: str | None = None,
     ) -> float:
         """The value of a table at one grid point."""
-        return self.table(cell, pin, related_pin, name).value(index_1, index_2)
+        return self.table(cell, pin, related_pin, name, when).value(index_1, index_2)
 
 
 def load(path: str | Path) -> Library:

@@ -29,6 +29,8 @@ SLEW_NS = 0.072
 LOAD_PF = 0.010
 
 SENSES = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
+TIMING_TYPES = ("combinational", "clear")
+EDGES = {1: "cell_rise", 0: "cell_fall"}
 TABLE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 
 # Supplies as ports only with this define, as in the kit's models
@@ -38,13 +40,27 @@ SUPPLY_NETS = {"VGND": "supply0", "VNB": "supply0", "VPB": "supply1", "VPWR": "s
 
 @dataclass(frozen=True)
 class Arc:
-    """One specify path with its delays in ns."""
+    """One specify path with its delays in ns, None for a table the group lacks."""
 
     related_pin: str
     output: str
     sense: str
-    rise: float
-    fall: float
+    rise: float | None
+    fall: float | None
+    condition: str | None = None  # Verilog text of the when
+
+    def text(self) -> str:
+        path = f"({self.related_pin} {self.sense} {self.output})"
+        if self.condition is not None:
+            path = f"if ({self.condition}) {path}"
+        if self.rise is not None and self.fall is not None:
+            return f"{path} = ({self.rise:.3f}, {self.fall:.3f});"
+        # A group with one table gives a path with one delay, which Verilog
+        # applies to every edge, as the kit's models do for their one-edge
+        # reset paths. read_delays refuses such a group wherever its pin can
+        # cause the other edge, so the delay never stands in for that edge.
+        (delay,) = (value for value in (self.rise, self.fall) if value is not None)
+        return f"{path} = ({delay:.3f});"
 
 
 @dataclass(frozen=True)
@@ -195,11 +211,7 @@ def _module(behaviour: Behaviour, delays: Delays | None) -> list[str]:
             lines.append(f"{INDENT}assign {output} = {expression};")
     if delays is not None and delays.arcs:
         lines += ["", f"{INDENT}specify"]
-        for arc in delays.arcs:
-            lines.append(
-                f"{INDENT * 2}({arc.related_pin} {arc.sense} {arc.output}) = "
-                f"({arc.rise:.3f}, {arc.fall:.3f});"
-            )
+        lines += [f"{INDENT * 2}{arc.text()}" for arc in delays.arcs]
         lines.append(f"{INDENT}endspecify")
     lines.append("endmodule")
     return lines
@@ -243,7 +255,8 @@ def read_delays(
     library.cell(cell)
     arcs = []
     for output in behaviour.outputs:
-        related = [name for name, _ in library.timing_groups(cell, output)]
+        timings = library.timing_groups(cell, output)
+        related = [timing.related_pin for timing in timings]
         for name in related:
             if name not in behaviour.inputs:
                 raise libread.LibertyError(
@@ -257,32 +270,143 @@ def read_delays(
                     f"with related_pin {name}"
                 )
         for name in behaviour.inputs:
-            if name in related:
-                arcs.append(_arc(library, cell, output, name, slew, load))
+            found = [timing for timing in timings if timing.related_pin == name]
+            for timing in found:
+                _check_timing(library, behaviour, output, timing)
+            _check_overlap(library, behaviour, output, found)
+            _check_edges(library, behaviour, output, name, found)
+            arcs += [_arc(library, cell, output, timing, slew, load) for timing in found]
     return Delays(_shown(library.source), slew, load, tuple(arcs))
 
 
 def _arc(
-    library: libread.Library, cell: str, output: str, related_pin: str, slew: float, load: float
+    library: libread.Library, cell: str, output: str, timing: libread.Timing,
+    slew: float, load: float,
 ) -> Arc:
-    timing = library.timing(cell, output, related_pin)
-    sense = timing.attribute("timing_sense")
-    if sense not in SENSES:
-        raise libread.LibertyError(
-            f"{library.source}:{timing.line}: timing_sense of {cell} pin {output} "
-            f"related to {related_pin} is {sense!r}, expected one of {list(SENSES)}"
-        )
-    values = []
-    for name in ("cell_rise", "cell_fall"):
-        table = library.table(cell, output, related_pin, name)
+    sense = timing.group.attribute("timing_sense")
+    values = {}
+    for name in EDGES.values():
+        if not timing.group.children(name):
+            values[name] = None
+            continue
+        table = library.timing_table(cell, output, timing, name)
         if table.variables != TABLE_VARIABLES:
             raise libread.LibertyError(
                 f"{table.where}: variables are {list(table.variables)}, "
                 f"expected {list(TABLE_VARIABLES)}"
             )
-        values.append(table.value(slew, load))
-    rise, fall = values
-    return Arc(related_pin, output, SENSES[sense], rise, fall)
+        values[name] = table.value(slew, load)
+    condition = None if timing.condition is None else _expression(timing.condition)
+    return Arc(
+        timing.related_pin, output, SENSES[sense],
+        values["cell_rise"], values["cell_fall"], condition,
+    )
+
+
+def _check_timing(
+    library: libread.Library, behaviour: Behaviour, output: str, timing: libread.Timing
+) -> None:
+    """Type, sense and when of one group."""
+    where = (
+        f"{library.source}:{timing.line}: the timing group of {behaviour.cell} pin {output} "
+        f"with {timing.shown()}"
+    )
+    timing_type = timing.group.attribute("timing_type") or "combinational"
+    if timing_type not in TIMING_TYPES:
+        raise libread.LibertyError(
+            f"{where} has timing_type {timing_type!r}, expected one of {list(TIMING_TYPES)}"
+        )
+    if timing_type == "clear" and timing.related_pin != behaviour.reset_pin:
+        raise libread.LibertyError(
+            f"{where} has timing_type 'clear', but {timing.related_pin} is not the reset pin"
+        )
+    sense = timing.group.attribute("timing_sense")
+    if sense not in SENSES:
+        raise libread.LibertyError(
+            f"{library.source}:{timing.line}: timing_sense of {behaviour.cell} pin {output} "
+            f"related to {timing.related_pin} is {sense!r}, expected one of {list(SENSES)}"
+        )
+    if timing.condition is not None:
+        sides = set(behaviour.inputs) - {timing.related_pin}
+        outside = sorted(timing.condition.names() - sides)
+        if outside:
+            raise libread.LibertyError(
+                f"{where} names {outside[0]} in its when, which may name only "
+                "the other inputs"
+            )
+    if not any(timing.group.children(name) for name in EDGES.values()):
+        raise libread.LibertyError(f"{where} has neither cell_rise nor cell_fall")
+
+
+def _holds(timing: libread.Timing, vector: dict[str, int]) -> bool:
+    return timing.condition is None or bool(timing.condition.evaluate(vector))
+
+
+def _check_overlap(
+    library: libread.Library, behaviour: Behaviour, output: str, found: list[libread.Timing]
+) -> None:
+    """Groups of one related pin whose whens hold together.
+
+    Icarus takes the shortest of the paths enabled at once, without a warning.
+    """
+    for first, second in itertools.combinations(found, 2):
+        for vector in behaviour.vectors():
+            if _holds(first, vector) and _holds(second, vector):
+                raise libread.LibertyError(
+                    f"{library.source}: cell {behaviour.cell} pin {output} has timing groups "
+                    f"with {first.shown()} (line {first.line}) and {second.shown()} "
+                    f"(line {second.line}) that both hold for {_vector(vector, first.related_pin)}"
+                )
+
+
+def _check_edges(
+    library: libread.Library, behaviour: Behaviour, output: str, name: str,
+    found: list[libread.Timing],
+) -> None:
+    """Every edge that the pin can cause needs a group whose when holds, with that edge's table."""
+    for vector, state, following in _edges(behaviour, output, name):
+        table = EDGES[following]
+        edge = "rise" if following else "fall"
+        holding = [timing for timing in found if _holds(timing, vector)]
+        shown = _vector(vector, name)
+        if not holding:
+            raise libread.LibertyError(
+                f"{library.source}: cell {behaviour.cell} pin {output} has no timing group "
+                f"with related_pin {name} whose when holds for {shown}, where {name} "
+                f"can make {output} {edge}"
+            )
+        for timing in holding:
+            if not timing.group.children(table):
+                when = "" if timing.when is None else f" when {timing.when!r}"
+                raise libread.LibertyError(
+                    f"{library.source}:{timing.line}: no {table} of {behaviour.cell} pin "
+                    f"{output} related to {name}{when}, but {name} can make {output} "
+                    f"{edge} from {shown}"
+                )
+
+
+def _edges(
+    behaviour: Behaviour, output: str, name: str
+) -> list[tuple[dict[str, int], int, int]]:
+    """Vectors and settled outputs from which a change of one input changes the output.
+
+    Each entry gives the vector after the change, the output before and after.
+    """
+    found = []
+    for vector, state in itertools.product(behaviour.vectors(), (0, 1)):
+        if _next(behaviour, output, vector, state) != state:
+            continue
+        flipped = dict(vector, **{name: 1 - vector[name]})
+        following = _next(behaviour, output, flipped, state)
+        if following != state:
+            found.append((flipped, state, following))
+    return found
+
+
+def _vector(vector: dict[str, int], related_pin: str) -> str:
+    """The other inputs' values for a message."""
+    shown = " ".join(f"{pin}={value}" for pin, value in vector.items() if pin != related_pin)
+    return shown or "every input value"
 
 
 def _check_units(library: libread.Library) -> None:

@@ -93,7 +93,9 @@ Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range
 | `verilog/<cell>.v` | the model, with a sequential UDP for a threshold gate and a specify block for a logic cell |
 | `verilog/<cell>.blackbox.v` | the module with its ports and directions and no body, marked `(* blackbox *)` |
 
-`python3 -m ufncl.verilog` writes both from `cells/<cell>.behaviour.toml`. The UDP holds Y wherever an unknown input cannot change it, and gives x where it could. Each timing group of Y in the typical Liberty gives one specify path, with the `cell_rise` and `cell_fall` values at input slew 0.072 ns and load 0.010 pF. `make verilog` stops when that Liberty is missing, lacks a logic cell or lacks that grid point. `ufncl/libread.py` reads the Liberty.
+`python3 -m ufncl.verilog` writes both from `cells/<cell>.behaviour.toml`. The UDP holds Y wherever an unknown input cannot change it, and gives x where it could. Each timing group of Y in the typical Liberty gives one specify path, with the `cell_rise` and `cell_fall` values at input slew 0.072 ns and load 0.010 pF. A group with a `when` gives a conditional path whose condition is the `when` written in Verilog, for example `if (~RST) (A +=> Y)`. A group with only one of the two tables gives a path with that one delay, which Verilog applies to both edges, as the kit's models do for their one-edge reset paths. A group may be `combinational` or, on the reset pin only, `clear`.
+
+`make verilog` stops when that Liberty is missing, lacks a logic cell or lacks that grid point. It also stops when a `when` cannot be parsed or names anything but the other inputs, when two groups of one input share a `when` or can hold together, and when an input can move Y in a state where no group of that input holds or the group that holds lacks the table of that edge. Icarus would otherwise give such an edge no delay, or the shortest of the enabled paths. `ufncl/libread.py` reads the Liberty.
 
 As in the kit's models, VGND, VNB, VPB and VPWR are ports only when `USE_POWER_PINS` is defined. Without it they are supply nets inside the module (`supply0` for VGND and VNB, `supply1` for VPB and VPWR), so a gate-level netlist that connects no supplies simulates. `tests/cases/behaviour/full_adder_netlist.v` is such a netlist, and its `_pg` twin connects the supplies under the define.
 
