@@ -168,15 +168,63 @@ def test_unknown_rows_are_those_decided(name):
         if "x" not in values:
             continue
         choices = ["01" if value == "x" else value for value in values]
+        decided = {}
         for state in (0, 1):
             following = {
                 behaviour.next_state(dict(zip(behaviour.inputs, map(int, completion))), state)
                 for completion in itertools.product(*choices)
             }
             if len(following) == 1:
-                expected.append((" ".join(values), str(state), str(following.pop())))
+                decided[state] = following.pop()
+        if len(decided) == 2 and decided[0] == decided[1]:
+            expected.append((" ".join(values), "?", str(decided[0])))
+        else:
+            expected += [(" ".join(values), str(state), str(following)) for state, following in decided.items()]
     rows = table_rows(model_text(behaviour))
     assert rows[2 ** len(behaviour.inputs):] == expected
+
+
+def test_th23_row_decided_from_both_states_takes_any_state():
+    rows = table_rows(model_text(load(CELLS / "ufncl_th23_1.behaviour.toml")))
+    assert ("1 1 x", "?", "1") in rows
+    assert not [row for row in rows if row[0] == "1 1 x" and row[1] != "?"]
+    # Held from 1 but not from 0, so the state stays named
+    assert ("0 1 x", "1", "1") in rows
+    assert not [row for row in rows if row[0] == "0 1 x" and row[1] != "1"]
+
+
+def reset_gate(tmp_path):
+    path = tmp_path / "ufncl_reset_1.behaviour.toml"
+    path.write_text('cell = "ufncl_reset_1"\ninputs = ["A", "B", "RST"]\noutputs = ["Y"]\nfunction = "threshold"\n'
+                    'threshold = 2\nset = "A & B"\nreset = "all"\nreset_pin = "RST"\n')
+    return load(path)
+
+
+def test_reset_pin_rows_clear_any_state(tmp_path):
+    rows = table_rows(model_text(reset_gate(tmp_path)))
+    asserted = [row for row in rows if row[0].split()[2] == "1"]
+    assert len(asserted) == 9
+    assert all(row[1:] == ("?", "0") for row in asserted), asserted
+    # An unknown reset pin decides nothing while A or B may set
+    assert not [row for row in rows if row[0] in ("1 1 x", "1 x x", "x x x")]
+
+
+def test_reset_pin_clears_an_unknown_output(tmp_path):
+    behaviour = reset_gate(tmp_path)
+    model = write_model(behaviour, tmp_path / "ufncl_reset_1.v")
+    bench = tmp_path / "reset_tb.v"
+    bench.write_text(
+        "`timescale 1ns/1ps\nmodule reset_tb;\n    reg A, B, RST;\n    wire Y;\n"
+        "    ufncl_reset_1 dut (.A(A), .B(B), .RST(RST), .Y(Y));\n"
+        "    initial begin\n        A = 1'bx; B = 1'bx; RST = 1'b0;\n        #1 $display(\"before %b\", Y);\n"
+        "        RST = 1'b1;\n        #1 $display(\"reset %b\", Y);\n"
+        "        A = 1'b0; B = 1'b0;\n        #1 RST = 1'b0;\n        #1 A = 1'b1;\n        #1 $display(\"held %b\", Y);\n"
+        "        B = 1'b1;\n        #1 $display(\"set %b\", Y);\n    end\nendmodule\n")
+    simulation = tmp_path / "simulation"
+    subprocess.run(["iverilog", "-g2012", "-o", str(simulation), str(model), str(bench)],
+                   check=True, capture_output=True, text=True)
+    printout = subprocess.run(["vvp", "-n", str(simulation)], check=True, capture_output=True, text=True).stdout
+    assert printout.splitlines() == ["before x", "reset 0", "held 0", "set 1"]
 
 
 @pytest.mark.parametrize("name", ["ufncl_th22_1", "ufncl_th23_1"])

@@ -138,11 +138,13 @@ def _state_primitive(behaviour: Behaviour) -> list[str]:
     return lines
 
 
-def _unknown_rows(behaviour: Behaviour) -> list[tuple[tuple, int, int]]:
+def _unknown_rows(behaviour: Behaviour) -> list[tuple[tuple, int | str, int]]:
     """Vectors with an x input, and a state, where every completion gives one next output.
 
     Vectors count over 0, 1 and x with the first input most significant,
-    and state 0 comes before state 1.
+    and state 0 comes before state 1. A vector that gives one next output
+    from both states gives it from an unknown state too, so its row has
+    the state ? (a reset pin then clears an unknown output).
     """
     rows = []
     for values in itertools.product((0, 1, "x"), repeat=len(behaviour.inputs)):
@@ -153,10 +155,15 @@ def _unknown_rows(behaviour: Behaviour) -> list[tuple[tuple, int, int]]:
             dict(zip(behaviour.inputs, completion))
             for completion in itertools.product(*choices)
         ]
+        decided = {}
         for state in (0, 1):
             following = {behaviour.next_state(vector, state) for vector in completions}
             if len(following) == 1:
-                rows.append((values, state, following.pop()))
+                decided[state] = following.pop()
+        if len(decided) == 2 and decided[0] == decided[1]:
+            rows.append((values, "?", decided[0]))
+        else:
+            rows += [(values, state, following) for state, following in decided.items()]
     return rows
 
 

@@ -93,7 +93,7 @@ Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range
 | `verilog/<cell>.v` | the model, with a sequential UDP for a threshold gate and a specify block for a logic cell |
 | `verilog/<cell>.blackbox.v` | the module with its ports and directions and no body, marked `(* blackbox *)` |
 
-`python3 -m ufncl.verilog` writes both from `cells/<cell>.behaviour.toml`. The UDP holds Y wherever an unknown input cannot change it, and gives x where it could. Each timing group of Y in the typical Liberty gives one specify path, with the `cell_rise` and `cell_fall` values at input slew 0.072 ns and load 0.010 pF. `make verilog` stops when that Liberty is missing, lacks a logic cell or lacks that grid point. `ufncl/libread.py` reads the Liberty.
+`python3 -m ufncl.verilog` writes both from `cells/<cell>.behaviour.toml`. The UDP holds Y wherever an unknown input cannot change it, and gives x where it could. Where the inputs decide Y whatever its state, an unknown Y takes that value too, so a reset pin clears a model that starts unknown. Each timing group of Y in the typical Liberty gives one specify path, with the `cell_rise` and `cell_fall` values at input slew 0.072 ns and load 0.010 pF. `make verilog` stops when that Liberty is missing, lacks a logic cell or lacks that grid point. `ufncl/libread.py` reads the Liberty.
 
 As in the kit's models, VGND, VNB, VPB and VPWR are ports only when `USE_POWER_PINS` is defined. Without it they are supply nets inside the module (`supply0` for VGND and VNB, `supply1` for VPB and VPWR), so a gate-level netlist that connects no supplies simulates. `tests/cases/behaviour/full_adder_netlist.v` is such a netlist, and its `_pg` twin connects the supplies under the define.
 
