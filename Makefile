@@ -101,7 +101,7 @@ BLOCK_TB = build/block_tb/$(basename $(notdir $(NETLIST)))
 block-tb:
 	rm -rf $(BLOCK_TB)
 	mkdir -p $(BLOCK_TB)
-	$(IVERILOG) -g2012 -gspecify -o $(BLOCK_TB)/fa_stage_tb.vvp $(wildcard verilog/ufncl_*_1.v) $(NETLIST) block/fa_stage_tb.v
+	$(IVERILOG) -g2012 -gspecify -o $(BLOCK_TB)/fa_stage_tb.vvp $(wildcard verilog/ufncl_*_1.v) $(NETLIST) tb/fa_stage_tb.v
 	$(VVP) -n $(BLOCK_TB)/fa_stage_tb.vvp | tee $(BLOCK_TB)/fa_stage_tb.log; test $${PIPESTATUS[0]} -eq 0
 	@tail -n 1 $(BLOCK_TB)/fa_stage_tb.log | grep -qx 'fa_stage_tb: PASS 8 of 8 DATA vectors'
 

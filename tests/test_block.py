@@ -13,6 +13,7 @@ from ufncl.block import flow as block
 
 ROOT = Path(__file__).resolve().parent.parent
 STUB = ROOT / "tests" / "cases" / "block"
+STANDINS = ROOT / "tests" / "cases" / "lef"
 PRODUCTS = ("6_final.odb", "6_final.gds", "6_final.v", "6_final.def")
 
 
@@ -27,6 +28,10 @@ def project(tmp_path, monkeypatch):
     for cdl in (root / "cells").glob("ufncl_*.cdl"):
         (root / "build" / "gds" / f"{cdl.stem}.gds").write_bytes(b"")
         shutil.copyfile(root / "lef" / f"{cdl.stem}.lef", root / "build" / "lef" / f"{cdl.stem}.lef")
+    # Cells of the netlist that are not drawn yet
+    for standin in STANDINS.glob("ufncl_*.lef"):
+        if not (root / "lef" / standin.name).exists():
+            shutil.copyfile(standin, root / "build" / "lef" / standin.name)
     (root / "build" / "lib" / "ufncl_thick__tt_025C_3v30.lib").write_text("")
     monkeypatch.setenv("FLOW_HOME", str(STUB))
     monkeypatch.setenv("STUB_NETLIST", str(root / "block" / "fa_stage.v"))
@@ -83,7 +88,7 @@ def test_one_route_violation_fails(project, monkeypatch, capsys):
 def test_changed_netlist_fails(project, monkeypatch, tmp_path, capsys):
     routed = tmp_path / "routed.v"
     text = (project / "block" / "fa_stage.v").read_text()
-    routed.write_text(text.replace(".A(X0), .B(Y0), .C(Ci0)", ".A(Y0), .B(X0), .C(Ci0)", 1))
+    routed.write_text(text.replace(".A(input_X0), .B(input_Y0), .C(input_Ci0)", ".A(input_Y0), .B(input_X0), .C(input_Ci0)", 1))
     assert routed.read_text() != text
     monkeypatch.setenv("STUB_NETLIST", str(routed))
     assert run(project) == 1

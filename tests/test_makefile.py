@@ -142,3 +142,19 @@ def test_block_code_does_not_redraw_the_cells(project, changed):
     later(project, changed)
     calls = run(project, "views")
     assert count(calls, "-m ufncl.build") == 0
+
+
+def test_block_tb_compiles_the_bench_in_tb(project):
+    calls = [call for call in run(project, "block-tb") if call.startswith("-g2012")]
+    assert len(calls) == 1
+    assert calls[0].split()[-2:] == ["block/fa_stage.v", "tb/fa_stage_tb.v"]
+
+
+def test_block_tb_without_its_bench_fails(project):
+    (project / "tb" / "fa_stage_tb.v").unlink()
+    log = project / "calls.log"
+    result = subprocess.run(["make", "--no-print-directory", "block-tb", f"IVERILOG={STUB}", f"VVP={STUB}"], cwd=project,
+                            env=dict(os.environ, STUB_LOG=str(log)), capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    assert result.returncode != 0
+    assert "stub: no source tb/fa_stage_tb.v" in result.stderr

@@ -12,7 +12,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "netcompare"
 HAND = ROOT / "block" / "fa_stage.v"
 ROUTED = CASES / "fa_stage_routed.v"
-LEFS = sorted((ROOT / "lef").glob("*.lef")) + [CASES / "extra.lef"]
+# Stand-ins for the cells of the netlist that are not drawn yet
+STANDINS = [path for path in sorted((ROOT / "tests" / "cases" / "lef").glob("*.lef"))
+            if not (ROOT / "lef" / path.name).exists()]
+LIBRARY = sorted((ROOT / "lef").glob("*.lef")) + STANDINS
+LEFS = LIBRARY + [CASES / "extra.lef"]
 
 
 def changed(text, old, new):
@@ -53,8 +57,8 @@ def test_hand_netlist_equals_routed_sample_with_taps_and_fill_left_out():
     result = compare(read_netlist(HAND), read_netlist(ROUTED), macros)
     assert result.differences == []
     assert result.left_out == (0, 6)
-    assert result.instances == 9
-    assert result.ports == 13
+    assert result.instances == 28
+    assert result.ports == 16
 
 
 def test_entry_point_passes_equal_netlists():
@@ -76,7 +80,7 @@ def test_tap_and_fill_instances_are_left_out_in_either_file(tmp_path):
 def test_class_is_read_from_the_lef(tmp_path):
     # The same instances under a LEF that calls the fill cell CORE count as logic
     lef = changed((CASES / "extra.lef").read_text(), "CLASS CORE SPACER ;", "CLASS CORE ;")
-    library = [path for path in sorted((ROOT / "lef").glob("*.lef")) if path.name != "ufncl_fill_1.lef"]
+    library = [path for path in LIBRARY if path.name != "ufncl_fill_1.lef"]
     found = differences(HAND, ROUTED, library + [write(tmp_path, "extra.lef", lef)])
     assert found == [Difference("instance", "FILLER_0_0", None, "ufncl_fill_1"),
                      Difference("instance", "FILLER_1_31", None, "ufncl_fill_1")]
@@ -85,28 +89,29 @@ def test_class_is_read_from_the_lef(tmp_path):
 # Differences, each named and found in both orders
 
 def test_missing_instance(tmp_path):
-    routed = routed_with(tmp_path, " ufncl_th34w2_1 sum1 (.A(Co0),\n    .B(X1),\n    .C(Y1),\n    .D(Ci1),\n    .Y(S1));\n", "")
+    routed = routed_with(tmp_path, " ufncl_th34w2_1 sum1 (.A(adder_Co0),\n    .B(input_X1),\n    .C(input_Y1),\n"
+                         "    .D(input_Ci1),\n    .Y(adder_S1));\n", "")
     assert differences(HAND, routed) == [Difference("instance", "sum1", "ufncl_th34w2_1", None)]
 
 
 def test_added_port_buffer(tmp_path):
     routed = ROUTED.read_text()
     routed = changed(routed, " wire propagate_sum_complete;\n", " wire net1;\n wire propagate_sum_complete;\n")
-    routed = changed(routed, " ufncl_th23_1 carry0 (.A(X0),", " ufncl_th23_1 carry0 (.A(net1),")
+    routed = changed(routed, " ufncl_th22n_1 register_X0 (.A(X0),", " ufncl_th22n_1 register_X0 (.A(net1),")
     routed = changed(routed, " ufncl_th24comp_1 propagate0",
                      " ufncl_buf_1 input1 (.A(X0),\n    .Y(net1));\n ufncl_th24comp_1 propagate0")
     assert differences(HAND, write(tmp_path, "routed.v", routed)) == [
         Difference("instance", "input1", None, "ufncl_buf_1"),
-        Difference("pin", "carry0.A", "net X0", "net net1"),
+        Difference("pin", "register_X0.A", "net X0", "net net1"),
     ]
 
 
 def test_swapped_connection(tmp_path):
-    routed = routed_with(tmp_path, " ufncl_th23_1 carry0 (.A(X0),\n    .B(Y0),\n    .C(Ci0),",
-                         " ufncl_th23_1 carry0 (.A(X0),\n    .B(Ci0),\n    .C(Y0),")
+    routed = routed_with(tmp_path, " ufncl_th23_1 carry0 (.A(input_X0),\n    .B(input_Y0),\n    .C(input_Ci0),",
+                         " ufncl_th23_1 carry0 (.A(input_X0),\n    .B(input_Ci0),\n    .C(input_Y0),")
     assert differences(HAND, routed) == [
-        Difference("pin", "carry0.B", "net Y0", "net Ci0"),
-        Difference("pin", "carry0.C", "net Ci0", "net Y0"),
+        Difference("pin", "carry0.B", "net input_Y0", "net input_Ci0"),
+        Difference("pin", "carry0.C", "net input_Ci0", "net input_Y0"),
     ]
 
 
@@ -121,33 +126,33 @@ def test_changed_port_direction(tmp_path):
 
 
 def test_missing_port(tmp_path):
-    routed = routed_with(tmp_path, "    P1,\n    ko);", "    P1);")
-    routed = write(tmp_path, "routed.v", changed(routed.read_text(), " output ko;\n", ""))
-    assert differences(HAND, routed) == [Difference("port", "ko", "output", None)]
+    routed = routed_with(tmp_path, "    ko,\n    outputs_complete);", "    ko);")
+    routed = write(tmp_path, "routed.v", changed(routed.read_text(), " output outputs_complete;\n", ""))
+    assert differences(HAND, routed) == [Difference("port", "outputs_complete", "output", None)]
 
 
 def test_unconnected_pin(tmp_path):
-    routed = routed_with(tmp_path, "    .C(Ci1),\n    .Y(Co1));", "    .Y(Co1));")
-    assert differences(HAND, routed) == [Difference("pin", "carry1.C", "net Ci1", "unconnected")]
+    routed = routed_with(tmp_path, "    .C(input_Ci1),\n    .Y(adder_Co1));", "    .Y(adder_Co1));")
+    assert differences(HAND, routed) == [Difference("pin", "carry1.C", "net input_Ci1", "unconnected")]
 
 
 def test_empty_connection_equals_a_pin_left_out(tmp_path):
-    hand = write(tmp_path, "hand.v", changed(HAND.read_text(), ".D(Ci1), .Y(S1));", ".D(), .Y(S1));"))
-    routed = routed_with(tmp_path, "    .D(Ci1),\n    .Y(S1));", "    .Y(S1));")
+    hand = write(tmp_path, "hand.v", changed(HAND.read_text(), ".D(input_Ci1), .Y(adder_S1));", ".D(), .Y(adder_S1));"))
+    routed = routed_with(tmp_path, "    .D(input_Ci1),\n    .Y(adder_S1));", "    .Y(adder_S1));")
     assert differences(hand, routed) == []
 
 
 def test_renamed_internal_net(tmp_path):
     routed = ROUTED.read_text().replace("sum_carry_complete", "net7")
     assert differences(HAND, write(tmp_path, "routed.v", routed)) == [
-        Difference("pin", "complete.A", "net sum_carry_complete", "net net7"),
-        Difference("pin", "complete_sc.Y", "net sum_carry_complete", "net net7"),
+        Difference("pin", "complete_outputs.A", "net sum_carry_complete", "net net7"),
+        Difference("pin", "complete_sum_carry.Y", "net sum_carry_complete", "net net7"),
     ]
 
 
 def test_constant_on_a_pin(tmp_path):
-    routed = routed_with(tmp_path, "    .C(Ci1),\n    .Y(Co1));", "    .C(1'b0),\n    .Y(Co1));")
-    assert differences(HAND, routed) == [Difference("pin", "carry1.C", "net Ci1", "constant 1'b0")]
+    routed = routed_with(tmp_path, "    .C(input_Ci1),\n    .Y(adder_Co1));", "    .C(1'b0),\n    .Y(adder_Co1));")
+    assert differences(HAND, routed) == [Difference("pin", "carry1.C", "net input_Ci1", "constant 1'b0")]
 
 
 def test_alias_missing(tmp_path):
@@ -188,8 +193,8 @@ def refused(capsys, first, second, lefs=LEFS):
 
 
 def test_garbled_file(tmp_path, capsys):
-    routed = routed_with(tmp_path, "    .B(Y0),\n    .C(Ci0),", "    .B(Y0)\n    .C(Ci0),")
-    assert "expected ',' or ')' after carry0.B, found '.' at line 40" in refused(capsys, HAND, routed)
+    routed = routed_with(tmp_path, "    .B(input_Y0),\n    .C(input_Ci0),", "    .B(input_Y0)\n    .C(input_Ci0),")
+    assert "expected ',' or ')' after carry0.B, found '.' at line 79" in refused(capsys, HAND, routed)
 
 
 def test_garbled_characters(tmp_path, capsys):
@@ -199,7 +204,7 @@ def test_garbled_characters(tmp_path, capsys):
 
 def test_truncated_inside_an_instance(tmp_path, capsys):
     text = ROUTED.read_text()
-    routed = write(tmp_path, "routed.v", text[:text.index("    .C(Y1),")])
+    routed = write(tmp_path, "routed.v", text[:text.index("    .C(input_Y1),")])
     assert "file ends inside module fa_stage, before endmodule" in refused(capsys, routed, HAND)
 
 
@@ -264,18 +269,18 @@ def test_master_without_lef(tmp_path, capsys):
 
 
 def test_master_without_lef_in_the_first_file(tmp_path, capsys):
-    hand = write(tmp_path, "hand.v", changed(HAND.read_text(), "ufncl_th22_1 complete (", "ufncl_th99_1 complete ("))
-    assert "instance complete: master ufncl_th99_1 has no LEF" in refused(capsys, hand, ROUTED)
+    hand = write(tmp_path, "hand.v", changed(HAND.read_text(), "ufncl_th22_1 complete_outputs (", "ufncl_th99_1 complete_outputs ("))
+    assert "instance complete_outputs: master ufncl_th99_1 has no LEF" in refused(capsys, hand, ROUTED)
 
 
 def test_tap_and_fill_need_their_lef_too(capsys):
     # Without the fill cell's LEF its instances cannot be judged
-    lefs = [path for path in sorted((ROOT / "lef").glob("*.lef")) if path.name != "ufncl_fill_1.lef"]
+    lefs = [path for path in LIBRARY if path.name != "ufncl_fill_1.lef"]
     assert "master ufncl_fill_1 has no LEF" in refused(capsys, HAND, ROUTED, lefs)
 
 
 def test_pin_that_the_lef_does_not_hold(tmp_path, capsys):
-    routed = routed_with(tmp_path, "    .Y(Co1));", "    .Q(Co1));")
+    routed = routed_with(tmp_path, "    .Y(adder_Co1));", "    .Q(adder_Co1));")
     assert "master ufncl_th23_1 has no pin Q" in refused(capsys, HAND, routed)
 
 
@@ -307,7 +312,7 @@ def test_garbled_lef(tmp_path, old, new, message):
 
 def test_garbled_lef_exits_2(tmp_path, capsys):
     lef = write(tmp_path, "extra.lef", changed((CASES / "extra.lef").read_text(), "END LIBRARY\n", ""))
-    assert "without END LIBRARY" in refused(capsys, HAND, ROUTED, sorted((ROOT / "lef").glob("*.lef")) + [lef])
+    assert "without END LIBRARY" in refused(capsys, HAND, ROUTED, LIBRARY + [lef])
 
 
 def test_macro_that_differs_between_lefs(tmp_path):
@@ -319,6 +324,8 @@ def test_macro_that_differs_between_lefs(tmp_path):
 # The flow's own output
 
 REAL = ROOT / "tests" / "fixtures" / "block" / "fa_stage_6_final.v"
+# The real fixture was routed from the first version of the hand netlist
+FIRST = CASES / "fa_stage_first.v"
 
 
 def real_with(tmp_path, old, new):
@@ -326,20 +333,20 @@ def real_with(tmp_path, old, new):
 
 
 def test_real_routed_netlist_equals_the_hand_netlist():
-    result = compare(read_netlist(HAND), read_netlist(REAL), read_lefs(LEFS))
+    result = compare(read_netlist(FIRST), read_netlist(REAL), read_lefs(LEFS))
     assert (result.differences, result.instances, result.ports) == ([], 9, 13)
 
 
 def test_real_routed_netlist_without_an_instance(tmp_path):
     real = real_with(tmp_path, " ufncl_th22_1 complete (.A(sum_carry_complete),\n    .B(propagate_sum_complete),\n"
                      "    .Y(ko));\n", "")
-    assert differences(HAND, real) == [Difference("instance", "complete", "ufncl_th22_1", None)]
+    assert differences(FIRST, real) == [Difference("instance", "complete", "ufncl_th22_1", None)]
 
 
 def test_real_routed_netlist_with_a_buffer(tmp_path):
     text = changed(REAL.read_text(), " ufncl_th22_1 complete (.A(sum_carry_complete),",
                    " ufncl_buf_1 rebuffer1 (.A(sum_carry_complete),\n    .Y(net2));\n ufncl_th22_1 complete (.A(net2),")
-    assert differences(HAND, write(tmp_path, "real.v", text)) == [
+    assert differences(FIRST, write(tmp_path, "real.v", text)) == [
         Difference("instance", "rebuffer1", None, "ufncl_buf_1"),
         Difference("pin", "complete.A", "net sum_carry_complete", "net net2"),
     ]
@@ -347,11 +354,11 @@ def test_real_routed_netlist_with_a_buffer(tmp_path):
 
 def test_real_routed_netlist_with_swapped_pins(tmp_path):
     real = real_with(tmp_path, "(.A(Co1),\n    .B(X0),", "(.A(X0),\n    .B(Co1),")
-    assert differences(HAND, real) == [Difference("pin", "sum0.A", "net Co1", "net X0"),
+    assert differences(FIRST, real) == [Difference("pin", "sum0.A", "net Co1", "net X0"),
                                        Difference("pin", "sum0.B", "net X0", "net Co1")]
 
 
 def test_real_routed_netlist_garbled(tmp_path):
     real = real_with(tmp_path, "    .Y(P1));\n", "    .Y(P1)\n")
     with pytest.raises(NetlistError):
-        compare(read_netlist(HAND), read_netlist(real), read_lefs(LEFS))
+        compare(read_netlist(FIRST), read_netlist(real), read_lefs(LEFS))

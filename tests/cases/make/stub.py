@@ -43,6 +43,9 @@ elif arguments[:2] == ["-m", "ufncl.block"]:
     for suffix in ("odb", "gds", "v", "def"):
         touch(f"build/block/6_final.{suffix}")
 elif arguments[:1] == ["-g2012"]:
+    missing = [name for name in arguments if name.endswith(".v") and not Path(name).is_file()]
+    if missing:
+        sys.exit(f"stub: no source {' '.join(missing)}")
     touch(arguments[arguments.index("-o") + 1])
 elif arguments[:1] == ["-n"]:
     print("fa_stage_tb: PASS 8 of 8 DATA vectors")
