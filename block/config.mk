@@ -8,9 +8,9 @@ export SYNTH_NETLIST_FILES = $(abspath $(dir $(DESIGN_CONFIG))fa_stage.v)
 export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
 export SDC_FILE = $(abspath $(dir $(DESIGN_CONFIG))fa_stage.sdc)
 
-# Corners on whole sites (0.48 um) and whole rows (4.07 um)
-export DIE_AREA = 0 0 44.16 40.7
-export CORE_AREA = 4.8 4.07 39.36 36.63
+# Corners on whole sites (0.48 um) and whole rows (4.07 um), 100 sites by 12 rows of core
+export DIE_AREA = 0 0 57.6 56.98
+export CORE_AREA = 4.8 4.07 52.8 52.91
 
 export OR_SEED = 1
 export NUM_CORES ?= 1

@@ -107,7 +107,7 @@ As in the kit's models, VGND, VNB, VPB and VPWR are ports only when `USE_POWER_P
 
 ## The block
 
-`block/fa_stage.v` is the hand-written netlist of the block, and `block/README.md` gives its ports, instances and bench. Its first version holds the dual-rail full adder, the half-adder sum and the completion of the outputs, nine gates in all. `make block` places and routes it through OpenROAD-flow-scripts (`$FLOW_HOME`) on our own platform in `platform/ufncl/`, with the design's settings in `block/config.mk`.
+`block/fa_stage.v` is the hand-written netlist of the block, and `block/README.md` gives its ports, instances and bench. It is one NCL pipeline stage of 28 gates. X, Y and Ci pass through an input register of `ufncl_th22n_1`, the dual-rail full adder and an output register of `ufncl_th22n_1` that `ki` gates. Each register has a `ufncl_nor2_1` per bit and a `ufncl_th22_1` tree for its completion. The output register's completion gates the input register, and the input register's completion is `ko`. `rst_n` resets both registers to NULL through a `ufncl_inv_1`. The half-adder sum of the registered operands and the completion of S, Co and P stand beside the stage, with their own output `outputs_complete`. `make block` places and routes it through OpenROAD-flow-scripts (`$FLOW_HOME`) on our own platform in `platform/ufncl/`, with the design's settings in `block/config.mk`. The figures further below are those of the first version, which held the adder, the half-adder sum and the completion of the outputs, nine gates in all.
 
 | platform file | what it does |
 |---|---|
@@ -189,6 +189,8 @@ A `set` that is not a weighted count (TH24comp's) stands without `threshold` and
 | `ufncl/liberty.py` | the Liberty writer |
 | `rules/characterisation.toml` | the characterisation grid, thresholds, tolerances and timeline |
 | `benches/` | the TH23 hold bench |
+| `block/` | the block's hand netlist, its flow settings and its README |
+| `tb/` | the Icarus handshake bench of the block |
 | `cells/` | cell sources, hand-written CDL schematics and behaviour tables |
 | `tests/faults/` | the specification's planted faults, each a patch that `signoff run` applies to a copy before `make cells` |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, each generated and copied by `make views` |
