@@ -93,7 +93,7 @@ Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range
 | `verilog/<cell>.v` | the model, with a sequential UDP for a threshold gate and a specify block for a logic cell |
 | `verilog/<cell>.blackbox.v` | the module with its ports and directions and no body, marked `(* blackbox *)` |
 
-`python3 -m ufncl.verilog` writes both from `cells/<cell>.behaviour.toml`. The UDP holds Y wherever an unknown input cannot change it, and gives x where it could. Each timing group of Y in the typical Liberty gives one specify path, with the `cell_rise` and `cell_fall` values at input slew 0.072 ns and load 0.010 pF. A group with a `when` gives a conditional path whose condition is the `when` written in Verilog, for example `if (~RST) (A +=> Y)`. A group with only one of the two tables gives a path with that one delay, which Verilog applies to both edges, as the kit's models do for their one-edge reset paths. A group may be `combinational` or, on the reset pin only, `clear`.
+`python3 -m ufncl.verilog` writes both from `cells/<cell>.behaviour.toml`. The UDP holds Y wherever an unknown input cannot change it, and gives x where it could. Where the inputs decide Y whatever its state, an unknown Y takes that value too, so a reset pin clears a model that starts unknown. Each timing group of Y in the typical Liberty gives one specify path, with the `cell_rise` and `cell_fall` values at input slew 0.072 ns and load 0.010 pF. A group with a `when` gives a conditional path whose condition is the `when` written in Verilog, for example `if (~RST) (A +=> Y)`. A group with only one of the two tables gives a path with that one delay, which Verilog applies to both edges, as the kit's models do for their one-edge reset paths. A group may be `combinational` or, on the reset pin only, `clear`.
 
 `make verilog` stops when that Liberty is missing, lacks a logic cell or lacks that grid point. It also stops when a `when` cannot be parsed or names anything but the other inputs, when two groups of one input share a `when` or can hold together, and when an input can move Y in a state where no group of that input holds or the group that holds lacks the table of that edge. Icarus would otherwise give such an edge no delay, or the shortest of the enabled paths. `ufncl/libread.py` reads the Liberty.
 
@@ -109,7 +109,7 @@ As in the kit's models, VGND, VNB, VPB and VPWR are ports only when `USE_POWER_P
 
 ## The block
 
-`block/fa_stage.v` is the hand-written netlist of the block, and `block/README.md` gives its ports, instances and bench. Its first version holds the dual-rail full adder, the half-adder sum and the completion of the outputs, nine gates in all. `make block` places and routes it through OpenROAD-flow-scripts (`$FLOW_HOME`) on our own platform in `platform/ufncl/`, with the design's settings in `block/config.mk`.
+`block/fa_stage.v` is the hand-written netlist of the block, and `block/README.md` gives its ports, instances and bench. It is one NCL pipeline stage of 28 gates. X, Y and Ci pass through an input register of `ufncl_th22n_1`, the dual-rail full adder and an output register of `ufncl_th22n_1` that `ki` gates. Each register has a `ufncl_nor2_1` per bit and a `ufncl_th22_1` tree for its completion. The output register's completion gates the input register, and the input register's completion is `ko`. `rst_n` resets both registers to NULL through a `ufncl_inv_1`. The half-adder sum of the registered operands and the completion of S, Co and P stand beside the stage, with their own output `outputs_complete`. `make block` places and routes it through OpenROAD-flow-scripts (`$FLOW_HOME`) on our own platform in `platform/ufncl/`, with the design's settings in `block/config.mk`. The figures further below are those of the first version, which held the adder, the half-adder sum and the completion of the outputs, nine gates in all.
 
 | platform file | what it does |
 |---|---|
@@ -191,6 +191,8 @@ A `set` that is not a weighted count (TH24comp's) stands without `threshold` and
 | `ufncl/liberty.py` | the Liberty writer |
 | `rules/characterisation.toml` | the characterisation grid, thresholds, tolerances and timeline |
 | `benches/` | the TH23 hold bench |
+| `block/` | the block's hand netlist, its flow settings and its README |
+| `tb/` | the Icarus handshake bench of the block |
 | `cells/` | cell sources, hand-written CDL schematics and behaviour tables |
 | `tests/faults/` | the specification's planted faults, each a patch that `signoff run` applies to a copy before `make cells` |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, each generated and copied by `make views` |
