@@ -13,7 +13,6 @@ from ufncl.block import flow as block
 
 ROOT = Path(__file__).resolve().parent.parent
 STUB = ROOT / "tests" / "cases" / "block"
-STANDINS = ROOT / "tests" / "cases" / "lef"
 PRODUCTS = ("6_final.odb", "6_final.gds", "6_final.v", "6_final.def")
 
 
@@ -28,10 +27,6 @@ def project(tmp_path, monkeypatch):
     for cdl in (root / "cells").glob("ufncl_*.cdl"):
         (root / "build" / "gds" / f"{cdl.stem}.gds").write_bytes(b"")
         shutil.copyfile(root / "lef" / f"{cdl.stem}.lef", root / "build" / "lef" / f"{cdl.stem}.lef")
-    # Cells of the netlist that are not drawn yet
-    for standin in STANDINS.glob("ufncl_*.lef"):
-        if not (root / "lef" / standin.name).exists():
-            shutil.copyfile(standin, root / "build" / "lef" / standin.name)
     (root / "build" / "lib" / "ufncl_thick__tt_025C_3v30.lib").write_text("")
     monkeypatch.setenv("FLOW_HOME", str(STUB))
     monkeypatch.setenv("STUB_NETLIST", str(root / "block" / "fa_stage.v"))

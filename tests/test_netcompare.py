@@ -12,10 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "netcompare"
 HAND = ROOT / "block" / "fa_stage.v"
 ROUTED = CASES / "fa_stage_routed.v"
-# Stand-ins for the cells of the netlist that are not drawn yet
-STANDINS = [path for path in sorted((ROOT / "tests" / "cases" / "lef").glob("*.lef"))
-            if not (ROOT / "lef" / path.name).exists()]
-LIBRARY = sorted((ROOT / "lef").glob("*.lef")) + STANDINS
+LIBRARY = sorted((ROOT / "lef").glob("*.lef"))
 LEFS = LIBRARY + [CASES / "extra.lef"]
 
 
