@@ -38,20 +38,33 @@ def session_for(cells, corner="tt_025C_3v30"):
     return deck.build_session([behaviour(cell) for cell in cells], netlists, find_corner(corner), load_settings())
 
 
-def fake_output(session, skip=()):
-    """ngspice's printout for a session whose every run behaved."""
+def _level(edge, vdd, low):
+    """The output's level after an edge, with a small offset for low."""
+    return f"{vdd}" if edge.output == "rise" else low
+
+
+def fake_output(session, skip=(), delays=None):
+    """ngspice's printout for a session whose every run behaved.
+
+    delays maps a run's side name to a factor on its delays.
+    """
     vdd = session.corner.vdd
     lines = ["Circuit: fake"]
     for index, timing in enumerate(session.timings):
         if ("arc", index) in skip:
             continue
-        delay = 1e-10 * (1 + timing.point.slew_index) * (1 + timing.point.load_index)
-        lines.append(
-            f"@arc {index} 1e-06 {delay:.6E} 5e-11 -3e-14 {vdd} {2 * delay:.6E} 6e-11 -1e-14 2e-06"
-        )
-    for index, _ in enumerate(session.capacitances):
+        factor = (delays or {}).get(timing.run.side_name, 1.0)
+        delay = factor * 1e-10 * (1 + timing.point.slew_index) * (1 + timing.point.load_index)
+        first, *second = timing.run.edges
+        before = f"{vdd}" if first.output == "fall" else "1e-06"
+        values = [before, f"{delay:.6E}", "5e-11", "-3e-14"]
+        if second:
+            values += [_level(first, vdd, "1e-06"), f"{2 * delay:.6E}", "6e-11", "-1e-14"]
+        values.append(_level(timing.run.edges[-1], vdd, "2e-06"))
+        lines.append(f"@arc {index} " + " ".join(values))
+    for index, run in enumerate(session.capacitances):
         if ("capacitance", index) not in skip:
-            lines.append(f"@capacitance {index} -2.4E-14 2.4E-14 1e-08")
+            lines.append(f"@capacitance {index} -2.4E-14 2.4E-14 {vdd * run.rest + 1e-08}")
     for index, state in enumerate(session.leakages):
         if ("leakage", index) not in skip:
             lines.append(f"@leakage {index} -1.5E-11 {vdd * state.state}")
@@ -81,7 +94,7 @@ def test_held_state_is_reached_from_the_far_rail():
 
 @pytest.mark.parametrize("cell", ["ufncl_tap_1", "ufncl_fill_1"])
 def test_cell_without_logic_is_refused(cell):
-    with pytest.raises(ValueError, match="threshold gates only"):
+    with pytest.raises(ValueError, match="function 'none' has no characterisation"):
         arcs.arc_runs(behaviour(cell))
 
 
@@ -135,8 +148,8 @@ def test_reader_takes_a_clean_session():
     session = session_for(["ufncl_th22_1"])
     results = measure.collect(fake_output(session), session)
     tables = results["ufncl_th22_1"].pins["A"]
-    assert tables.set_points[2][3].set_delay == pytest.approx(1e-10 * 3 * 4)
-    assert tables.reset_points[2][3].reset_delay == pytest.approx(2e-10 * 3 * 4)
+    assert tables.rise[2][3].delay == pytest.approx(1e-10 * 3 * 4)
+    assert tables.fall[2][3].delay == pytest.approx(2e-10 * 3 * 4)
     assert results["ufncl_th22_1"].capacitance["B"] == (pytest.approx(2.4e-14 / 3.3), pytest.approx(2.4e-14 / 3.3))
 
 
@@ -144,12 +157,12 @@ def test_energy_less_leakage_and_load():
     session = session_for(["ufncl_th22_1"])
     results = measure.collect(fake_output(session), session)
     timing = session.timings[0]
-    point = results["ufncl_th22_1"].pins["A"].set_points[0][0]
+    tables = results["ufncl_th22_1"].pins["A"]
     leakage = 1.5e-11 * 3.3
-    window = (timing.side_fall - timing.set_start) * 1e-9
+    window = (timing.first_stop - timing.first_start) * 1e-9
     hand = 3e-14 * 3.3 - leakage * window - 0.001e-12 * 3.3 ** 2
-    assert point.set_energy == pytest.approx(hand)
-    assert point.reset_energy == pytest.approx(1e-14 * 3.3 - leakage * (timing.stop - timing.reset_start) * 1e-9)
+    assert tables.rise[0][0].energy == pytest.approx(hand)
+    assert tables.fall[0][0].energy == pytest.approx(1e-14 * 3.3 - leakage * (timing.stop - timing.second_start) * 1e-9)
 
 
 def test_garbled_value_names_cell_arc_and_point():
@@ -213,20 +226,19 @@ def test_extra_run_fails():
 
 
 def point(side, delay):
-    return measure.ArcPoint(side, delay, 1.0, 1.0, delay, 1.0, 1.0)
+    return measure.EdgePoint(side, delay, 1.0, 1.0)
 
 
 def test_slowest_side_state_in_both_orders():
     fast, slow = point("B", 1.0e-9), point("C", 1.2e-9)
-    assert measure.slowest([fast, slow], "set_delay").side == "C"
-    assert measure.slowest([slow, fast], "set_delay").side == "C"
-    assert measure.slowest([slow, fast], "reset_delay").side == "C"
+    assert measure.slowest([fast, slow]).side == "C"
+    assert measure.slowest([slow, fast]).side == "C"
 
 
 def test_slowest_keeps_first_of_equals_and_refuses_none():
-    assert measure.slowest([point("B", 1e-9), point("C", 1e-9)], "set_delay").side == "B"
+    assert measure.slowest([point("B", 1e-9), point("C", 1e-9)]).side == "B"
     with pytest.raises(measure.MeasurementError):
-        measure.slowest([], "set_delay")
+        measure.slowest([])
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):

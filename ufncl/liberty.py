@@ -2,7 +2,8 @@
 
 from __future__ import annotations
 
-from ufncl.behaviour import Behaviour
+from ufncl.behaviour import And, Behaviour, Constant, Expression, Input, Not, Or
+from ufncl.characterise.arcs import RESET, THRESHOLD
 from ufncl.characterise.measure import CellResults, PinTables
 from ufncl.characterise.setup import Corner, Settings
 
@@ -141,25 +142,63 @@ def _supplies(depth: int) -> list[str]:
     ]
 
 
-def _timing(tables: PinTables, settings: Settings, depth: int) -> list[str]:
+def function_text(expression: Expression) -> str:
+    """Liberty text of a behaviour expression."""
+    if isinstance(expression, Constant):
+        return str(expression.value)
+    if isinstance(expression, Input):
+        return expression.name
+    if isinstance(expression, Not):
+        return f"!{_operand(expression.operand)}"
+    if isinstance(expression, And):
+        return "&".join(_operand(operand) for operand in expression.operands)
+    if isinstance(expression, Or):
+        return "|".join(_operand(operand) for operand in expression.operands)
+    raise TypeError(f"not an expression: {expression!r}")
+
+
+def _operand(expression: Expression) -> str:
+    text = function_text(expression)
+    return f"({text})" if isinstance(expression, (And, Or)) else text
+
+
+def condition(behaviour: Behaviour, tables: PinTables) -> str | None:
+    """The `when` of a pin's groups: a data pin's arcs hold the reset pin deasserted."""
+    if tables.kind == THRESHOLD and behaviour.reset_pin is not None:
+        return f"!{behaviour.reset_pin}"
+    return None
+
+
+def _when(when: str | None, depth: int, sdf: bool) -> list[str]:
+    if when is None:
+        return []
+    lines = [_attribute("when", when, depth, True)]
+    if sdf:
+        lines.append(_attribute("sdf_cond", when, depth, True))
+    return lines
+
+
+def _timing(behaviour: Behaviour, tables: PinTables, settings: Settings, depth: int) -> list[str]:
     ns = lambda rows, name: [[getattr(point, name) * 1e9 for point in row] for row in rows]
     body = [
         _attribute("related_pin", tables.pin, depth + 1, True),
-        _attribute("timing_sense", "positive_unate", depth + 1),
-        _attribute("timing_type", "combinational", depth + 1),
+        _attribute("timing_sense", tables.sense, depth + 1),
+        _attribute("timing_type", "clear" if tables.kind == RESET else "combinational", depth + 1),
     ]
-    body += _table("cell_rise", "delay_template", settings, ns(tables.set_points, "set_delay"), depth + 1)
-    body += _table("rise_transition", "delay_template", settings, ns(tables.set_points, "set_slew"), depth + 1)
-    body += _table("cell_fall", "delay_template", settings, ns(tables.reset_points, "reset_delay"), depth + 1)
-    body += _table("fall_transition", "delay_template", settings, ns(tables.reset_points, "reset_slew"), depth + 1)
+    body += _when(condition(behaviour, tables), depth + 1, sdf=True)
+    body += _table("cell_rise", "delay_template", settings, ns(tables.rise, "delay"), depth + 1)
+    body += _table("rise_transition", "delay_template", settings, ns(tables.rise, "slew"), depth + 1)
+    body += _table("cell_fall", "delay_template", settings, ns(tables.fall, "delay"), depth + 1)
+    body += _table("fall_transition", "delay_template", settings, ns(tables.fall, "slew"), depth + 1)
     return _group("timing", "", body, depth)
 
 
-def _internal_power(tables: PinTables, settings: Settings, depth: int) -> list[str]:
-    pj = lambda rows, name: [[getattr(point, name) * 1e12 for point in row] for row in rows]
+def _internal_power(behaviour: Behaviour, tables: PinTables, settings: Settings, depth: int) -> list[str]:
+    pj = lambda rows: [[point.energy * 1e12 for point in row] for row in rows]
     body = [_attribute("related_pin", tables.pin, depth + 1, True)]
-    body += _table("rise_power", "energy_template", settings, pj(tables.set_points, "set_energy"), depth + 1)
-    body += _table("fall_power", "energy_template", settings, pj(tables.reset_points, "reset_energy"), depth + 1)
+    body += _when(condition(behaviour, tables), depth + 1, sdf=False)
+    body += _table("rise_power", "energy_template", settings, pj(tables.rise), depth + 1)
+    body += _table("fall_power", "energy_template", settings, pj(tables.fall), depth + 1)
     return _group("internal_power", "", body, depth)
 
 
@@ -168,17 +207,20 @@ def cell_text(behaviour: Behaviour, area: float, results: CellResults | None, se
     body += _power_pins(2)
     if behaviour.function == "none":
         return _group("cell", f'"{behaviour.cell}"', body, 1)
-    if behaviour.function != "threshold" or results is None:
+    if results is None:
         raise ValueError(f"{behaviour.cell}: no characterised tables for function {behaviour.function!r}")
 
     nanowatts = [(when, power * 1e9) for when, power in results.leakage]
+    if not nanowatts:
+        raise ValueError(f"{behaviour.cell}: no leakage state")
     body.append(_attribute("cell_leakage_power", _number(sum(p for _, p in nanowatts) / len(nanowatts)), 2))
     for when, power in nanowatts:
         body += _group("leakage_power", "", [_attribute("when", when, 3, True), _attribute("value", _number(power), 3)], 2)
 
-    rows = ", ".join(statetable_rows(behaviour))
-    body += _group("statetable", f'"{" ".join(behaviour.inputs)}", "{STATE_NODE}"', [_attribute("table", rows, 3, True)], 2)
-    body += _group("pin", f'"{STATE_NODE}"', [_attribute("direction", "internal", 3), _attribute("internal_node", STATE_NODE, 3, True)], 2)
+    if behaviour.function == "threshold":
+        rows = ", ".join(statetable_rows(behaviour))
+        body += _group("statetable", f'"{" ".join(behaviour.inputs)}", "{STATE_NODE}"', [_attribute("table", rows, 3, True)], 2)
+        body += _group("pin", f'"{STATE_NODE}"', [_attribute("direction", "internal", 3), _attribute("internal_node", STATE_NODE, 3, True)], 2)
 
     for pin in behaviour.inputs:
         if pin not in results.capacitance:
@@ -193,16 +235,20 @@ def cell_text(behaviour: Behaviour, area: float, results: CellResults | None, se
         body += _group("pin", f'"{pin}"', pin_body, 2)
 
     (output,) = behaviour.outputs
+    if behaviour.function == "threshold":
+        function = _attribute("state_function", STATE_NODE, 3, True)
+    else:
+        function = _attribute("function", function_text(behaviour.expressions[output]), 3, True)
     out_body = [
         _attribute("direction", "output", 3),
-        _attribute("state_function", STATE_NODE, 3, True),
+        function,
         _attribute("max_capacitance", _number(settings.loads_pf[-1]), 3),
     ] + _supplies(3)
     for pin in behaviour.inputs:
         if pin not in results.pins:
             raise ValueError(f"{behaviour.cell}: no arc from {pin}")
-        out_body += _timing(results.pins[pin], settings, 3)
-        out_body += _internal_power(results.pins[pin], settings, 3)
+        out_body += _timing(behaviour, results.pins[pin], settings, 3)
+        out_body += _internal_power(behaviour, results.pins[pin], settings, 3)
     body += _group("pin", f'"{output}"', out_body, 2)
     return _group("cell", f'"{behaviour.cell}"', body, 1)
 

@@ -55,23 +55,28 @@ def run_ngspice(deck: Path) -> str:
     return completed.stdout + completed.stderr
 
 
+def _edge_summary(edge: str, rows) -> dict:
+    return {
+        f"{edge}_delay_ns": [[point.delay * 1e9 for point in row] for row in rows],
+        f"{edge}_slew_ns": [[point.slew * 1e9 for point in row] for row in rows],
+        f"{edge}_energy_pj": [[point.energy * 1e12 for point in row] for row in rows],
+        f"{edge}_side": [[point.side for point in row] for row in rows],
+    }
+
+
 def summary(results) -> dict:
     """Figures of every cell, in ns, pF, pJ and nW, for reports."""
     data = {}
     for cell, result in results.items():
+        arcs = {}
+        for pin, tables in result.pins.items():
+            arcs[pin] = {"kind": tables.kind, "sense": tables.sense}
+            arcs[pin].update(_edge_summary("rise", tables.rise))
+            arcs[pin].update(_edge_summary("fall", tables.fall))
         data[cell] = {
             "capacitance_pf": {pin: [value * 1e12 for value in pair] for pin, pair in result.capacitance.items()},
             "leakage_nw": {when: power * 1e9 for when, power in result.leakage},
-            "arcs": {
-                pin: {
-                    "set_delay_ns": [[p.set_delay * 1e9 for p in row] for row in tables.set_points],
-                    "set_side": [[p.side for p in row] for row in tables.set_points],
-                    "set_energy_pj": [[p.set_energy * 1e12 for p in row] for row in tables.set_points],
-                    "reset_delay_ns": [[p.reset_delay * 1e9 for p in row] for row in tables.reset_points],
-                    "reset_energy_pj": [[p.reset_energy * 1e12 for p in row] for row in tables.reset_points],
-                }
-                for pin, tables in result.pins.items()
-            },
+            "arcs": arcs,
         }
     return data
 

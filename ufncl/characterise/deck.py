@@ -7,14 +7,18 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ufncl.behaviour import SUPPLY_PORTS, Behaviour
-from ufncl.characterise.arcs import ArcRun, CapacitanceRun, StableState, arc_runs, capacitance_runs, stable_states, route_to_state
+from ufncl.characterise.arcs import (
+    COMBINATIONAL, RESET, RISE, THRESHOLD, ArcRun, CapacitanceRun, Edge, StableState,
+    arc_runs, capacitance_runs, route_to_state, stable_states,
+)
 from ufncl.characterise.setup import Corner, Settings, kit_model_lines
 
 GROUNDS = ("VGND", "VNB")
 SUPPLY_NODE = "vdd"
 
 # Values that each kind of run echoes, in order
-ARC_FIELDS = ("y_before", "d_set", "t_set", "q_set", "y_hold", "d_reset", "t_reset", "q_reset", "y_after")
+FIRST_EDGE = ("y_before", "d_first", "t_first", "q_first")
+SECOND_EDGE = ("y_hold", "d_second", "t_second", "q_second")
 CAPACITANCE_FIELDS = ("q_rise", "q_fall", "y_end")
 LEAKAGE_FIELDS = ("i_supply", "y_end")
 
@@ -27,16 +31,27 @@ class Point:
 
 @dataclass(frozen=True)
 class Timing:
-    """One ArcRun at one grid point, with its window edges in ns."""
+    """One ArcRun at one grid point, with its window edges in ns.
+
+    The first edge's window runs from first_start to first_stop, and the
+    second's, where the run has one, from second_start to stop.
+    """
 
     run: ArcRun
     point: Point
     slew_ns: float
     load_pf: float
-    set_start: float
-    side_fall: float
-    reset_start: float
+    first_start: float
+    first_stop: float
+    second_start: float | None
     stop: float
+    lower_start: float | None = None
+
+    @property
+    def fields(self) -> tuple[str, ...]:
+        if self.second_start is None:
+            return FIRST_EDGE + ("y_after",)
+        return FIRST_EDGE + SECOND_EDGE + ("y_after",)
 
 
 @dataclass
@@ -114,11 +129,19 @@ def arc_timing(run: ArcRun, point: Point, settings: Settings) -> Timing:
     load = settings.loads_pf[point.load_index]
     ramp = settings.ramp_ns(slew)
     settle = settings.settle_ns + ramp + settings.settle_ns_per_pf * load
-    set_start = settings.side_start_ns + settings.side_ramp_ns + settings.lead_ns
-    side_fall = set_start + ramp + settle
-    reset_start = side_fall + settings.side_ramp_ns + settings.lead_ns
-    stop = reset_start + ramp + settle
-    return Timing(run, point, slew, load, set_start, side_fall, reset_start, stop)
+    ready = settings.side_start_ns + settings.side_ramp_ns
+    lower_start = None
+    if run.kind == RESET:
+        # Every data input rises and sets the output before the others fall.
+        lower_start = ready + settings.settle_ns + settings.settle_ns_per_pf * load
+        ready = lower_start + settings.side_ramp_ns
+    first_start = ready + settings.lead_ns
+    first_stop = first_start + ramp + settle
+    if len(run.edges) == 1:
+        return Timing(run, point, slew, load, first_start, first_stop, None, first_stop, lower_start)
+    second_start = first_stop + settings.side_ramp_ns + settings.lead_ns
+    stop = second_start + ramp + settle
+    return Timing(run, point, slew, load, first_start, first_stop, second_start, stop, lower_start)
 
 
 def _alter_inputs(behaviour: Behaviour, waves: dict[str, list[tuple[float, float]]]) -> list[str]:
@@ -134,39 +157,67 @@ def _levels(corner: Corner, settings: Settings) -> tuple[str, str, str]:
     )
 
 
-def arc_lines(behaviour: Behaviour, timing: Timing, index: int, corner: Corner, settings: Settings) -> list[str]:
-    run, vdd = timing.run, corner.vdd
+def arc_waves(behaviour: Behaviour, timing: Timing, vdd: float, settings: Settings) -> dict[str, list[tuple[float, float]]]:
+    """Each input's PWL points in ns and volts for one arc run."""
+    run = timing.run
     ramp = settings.ramp_ns(timing.slew_ns)
-    side_ramp = settings.side_ramp_ns
+    side_ramp, side_start = settings.side_ramp_ns, settings.side_start_ns
+    end = timing.stop + settings.tail_ns
+    pin_wave = [(0, 0), (timing.first_start, 0), (timing.first_start + ramp, vdd)]
+    if timing.second_start is not None:
+        pin_wave += [(timing.second_start, vdd), (timing.second_start + ramp, 0)]
     waves = {}
     for pin in behaviour.inputs:
         if pin == run.pin:
-            waves[pin] = [(0, 0), (timing.set_start, 0), (timing.set_start + ramp, vdd),
-                          (timing.reset_start, vdd), (timing.reset_start + ramp, 0)]
-        elif pin in run.side:
-            start = settings.side_start_ns
-            waves[pin] = [(0, 0), (start, 0), (start + side_ramp, vdd),
-                          (timing.side_fall, vdd), (timing.side_fall + side_ramp, 0)]
+            waves[pin] = pin_wave
+        elif run.kind == THRESHOLD and pin in run.side:
+            waves[pin] = [(0, 0), (side_start, 0), (side_start + side_ramp, vdd),
+                          (timing.first_stop, vdd), (timing.first_stop + side_ramp, 0)]
+        elif run.kind == COMBINATIONAL and pin in run.side:
+            waves[pin] = [(0, vdd), (end, vdd)]
+        elif run.kind == RESET and pin in run.side:
+            waves[pin] = [(0, 0), (side_start, 0), (side_start + side_ramp, vdd)]
+        elif run.kind == RESET and pin in behaviour.data_inputs:
+            waves[pin] = [(0, 0), (side_start, 0), (side_start + side_ramp, vdd),
+                          (timing.lower_start, vdd), (timing.lower_start + side_ramp, 0)]
         else:
-            waves[pin] = [(0, 0), (timing.stop + settings.tail_ns, 0)]
+            waves[pin] = [(0, 0), (end, 0)]
+    return waves
+
+
+def _edge_lines(suffix: str, edge: Edge, pin: str, out: str, start: float, stop: float,
+                levels: tuple[str, str, str]) -> list[str]:
+    middle, lower, upper = levels
+    ns = lambda value: _number(value * 1e-9)
+    first, second = (lower, upper) if edge.output == RISE else (upper, lower)
+    at = f"td={ns(start)}"
+    return [
+        f"meas tran d_{suffix} trig v({pin}) val={middle} {edge.pin}=1 {at} targ v({out}) val={middle} {edge.output}=1 {at}",
+        f"meas tran t_{suffix} trig v({out}) val={first} {edge.output}=1 {at} targ v({out}) val={second} {edge.output}=1 {at}",
+        f"meas tran q_{suffix} integ i(v{SUPPLY_NODE}) from={ns(start)} to={ns(stop)}",
+    ]
+
+
+def arc_lines(behaviour: Behaviour, timing: Timing, index: int, corner: Corner, settings: Settings) -> list[str]:
+    run = timing.run
+    waves = arc_waves(behaviour, timing, corner.vdd, settings)
     pin, out = f"in_{run.pin.lower()}", f"out_{run.output.lower()}"
-    middle, lower, upper = _levels(corner, settings)
+    levels = _levels(corner, settings)
     ns = lambda value: _number(value * 1e-9)
     end = timing.stop + settings.tail_ns
     lines = _alter_inputs(behaviour, waves)
     lines += [
         f"alter c_{run.output.lower()} = {_number(timing.load_pf * 1e-12)}",
         f"tran {ns(end / settings.points_per_run)} {ns(end)}",
-        f"meas tran y_before find v({out}) at={ns(timing.set_start)}",
-        f"meas tran d_set trig v({pin}) val={middle} rise=1 td={ns(timing.set_start)} targ v({out}) val={middle} rise=1 td={ns(timing.set_start)}",
-        f"meas tran t_set trig v({out}) val={lower} rise=1 td={ns(timing.set_start)} targ v({out}) val={upper} rise=1 td={ns(timing.set_start)}",
-        f"meas tran q_set integ i(v{SUPPLY_NODE}) from={ns(timing.set_start)} to={ns(timing.side_fall)}",
-        f"meas tran y_hold find v({out}) at={ns(timing.reset_start)}",
-        f"meas tran d_reset trig v({pin}) val={middle} fall=1 td={ns(timing.reset_start)} targ v({out}) val={middle} fall=1 td={ns(timing.reset_start)}",
-        f"meas tran t_reset trig v({out}) val={upper} fall=1 td={ns(timing.reset_start)} targ v({out}) val={lower} fall=1 td={ns(timing.reset_start)}",
-        f"meas tran q_reset integ i(v{SUPPLY_NODE}) from={ns(timing.reset_start)} to={ns(timing.stop)}",
+        f"meas tran y_before find v({out}) at={ns(timing.first_start)}",
+    ]
+    lines += _edge_lines("first", run.edges[0], pin, out, timing.first_start, timing.first_stop, levels)
+    if timing.second_start is not None:
+        lines.append(f"meas tran y_hold find v({out}) at={ns(timing.second_start)}")
+        lines += _edge_lines("second", run.edges[1], pin, out, timing.second_start, timing.stop, levels)
+    lines += [
         f"meas tran y_after find v({out}) at={ns(timing.stop)}",
-        _echo("arc", index, ARC_FIELDS),
+        _echo("arc", index, timing.fields),
         "destroy all",
     ]
     return lines

@@ -6,10 +6,11 @@ import math
 import re
 from dataclasses import dataclass, field
 
-from ufncl.characterise.deck import ARC_FIELDS, CAPACITANCE_FIELDS, LEAKAGE_FIELDS, Session, Timing
+from ufncl.characterise.arcs import FALL, RISE
+from ufncl.characterise.deck import CAPACITANCE_FIELDS, LEAKAGE_FIELDS, Session, Timing
 
 RESULT = re.compile(r"^@(arc|capacitance|leakage)\s+(\d+)(.*)$")
-FIELDS = {"arc": ARC_FIELDS, "capacitance": CAPACITANCE_FIELDS, "leakage": LEAKAGE_FIELDS}
+KINDS = ("arc", "capacitance", "leakage")
 
 
 class MeasurementError(ValueError):
@@ -17,26 +18,28 @@ class MeasurementError(ValueError):
 
 
 @dataclass(frozen=True)
-class ArcPoint:
-    """Set and reset figures of one side state at one grid point, in s, J."""
+class EdgePoint:
+    """One output edge of one side state at one grid point, in s and J."""
 
     side: str
-    set_delay: float
-    set_slew: float
-    set_energy: float
-    reset_delay: float
-    reset_slew: float
-    reset_energy: float
+    delay: float
+    slew: float
+    energy: float
 
 
 @dataclass
 class PinTables:
-    """Tables of one related pin, indexed [slew][load]."""
+    """Tables of one related pin, by output edge and indexed [slew][load].
+
+    Each point holds the slowest side state of that edge.
+    """
 
     pin: str
     output: str
-    set_points: list[list[ArcPoint]]
-    reset_points: list[list[ArcPoint]]
+    kind: str
+    sense: str
+    rise: list[list[EdgePoint]]
+    fall: list[list[EdgePoint]]
 
 
 @dataclass
@@ -65,9 +68,15 @@ def _describe(session: Session, kind: str, index: int) -> str:
     return f"{state.cell} leakage state {state.when()}"
 
 
+def _fields(session: Session, kind: str, index: int) -> tuple[str, ...]:
+    if kind == "arc":
+        return session.timings[index].fields
+    return CAPACITANCE_FIELDS if kind == "capacitance" else LEAKAGE_FIELDS
+
+
 def parse_values(text: str, session: Session) -> dict[str, dict[int, dict[str, float]]]:
     """Every run's values by kind and index; any missing or garbled value fails."""
-    found: dict[str, dict[int, dict[str, float]]] = {kind: {} for kind in FIELDS}
+    found: dict[str, dict[int, dict[str, float]]] = {kind: {} for kind in KINDS}
     counts = {"arc": len(session.timings), "capacitance": len(session.capacitances), "leakage": len(session.leakages)}
     for line in text.splitlines():
         match = RESULT.match(line.strip())
@@ -80,7 +89,7 @@ def parse_values(text: str, session: Session) -> dict[str, dict[int, dict[str, f
         if index in found[kind]:
             raise MeasurementError(f"{where}: printed twice")
         words = match.group(3).split()
-        names = FIELDS[kind]
+        names = _fields(session, kind, index)
         if len(words) != len(names):
             raise MeasurementError(
                 f"{where}: {len(words)} values where {len(names)} ({', '.join(names)}) were expected"
@@ -102,13 +111,13 @@ def parse_values(text: str, session: Session) -> dict[str, dict[int, dict[str, f
     return found
 
 
-def slowest(points: list[ArcPoint], delay: str) -> ArcPoint:
+def slowest(points: list[EdgePoint]) -> EdgePoint:
     """The side state with the largest delay; the first of equals."""
     if not points:
         raise MeasurementError("no side state to choose from")
     best = points[0]
     for point in points[1:]:
-        if getattr(point, delay) > getattr(best, delay):
+        if point.delay > best.delay:
             best = point
     return best
 
@@ -133,59 +142,80 @@ def collect(text: str, session: Session) -> dict[str, CellResults]:
     for index, run in enumerate(session.capacitances):
         value = values["capacitance"][index]
         where = _describe(session, "capacitance", index)
-        if not run.output_switches and value["y_end"] > settled:
-            raise MeasurementError(f"{where}: Y moved to {value['y_end']:.4g} V")
+        if abs(value["y_end"] - vdd * run.rest) > settled:
+            raise MeasurementError(f"{where}: Y ends at {value['y_end']:.4g} V, not at {vdd * run.rest:.4g} V")
         rise, fall = -value["q_rise"] / vdd, value["q_fall"] / vdd
         if rise <= 0 or fall <= 0:
             raise MeasurementError(f"{where}: charge over swing is {rise:.3g} F rising, {fall:.3g} F falling")
         results.setdefault(run.cell, CellResults(run.cell)).capacitance[run.pin] = (rise, fall)
 
-    grouped: dict[tuple[str, str, str], dict[tuple[int, int], list[ArcPoint]]] = {}
+    # Points by cell and pin, then by grid point and output edge
+    grouped: dict[tuple[str, str], dict[tuple[int, int], dict[str, list[EdgePoint]]]] = {}
+    runs = {}
     for index, timing in enumerate(session.timings):
-        point = _arc_point(session, timing, values["arc"][index], results, _describe(session, "arc", index))
-        key = (timing.run.cell, timing.run.pin, timing.run.output)
-        grouped.setdefault(key, {}).setdefault((timing.point.slew_index, timing.point.load_index), []).append(point)
+        where = _describe(session, "arc", index)
+        key = (timing.run.cell, timing.run.pin)
+        runs.setdefault(key, timing.run)
+        by_edge = grouped.setdefault(key, {}).setdefault((timing.point.slew_index, timing.point.load_index), {})
+        for edge, point in edge_points(session, timing, values["arc"][index], results, where):
+            by_edge.setdefault(edge, []).append(point)
 
     slews, loads = len(session.settings.slews_ns), len(session.settings.loads_pf)
-    for (cell, pin, output), by_point in grouped.items():
-        for s in range(slews):
-            for l in range(loads):
-                if (s, l) not in by_point:
-                    raise MeasurementError(
-                        f"{cell} arc {pin}: the deck has no run at slew {session.settings.slews_ns[s]} ns, "
-                        f"load {session.settings.loads_pf[l]} pF"
-                    )
-        set_points = [[slowest(by_point[(s, l)], "set_delay") for l in range(loads)] for s in range(slews)]
-        reset_points = [[slowest(by_point[(s, l)], "reset_delay") for l in range(loads)] for s in range(slews)]
-        results[cell].pins[pin] = PinTables(pin, output, set_points, reset_points)
+    for (cell, pin), by_point in grouped.items():
+        run = runs[(cell, pin)]
+        tables = {}
+        for edge in (RISE, FALL):
+            rows = []
+            for s in range(slews):
+                row = []
+                for l in range(loads):
+                    where = f"slew {session.settings.slews_ns[s]} ns, load {session.settings.loads_pf[l]} pF"
+                    if (s, l) not in by_point:
+                        raise MeasurementError(f"{cell} arc {pin}: the deck has no run at {where}")
+                    if edge not in by_point[(s, l)]:
+                        raise MeasurementError(f"{cell} arc {pin}: no run makes {run.output} {edge} at {where}")
+                    row.append(slowest(by_point[(s, l)][edge]))
+                rows.append(row)
+            tables[edge] = rows
+        results[cell].pins[pin] = PinTables(pin, run.output, run.kind, run.sense, tables[RISE], tables[FALL])
     return results
 
 
-def _arc_point(session: Session, timing: Timing, value: dict[str, float], results, where: str) -> ArcPoint:
+def _held_level(where: str, value: float, level: int, vdd: float, settled: float, moment: str) -> None:
+    if abs(value - vdd * level) > settled:
+        raise MeasurementError(f"{where}: Y is {value:.4g} V {moment}, not at {vdd * level:.4g} V")
+
+
+def edge_points(session: Session, timing: Timing, value: dict[str, float], results,
+                where: str) -> list[tuple[str, EdgePoint]]:
+    """Each measured output edge of one run, with its energy less leakage and, rising, the load's CV^2."""
     vdd = session.corner.vdd
     settled = session.settings.settled_pct / 100 * vdd
-    if value["y_before"] > settled:
-        raise MeasurementError(f"{where}: Y is {value['y_before']:.4g} V before the input completes the threshold")
-    if value["y_hold"] < vdd - settled:
-        raise MeasurementError(f"{where}: Y is {value['y_hold']:.4g} V after the side inputs fall, so it did not hold")
-    if value["y_after"] > settled:
-        raise MeasurementError(f"{where}: Y is {value['y_after']:.4g} V at the end, so it did not reset")
-    for name in ("d_set", "t_set", "d_reset", "t_reset"):
-        if value[name] <= 0:
-            raise MeasurementError(f"{where}: {name} is {value[name]:.4g} s")
-    cell = results.get(timing.run.cell)
+    run = timing.run
+    after = lambda edge: int(edge.output == RISE)
+    _held_level(where, value["y_before"], 1 - after(run.edges[0]), vdd, settled, f"before {run.pin} moves")
+    windows = [("first", run.edges[0], timing.first_start, timing.first_stop)]
+    if timing.second_start is not None:
+        edge = run.edges[1]
+        _held_level(where, value["y_hold"], 1 - after(edge), vdd, settled,
+                    f"before {run.pin} moves again, so it did not hold")
+        windows.append(("second", edge, timing.second_start, timing.stop))
+    _held_level(where, value["y_after"], after(windows[-1][1]), vdd, settled, "at the end")
+    # A slow edge into an inverting stage can move the output past half supply
+    # before the input gets there, so only the slews must be positive.
+    for suffix, _edge, _start, _stop in windows:
+        if value[f"t_{suffix}"] <= 0:
+            raise MeasurementError(f"{where}: t_{suffix} is {value[f't_{suffix}']:.4g} s")
+
+    cell = results.get(run.cell)
     if cell is None or not cell.leakage:
-        raise MeasurementError(f"{where}: no leakage of {timing.run.cell} to subtract")
+        raise MeasurementError(f"{where}: no leakage of {run.cell} to subtract")
     leakage = cell.mean_leakage
-    set_window = (timing.side_fall - timing.set_start) * 1e-9
-    reset_window = (timing.stop - timing.reset_start) * 1e-9
     load_energy = timing.load_pf * 1e-12 * vdd * vdd
-    return ArcPoint(
-        side=timing.run.side_name,
-        set_delay=value["d_set"],
-        set_slew=value["t_set"],
-        set_energy=-value["q_set"] * vdd - leakage * set_window - load_energy,
-        reset_delay=value["d_reset"],
-        reset_slew=value["t_reset"],
-        reset_energy=-value["q_reset"] * vdd - leakage * reset_window,
-    )
+    points = []
+    for suffix, edge, start, stop in windows:
+        energy = -value[f"q_{suffix}"] * vdd - leakage * (stop - start) * 1e-9
+        if edge.output == RISE:
+            energy -= load_energy
+        points.append((edge.output, EdgePoint(run.side_name, value[f"d_{suffix}"], value[f"t_{suffix}"], energy)))
+    return points
