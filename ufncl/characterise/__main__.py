@@ -73,6 +73,11 @@ def summary(results) -> dict:
             arcs[pin] = {"kind": tables.kind, "sense": tables.sense}
             arcs[pin].update(_edge_summary("rise", tables.rise))
             arcs[pin].update(_edge_summary("fall", tables.fall))
+            arcs[pin]["states"] = {}
+            for side, by_edge in tables.states.items():
+                arcs[pin]["states"][side] = {}
+                for edge, rows in by_edge.items():
+                    arcs[pin]["states"][side].update(_edge_summary(edge, rows))
         data[cell] = {
             "capacitance_pf": {pin: [value * 1e12 for value in pair] for pin, pair in result.capacitance.items()},
             "leakage_nw": {when: power * 1e9 for when, power in result.leakage},

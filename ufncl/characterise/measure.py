@@ -31,7 +31,8 @@ class EdgePoint:
 class PinTables:
     """Tables of one related pin, by output edge and indexed [slew][load].
 
-    Each point holds the slowest side state of that edge.
+    Each point of rise and fall holds the slowest side state of that edge, and
+    states holds every side state's own tables by side name and edge.
     """
 
     pin: str
@@ -40,6 +41,7 @@ class PinTables:
     sense: str
     rise: list[list[EdgePoint]]
     fall: list[list[EdgePoint]]
+    states: dict[str, dict[str, list[list[EdgePoint]]]] = field(default_factory=dict)
 
 
 @dataclass
@@ -164,6 +166,7 @@ def collect(text: str, session: Session) -> dict[str, CellResults]:
     for (cell, pin), by_point in grouped.items():
         run = runs[(cell, pin)]
         tables = {}
+        states: dict[str, dict[str, list[list[EdgePoint]]]] = {}
         for edge in (RISE, FALL):
             rows = []
             for s in range(slews):
@@ -174,11 +177,23 @@ def collect(text: str, session: Session) -> dict[str, CellResults]:
                         raise MeasurementError(f"{cell} arc {pin}: the deck has no run at {where}")
                     if edge not in by_point[(s, l)]:
                         raise MeasurementError(f"{cell} arc {pin}: no run makes {run.output} {edge} at {where}")
-                    row.append(slowest(by_point[(s, l)][edge]))
+                    points = by_point[(s, l)][edge]
+                    row.append(slowest(points))
+                    for point in points:
+                        grid = states.setdefault(point.side, {}).setdefault(edge, _empty(slews, loads))
+                        grid[s][l] = point
                 rows.append(row)
             tables[edge] = rows
-        results[cell].pins[pin] = PinTables(pin, run.output, run.kind, run.sense, tables[RISE], tables[FALL])
+        for side, by_edge in states.items():
+            for edge, grid in by_edge.items():
+                if any(point is None for row in grid for point in row):
+                    raise MeasurementError(f"{cell} arc {pin}: side {side} lacks a grid point of {run.output} {edge}")
+        results[cell].pins[pin] = PinTables(pin, run.output, run.kind, run.sense, tables[RISE], tables[FALL], states)
     return results
+
+
+def _empty(slews: int, loads: int) -> list[list]:
+    return [[None] * loads for _ in range(slews)]
 
 
 def _held_level(where: str, value: float, level: int, vdd: float, settled: float, moment: str) -> None:
