@@ -16,25 +16,34 @@ from ufncl.characterise.__main__ import main as characterise_main
 from ufncl.characterise.__main__ import run_ngspice
 from ufncl.characterise.setup import find_corner, load_settings
 from ufncl.files import publish
-from ufncl.liberty import library_text, statetable_rows
+from ufncl.liberty import function_text, library_text, statetable_rows
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
-LOGIC = ["ufncl_th22_1", "ufncl_th23_1", "ufncl_th34w2_1", "ufncl_th24comp_1"]
+CASES = ROOT / "tests" / "cases" / "characterise"
+LOGIC = ["ufncl_th22_1", "ufncl_th23_1", "ufncl_th34w2_1", "ufncl_th24comp_1",
+         "ufncl_th22n_1", "ufncl_nor2_1", "ufncl_inv_1"]
 
-# Side states counted by hand from each truth table
-SIDE_STATES = {"ufncl_th22_1": 2, "ufncl_th23_1": 6, "ufncl_th34w2_1": 12, "ufncl_th24comp_1": 12}
+# Arc runs counted by hand from each truth table: side states of the data
+# pins, plus one run of the reset pin from each held state with Y at 1
+SIDE_STATES = {"ufncl_th22_1": 2, "ufncl_th23_1": 6, "ufncl_th34w2_1": 12, "ufncl_th24comp_1": 12,
+               "ufncl_th22n_1": 2 + 3, "ufncl_nor2_1": 2, "ufncl_inv_1": 1}
 # Input vectors, plus one more state for each vector that holds
-STABLE_STATES = {"ufncl_th22_1": 6, "ufncl_th23_1": 11, "ufncl_th34w2_1": 23, "ufncl_th24comp_1": 22}
+STABLE_STATES = {"ufncl_th22_1": 6, "ufncl_th23_1": 11, "ufncl_th34w2_1": 23, "ufncl_th24comp_1": 22,
+                 "ufncl_th22n_1": 8 + 2, "ufncl_nor2_1": 4, "ufncl_inv_1": 2}
+INPUTS = {"ufncl_th22_1": 2, "ufncl_th23_1": 3, "ufncl_th34w2_1": 4, "ufncl_th24comp_1": 4,
+          "ufncl_th22n_1": 3, "ufncl_nor2_1": 2, "ufncl_inv_1": 1}
 
 
 def behaviour(cell):
-    return load(CELLS / f"{cell}.behaviour.toml")
+    folder = CASES if (CASES / f"{cell}.behaviour.toml").exists() else CELLS
+    return load(folder / f"{cell}.behaviour.toml")
 
 
 def session_for(cells, corner="tt_025C_3v30"):
-    """A session on the hand CDL port lists, which the extracted netlists share."""
-    netlists = {cell: CELLS / f"{cell}.cdl" for cell in cells}
+    """A session on the hand CDL port lists, which the extracted netlists share, or a case's port list."""
+    netlists = {cell: CASES / f"{cell}.spice" if (CASES / f"{cell}.spice").exists() else CELLS / f"{cell}.cdl"
+                for cell in cells}
     return deck.build_session([behaviour(cell) for cell in cells], netlists, find_corner(corner), load_settings())
 
 
@@ -98,6 +107,152 @@ def test_cell_without_logic_is_refused(cell):
         arcs.arc_runs(behaviour(cell))
 
 
+@pytest.mark.parametrize("cell", LOGIC)
+def test_transient_runs_per_cell(cell):
+    session = session_for([cell])
+    assert session.transient_count == SIDE_STATES[cell] * 30 + INPUTS[cell] + STABLE_STATES[cell]
+
+
+# Combinational cells
+
+def test_nor2_arcs_hold_the_other_input_low():
+    runs = arcs.arc_runs(behaviour("ufncl_nor2_1"))
+    assert [(run.pin, run.side, run.sense) for run in runs] == [
+        ("A", (), "negative_unate"), ("B", (), "negative_unate"),
+    ]
+    assert all(run.edges == (arcs.Edge("rise", "fall"), arcs.Edge("fall", "rise")) for run in runs)
+
+
+def test_and2_arcs_are_positive_with_the_other_input_high():
+    runs = arcs.arc_runs(behaviour("ufncl_and2_1"))
+    assert [(run.pin, run.side, run.sense) for run in runs] == [
+        ("A", ("B",), "positive_unate"), ("B", ("A",), "positive_unate"),
+    ]
+    assert runs[0].edges == (arcs.Edge("rise", "rise"), arcs.Edge("fall", "fall"))
+
+
+def test_aoi22_pin_has_every_side_state_that_moves_the_output():
+    gate = behaviour("ufncl_aoi22_1")
+    assert arcs.side_states(gate, "A") == [("B",), ("B", "C"), ("B", "D")]
+    assert {arcs.sense(gate, pin) for pin in gate.inputs} == {"negative_unate"}
+    assert len(arcs.arc_runs(gate)) == 4 * 3
+
+
+def test_non_unate_pin_is_refused():
+    with pytest.raises(ValueError, match="not unate in A"):
+        arcs.arc_runs(behaviour("ufncl_xor2_1"))
+
+
+def test_two_outputs_are_refused():
+    with pytest.raises(ValueError, match="2 outputs"):
+        arcs.arc_runs(behaviour("ufncl_ha_1"))
+
+
+def test_combinational_side_inputs_are_held_and_the_pin_rises_then_falls():
+    session = session_for(["ufncl_aoi22_1"])
+    timing = next(t for t in session.timings if t.run.pin == "A" and t.run.side == ("B", "D"))
+    waves = deck.arc_waves(behaviour("ufncl_aoi22_1"), timing, 3.3, session.settings)
+    assert {level for _, level in waves["B"]} == {3.3} and {level for _, level in waves["D"]} == {3.3}
+    assert {level for _, level in waves["C"]} == {0}
+    assert [level for _, level in waves["A"]] == [0, 0, 3.3, 3.3, 0]
+    index = session.timings.index(timing)
+    text = "\n".join(deck.arc_lines(behaviour("ufncl_aoi22_1"), timing, index, session.corner, session.settings))
+    assert re.search(r"d_first trig v\(in_a\) val=1.65 rise=1 \S+ targ v\(out_y\) val=1.65 fall=1", text)
+    assert re.search(r"d_second trig v\(in_a\) val=1.65 fall=1 \S+ targ v\(out_y\) val=1.65 rise=1", text)
+
+
+def test_leakage_of_a_combinational_cell_starts_in_its_state():
+    gate = behaviour("ufncl_nor2_1")
+    states = arcs.stable_states(gate)
+    assert [(state.when(), state.state) for state in states] == [("!A&!B", 1), ("!A&B", 0), ("A&!B", 0), ("A&B", 0)]
+    assert arcs.route_to_state(gate, states[2]) == ({"A": 1, "B": 0}, {})
+
+
+def test_capacitance_run_ends_at_the_output_rest_level():
+    runs = arcs.capacitance_runs(behaviour("ufncl_nor2_1"))
+    assert [(run.pin, run.output_switches, run.rest) for run in runs] == [("A", True, 1), ("B", True, 1)]
+    session = session_for(["ufncl_nor2_1"])
+    text = re.sub(r"^@capacitance 1 .*$", "@capacitance 1 -2.4E-14 2.4E-14 0.2", fake_output(session), flags=re.M)
+    with pytest.raises(measure.MeasurementError, match="capacitance of B: Y ends at 0.2 V"):
+        measure.collect(text, session)
+
+
+# Threshold gates with a reset pin
+
+def test_reset_pin_runs_from_every_held_state_with_y_high():
+    runs = arcs.arc_runs(behaviour("ufncl_th23r_1"))
+    data = [run for run in runs if run.kind == "threshold"]
+    reset = [run for run in runs if run.kind == "reset"]
+    assert len(data) == 6 and {run.pin for run in data} == {"A", "B", "C"}
+    assert {run.side for run in reset} == {("C",), ("B",), ("B", "C"), ("A",), ("A", "C"), ("A", "B"), ("A", "B", "C")}
+    assert all(run.pin == "CLR" and run.sense == "negative_unate" for run in reset)
+    released = {run.side for run in reset if len(run.edges) == 2}
+    assert released == {("B", "C"), ("A", "C"), ("A", "B"), ("A", "B", "C")}
+    assert all(run.edges[0] == arcs.Edge("rise", "fall") for run in reset)
+    assert all(run.edges[1] == arcs.Edge("fall", "rise") for run in reset if len(run.edges) == 2)
+
+
+def test_th22n_reset_pin_runs():
+    runs = [run for run in arcs.arc_runs(behaviour("ufncl_th22n_1")) if run.pin == "RST"]
+    assert [(run.side, len(run.edges)) for run in runs] == [(("B",), 1), (("A",), 1), (("A", "B"), 2)]
+
+
+def test_reset_pin_is_held_low_in_data_arcs():
+    gate = behaviour("ufncl_th23r_1")
+    session = session_for(["ufncl_th23r_1"])
+    data = [timing for timing in session.timings if timing.run.kind == "threshold"]
+    assert len(data) == 6 * 30
+    for timing in data:
+        waves = deck.arc_waves(gate, timing, 3.3, session.settings)
+        assert {level for _, level in waves["CLR"]} == {0}
+
+
+def test_reset_pin_waveforms():
+    gate = behaviour("ufncl_th23r_1")
+    session = session_for(["ufncl_th23r_1"])
+    held = next(t for t in session.timings if t.run.pin == "CLR" and t.run.side == ("A",))
+    released = next(t for t in session.timings if t.run.pin == "CLR" and t.run.side == ("A", "B"))
+    ramp = session.settings.ramp_ns(held.slew_ns)
+
+    waves = deck.arc_waves(gate, held, 3.3, session.settings)
+    # Every data input rises, the ones outside the state fall, then CLR rises
+    assert waves["A"] == [(0, 0), (0.2, 0), (pytest.approx(0.3), 3.3)]
+    for pin in ("B", "C"):
+        assert [level for _, level in waves[pin]] == [0, 0, 3.3, 3.3, 0]
+        assert waves[pin][3][0] == held.lower_start < held.first_start - session.settings.lead_ns + 1e-9
+    assert waves["CLR"] == [(0, 0), (held.first_start, 0), (pytest.approx(held.first_start + ramp), 3.3)]
+    assert held.second_start is None and held.fields == ("y_before", "d_first", "t_first", "q_first", "y_after")
+
+    waves = deck.arc_waves(gate, released, 3.3, session.settings)
+    assert [level for _, level in waves["CLR"]] == [0, 0, 3.3, 3.3, 0]
+    assert waves["CLR"][3][0] == released.second_start
+    assert [level for _, level in waves["C"]] == [0, 0, 3.3, 3.3, 0]
+    index = session.timings.index(released)
+    text = "\n".join(deck.arc_lines(gate, released, index, session.corner, session.settings))
+    assert re.search(r"d_first trig v\(in_clr\) val=1.65 rise=1 \S+ targ v\(out_y\) val=1.65 fall=1", text)
+    assert re.search(r"d_second trig v\(in_clr\) val=1.65 fall=1 \S+ targ v\(out_y\) val=1.65 rise=1", text)
+
+
+def test_leakage_route_keeps_the_reset_pin_low_where_y_is_high():
+    gate = behaviour("ufncl_th23r_1")
+    states = {(state.when()): state for state in arcs.stable_states(gate)}
+    assert len(states) == 19
+    assert arcs.route_to_state(gate, states["A&!B&!C&!CLR&Y"]) == (
+        {"A": 1, "B": 1, "C": 1, "CLR": 0}, {"B": -1, "C": -1})
+    assert arcs.route_to_state(gate, states["A&B&C&!CLR&Y"]) == ({"A": 1, "B": 1, "C": 1, "CLR": 0}, {})
+    assert arcs.route_to_state(gate, states["A&B&!C&CLR&!Y"]) == (
+        {"A": 0, "B": 0, "C": 0, "CLR": 0}, {"A": 1, "B": 1, "CLR": 1})
+    impossible = arcs.StableState(gate.cell, (("A", 1), ("B", 1), ("C", 0), ("CLR", 1)), "Y", 1)
+    with pytest.raises(ValueError, match="reset pin asserted"):
+        arcs.route_to_state(gate, impossible)
+
+
+def test_reset_pin_capacitance_run_keeps_y_low():
+    runs = arcs.capacitance_runs(behaviour("ufncl_th23r_1"))
+    assert [(run.pin, run.output_switches, run.rest) for run in runs] == [
+        ("A", False, 0), ("B", False, 0), ("C", False, 0), ("CLR", False, 0)]
+
+
 # Decks
 
 @pytest.mark.parametrize("corner", ["tt_025C_3v30", "ss_100C_3v00"])
@@ -105,8 +260,8 @@ def test_transient_runs_per_corner(corner):
     session = session_for(LOGIC, corner)
     text = "\n".join(session.lines)
     grid = 6 * 5
-    expected = sum(SIDE_STATES.values()) * grid + (2 + 3 + 4 + 4) + sum(STABLE_STATES.values())
-    assert expected == 1035
+    expected = sum(SIDE_STATES.values()) * grid + sum(INPUTS.values()) + sum(STABLE_STATES.values())
+    assert expected == 1297
     assert len(re.findall(r"^tran ", text, re.MULTILINE)) == expected
     assert session.transient_count == expected
     assert text.count("source ") == len(LOGIC)
@@ -241,6 +396,89 @@ def test_slowest_keeps_first_of_equals_and_refuses_none():
         measure.slowest([])
 
 
+def reset_tables(delays):
+    session = session_for(["ufncl_th23r_1"])
+    return measure.collect(fake_output(session, delays=delays), session)["ufncl_th23r_1"].pins["CLR"]
+
+
+@pytest.mark.parametrize("slow", ["C", "A+B+C"])
+def test_slowest_held_state_first_or_last_in_the_deck(slow):
+    # C is the first reset run of the deck and A+B+C the last
+    tables = reset_tables({slow: 3.0})
+    assert {point.side for row in tables.fall for point in row} == {slow}
+    assert tables.fall[1][2].delay == pytest.approx(3.0 * 1e-10 * 2 * 3)
+
+
+@pytest.mark.parametrize("slow", ["B+C", "A+B+C"])
+def test_slowest_release_first_or_last_in_the_deck(slow):
+    tables = reset_tables({slow: 3.0})
+    assert {point.side for row in tables.rise for point in row} == {slow}
+    assert set(tables.states) == {"C", "B", "B+C", "A", "A+C", "A+B", "A+B+C"}
+    assert set(tables.states["A"]) == {"fall"} and set(tables.states["A+B"]) == {"rise", "fall"}
+
+
+def test_reset_run_with_a_release_value_too_many_fails():
+    session = session_for(["ufncl_th23r_1"])
+    index = next(i for i, t in enumerate(session.timings) if t.run.pin == "CLR" and t.run.side == ("A",))
+    text = re.sub(rf"^(@arc {index} .*)$", r"\1 6e-11", fake_output(session), flags=re.M)
+    with pytest.raises(measure.MeasurementError, match="6 values where 5"):
+        measure.collect(text, session)
+
+
+def test_missing_reset_run_fails():
+    session = session_for(["ufncl_th23r_1"])
+    index = next(i for i, t in enumerate(session.timings) if t.run.pin == "CLR")
+    with pytest.raises(measure.MeasurementError, match="arc CLR .*no result"):
+        measure.collect(fake_output(session, skip=[("arc", index)]), session)
+
+
+def test_side_state_missing_at_one_grid_point_fails():
+    session = session_for(["ufncl_th23r_1"])
+    dropped = next(i for i, t in enumerate(session.timings) if t.run.pin == "CLR" and t.run.side == ("A",))
+    session.timings = [t for i, t in enumerate(session.timings) if i != dropped]
+    with pytest.raises(measure.MeasurementError, match="side A lacks a grid point of Y fall"):
+        measure.collect(fake_output(session), session)
+
+
+def test_y_low_before_the_reset_pin_rises_fails():
+    session = session_for(["ufncl_th23r_1"])
+    index = next(i for i, t in enumerate(session.timings) if t.run.pin == "CLR")
+    text = re.sub(rf"^@arc {index} 3.3 ", f"@arc {index} 0.1 ", fake_output(session), flags=re.M)
+    with pytest.raises(measure.MeasurementError, match="Y is 0.1 V before CLR moves"):
+        measure.collect(text, session)
+
+
+def test_negative_delay_is_kept_and_a_slew_of_zero_fails():
+    session = session_for(["ufncl_inv_1"])
+    text = fake_output(session).replace("@arc 0 3.3 1.000000E-10 5e-11", "@arc 0 3.3 -4.3E-11 5e-11")
+    tables = measure.collect(text, session)["ufncl_inv_1"].pins["A"]
+    assert tables.fall[0][0].delay == pytest.approx(-4.3e-11)
+    text = fake_output(session).replace("@arc 0 3.3 1.000000E-10 5e-11", "@arc 0 3.3 1.000000E-10 0")
+    with pytest.raises(measure.MeasurementError, match="t_first is 0 s"):
+        measure.collect(text, session)
+
+
+def test_load_energy_leaves_the_edge_on_which_y_rises():
+    session = session_for(["ufncl_nor2_1", "ufncl_th23r_1"])
+    results = measure.collect(fake_output(session), session)
+    leakage = 1.5e-11 * 3.3
+    load = 0.001e-12 * 3.3 ** 2
+    # NOR2: Y falls on A rising (first window) and rises on A falling (second)
+    timing = session.timings[0]
+    tables = results["ufncl_nor2_1"].pins["A"]
+    first = (timing.first_stop - timing.first_start) * 1e-9
+    second = (timing.stop - timing.second_start) * 1e-9
+    assert tables.fall[0][0].energy == pytest.approx(3e-14 * 3.3 - leakage * first)
+    assert tables.rise[0][0].energy == pytest.approx(1e-14 * 3.3 - leakage * second - load)
+    # Reset pin: Y falls as CLR rises, and rises on the release
+    timing = next(t for t in session.timings if t.run.pin == "CLR" and len(t.run.edges) == 2)
+    tables = results["ufncl_th23r_1"].pins["CLR"]
+    first = (timing.first_stop - timing.first_start) * 1e-9
+    second = (timing.stop - timing.second_start) * 1e-9
+    assert tables.fall[0][0].energy == pytest.approx(3e-14 * 3.3 - leakage * first, rel=1e-3)
+    assert tables.rise[0][0].energy == pytest.approx(1e-14 * 3.3 - leakage * second - load)
+
+
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(ValueError, match="ngspice is not on PATH"):
@@ -281,6 +519,86 @@ def test_liberty_holds_the_fill_with_its_area_and_supplies_only():
     fill = text[text.index('cell ("ufncl_fill_1")'):]
     assert f"area : {area:g};" in fill and not re.search(r"\bpin \(", fill)
     assert re.findall(r'pg_pin \("(\w+)"\)', fill) == ["VGND", "VNB", "VPB", "VPWR"]
+
+
+def case_liberty(cell, delays):
+    session = session_for([cell])
+    results = measure.collect(fake_output(session, delays=delays), session)
+    return library_text(session.corner, session.settings, [(behaviour(cell), 12.5, results[cell])], "test tables")
+
+
+def groups(text, kind):
+    """Each group of a kind as its text, up to its closing brace."""
+    found = []
+    for match in re.finditer(rf"^( *){kind} \(", text, re.M):
+        end = text.index(f"\n{match.group(1)}}}", match.start())
+        found.append(text[match.start():end])
+    return found
+
+
+def table_value(group, name, row=1, column=2):
+    values = group[group.index(f"{name} ("):].split("values ( \\\n")[1].splitlines()[row]
+    return float(values.strip().strip('",\\ ').split(", ")[column])
+
+
+def test_liberty_of_a_combinational_cell():
+    text = case_liberty("ufncl_aoi22_1", {"B+C": 3.0})
+    cell = text[text.index('cell ("ufncl_aoi22_1")'):]
+    assert 'function : "!((A&B)|(C&D))";' in cell
+    assert "statetable" not in cell and "state_function" not in cell and "internal_node" not in cell
+    assert re.findall(r'when : "([^"]*)";', cell)[:3] == ["!A&!B&!C&!D", "!A&!B&!C&D", "!A&!B&C&!D"]
+    timings = groups(cell, "timing")
+    assert [re.search(r'related_pin : "(\w+)"', group).group(1) for group in timings] == ["A", "B", "C", "D"]
+    for group in timings:
+        assert "timing_sense : negative_unate;" in group and "timing_type : combinational;" in group
+        assert "when" not in group
+        for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            assert f"{table} (" in group
+    assert re.findall(r'\bpin \("(\w+)"\)', cell) == ["A", "B", "C", "D", "Y"]
+    assert cell.count("\n      capacitance : ") == 4 and "max_capacitance : 0.05;" in cell
+    assert len(groups(cell, "internal_power")) == 4
+    # A is slowest with B and C high, of its three side states
+    assert table_value(timings[0], "cell_fall") == pytest.approx(0.6 * 3.0)
+    assert table_value(timings[0], "cell_rise") == pytest.approx(1.2 * 3.0)
+    assert table_value(timings[1], "cell_fall") == pytest.approx(0.6)
+
+
+def test_function_text_of_nor2():
+    assert function_text(behaviour("ufncl_nor2_1").expressions["Y"]) == "!(A|B)"
+    assert function_text(behaviour("ufncl_inv_1").expressions["Y"]) == "!A"
+
+
+def test_liberty_of_a_reset_pin_cell_has_both_reset_pin_edges():
+    text = case_liberty("ufncl_th23r_1", {"A": 3.0, "A+B": 2.0})
+    cell = text[text.index('cell ("ufncl_th23r_1")'):]
+    assert 'statetable ("A B C CLR", "IQ")' in cell
+    assert "L L H H : - : L" in cell and "L H H L : - : H" in cell and "H L L L : - : N" in cell
+    timings = groups(cell, "timing")
+    related = [re.search(r'related_pin : "(\w+)"', group).group(1) for group in timings]
+    assert related == ["A", "B", "C", "CLR"]
+    for group in timings[:3]:
+        assert 'when : "!CLR";' in group and 'sdf_cond : "!CLR";' in group
+        assert "timing_sense : positive_unate;" in group and "timing_type : combinational;" in group
+    for group in groups(cell, "internal_power")[:3]:
+        assert 'when : "!CLR";' in group
+    clear = timings[3]
+    assert "timing_sense : negative_unate;" in clear and "timing_type : clear;" in clear
+    assert "when" not in clear and "sdf_cond" not in clear
+    for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        assert f"{table} (" in clear
+    # Row 1 (slew 0.072 ns), column 2 (load 0.01 pF): 0.1 ns x 2 x 3 times the side's factor
+    assert table_value(clear, "cell_fall") == pytest.approx(0.6 * 3.0)
+    assert table_value(clear, "cell_rise") == pytest.approx(1.2 * 2.0)
+    assert "rise_power (" in groups(cell, "internal_power")[3] and "fall_power (" in groups(cell, "internal_power")[3]
+
+
+def test_th22n_data_groups_name_rst():
+    session = session_for(["ufncl_th22n_1"])
+    results = measure.collect(fake_output(session), session)
+    text = library_text(session.corner, session.settings,
+                        [(behaviour("ufncl_th22n_1"), 41.026, results["ufncl_th22n_1"])], "test tables")
+    assert text.count('when : "!RST";') == 4 and text.count('sdf_cond : "!RST";') == 2
+    assert 'related_pin : "RST";' in text and "timing_type : clear;" in text
 
 
 # Leakage against a DC operating point

@@ -32,7 +32,8 @@ def test_fixture_cells():
     library = load(FIXTURE)
     assert library.name == "ufncl_thick__fixture"
     assert library.cells() == [
-        "ufncl_th22_1", "ufncl_th23_1", "ufncl_th24comp_1", "ufncl_th34w2_1", "ufncl_tap_1",
+        "ufncl_th22_1", "ufncl_th23_1", "ufncl_th24comp_1", "ufncl_th34w2_1",
+        "ufncl_th22n_1", "ufncl_nor2_1", "ufncl_inv_1", "ufncl_tap_1",
     ]
 
 
