@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp, rows E1 to E4 from the work on the characteriser, rows F1 to F10 from a trial of the build as a new user would make it, with bad input and broken tools, and rows G1 to G6 from the work on the platform and the routed block.
+This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp, rows E1 to E6 from the work on the characteriser, rows F1 to F10 from a trial of the build as a new user would make it, with bad input and broken tools, and rows G1 to G6 from the work on the platform and the routed block.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ This table lists every finding of the design review and every case found after i
      - With A and B held asserted, RST falling makes Y rise. The plan measured only RST rising, so the Liberty check fails ``ufncl_th22n_1/<corner>/complete`` at both CI corners.
      - High
      - The characteriser measures RST falling to Y rising under ``when "A & B"``, the A and B arcs carry ``!RST`` in their ``when``, and the Verilog specify block gets the same arc.
-     - Comes with TH22n. The characteriser now handles threshold gates without a reset pin and writes one timing group for each related pin, which holds the slowest side state. ``ufncl/libread.py`` refuses two timing groups with one related pin, so the RST arcs of TH22n need that reader to read ``when`` as well. ``signoff run signoff/ufncl.toml --only liberty,arcs`` will judge the arcs, and a Liberty writer case will expect both RST edges.
+     - The characteriser runs RST rising from each held state with Y at 1 (A B = 11, 10, 01) and, from A B = 11, RST falling again. The A and B groups carry ``when`` and ``sdf_cond`` ``!RST``. RST has one group with ``timing_type : clear`` and ``timing_sense : negative_unate``, as the kit writes RESET_B of ``sky130_fd_sc_hd__dlrtp_1``, with ``cell_fall`` from the slowest held state and ``cell_rise`` from the release. ``signoff run`` with ``--only liberty,arcs,logic`` on a copy of ``signoff/ufncl.toml`` that read ``build/lib`` passed every item at both CI corners, ``ufncl_th22n_1/<corner>/complete`` included. A form with one RST group per held state under its own ``when`` (``A&B`` with both edges, ``A&!B`` and ``!A&B`` with the fall only), written from the same runs, passed the same checks. ``tests/test_characterise.py``: ``test_liberty_of_a_reset_pin_cell_has_both_reset_pin_edges`` on a case gate with a reset pin that the library does not ship, with the runs, waveforms and leakage routes of that gate.
    * - 4\. The planted faults never reach the layout
      - Signoff copies the project together with its build before it applies a fault's patch. A patch to a cell source with no build step leaves the clean GDS in the copy, so LVS passes and the faults check fails.
      - High
@@ -192,6 +192,16 @@ This table lists every finding of the design review and every case found after i
      - Medium
      - Each run echoes its values under its own index, and the reader requires every index once with exactly its count of numbers. It also requires Y at 0 before the set edge, at 1 before the reset edge and back at 0 at the end, and every grid point for every arc. Each failure names the cell, the arc and the grid point.
      - ``tests/test_characterise.py``: a garbled value, a truncated printout, a missing grid point, an output that did not hold, a negative leakage and an extra run each fail.
+   * - E5\. An inverting cell's delay can be negative
+     - The first characterisation of ``ufncl_inv_1`` stopped on its fall from A at 1.296 ns slew and 0.001 pF, where Y crossed 50 % of VDD 43 ps before A did. The reader took every delay at or below zero as a failed measurement.
+     - Low
+     - The reader accepts any delay that ngspice measured and still requires every slew to be positive. Negative delays appear only where Y falls in INV and NOR2 at the two slowest slews and the smallest loads, and signoff's arcs check matched one of them (NOR2 B at the typical corner, 1.296 ns, 0.001 pF, -32.7 ps against -32.0 ps).
+     - ``tests/test_characterise.py`` (``test_negative_delay_is_kept_and_a_slew_of_zero_fails``).
+   * - E6\. OpenSTA keeps no release arc from a ``clear`` group
+     - OpenSTA's ``report_lib_cell`` on our typical Liberty lists RST to Y only as a set or clear arc from RST rising. The ``cell_rise`` of the ``clear`` group, which holds the release, is read by signoff's checks but gives OpenSTA no arc, so the timing of a block does not see RST falling with A and B asserted.
+     - Medium
+     - None yet. The Liberty keeps the kit's form, which signoff passes. With one RST group per held state under ``timing_type : combinational``, OpenSTA lists RST falling to Y rising under ``when A*B``, and signoff passed that form as well.
+     - The OpenSTA report and the two scratch signoff runs named in row 3.
    * - F1\. No kit gives a silent empty build
      - With ``PDK_ROOT`` unset or naming a folder that holds no kit, Magic started without the kit's start-up file and saved every cell as an empty 41-byte .mag of the technology ``minimum``. ``make cells`` exited 0, because its check only asked for a file that was not empty.
      - High

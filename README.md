@@ -64,14 +64,16 @@ Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gat
 
 | measurement | how |
 |---|---|
-| set arc | the side inputs rise and are held for 1 us, then the input that completes the threshold rises |
+| set arc | the side inputs rise and are held for 1 us, then the input that completes the threshold rises, with any reset pin held low |
 | reset arc | in the same run the side inputs fall, Y holds for 1 us, then that input falls last |
+| combinational arc | the other inputs are held in a side state in which the pin moves Y, and the pin rises and then falls, each edge after 1 us |
+| reset-pin arc | every data input rises, those outside a held state with Y at 1 fall, and 1 us later RST rises. Where that state sets Y, RST falls again 1 us later (the release) |
 | delay and slew | from a straight ramp, delays at 50 % of VDD and slews from 20 % to 80 % |
-| energy | supply charge over the window times VDD, less the cell's mean leakage and, for Y rising, the load's CV² |
+| energy | supply charge over the window times VDD, less the cell's mean leakage and, on the edge where Y rises, the load's CV² |
 | pin capacitance | charge over swing of the pin's source, rising and falling alone with the other inputs low |
-| leakage | each input vector with each value of Y that it can hold, reached from all inputs low or all high and read after 1 ms |
+| leakage | each input vector with each value of Y that it can hold, read after 1 ms. Y at 0 is reached from all inputs low, Y at 1 from every data input high with the reset pin low, and a combinational cell starts in the vector |
 
-A set arc runs from every input with every side state that lets exactly that input complete the threshold. At each grid point the timing group of a pin holds the side state with the longest delay, so no `when` is written. The grid is six input slews (0.026 to 2.5 ns) by five loads (0.001 to 0.05 pF) at both corners. Each state-holding output is modelled by a `statetable` with the internal node `IQ`, and the tap and the fill appear with their area and supply pins only. The tables come from states that have settled for 1 us, because the floating nodes of the networks keep charging for hundreds of ns and a 1 ns hold made TH34w2's reset 12 % faster at the slow corner (review row E1).
+A set arc runs from every data input with every side state that lets exactly that input complete the threshold. A combinational arc runs from every input with every side state in which that input moves Y, and its timing sense comes from the function, so NOR2's A is measured with B low and is negative unate. An input that moves Y up in one side state and down in another is refused as not unate, and so is a combinational cell with more than one output. At each grid point the timing group of a pin holds the side state with the longest delay, so no `when` is written, except that the data pins of a gate with a reset pin carry `when` and `sdf_cond` `!RST` in their timing and internal power groups. `results.json` also keeps the tables of each side state under `states`. A slow edge into an inverting cell can move Y past 50 % before the input gets there, so a delay may be negative (Y falling in INV and NOR2 at the two slowest slews and the smallest loads), and only the slews must be positive. The grid is six input slews (0.026 to 2.5 ns) by five loads (0.001 to 0.05 pF) at both corners. Each state-holding output is modelled by a `statetable` with the internal node `IQ`, whose inputs include the reset pin, a combinational output by its `function`, and the tap and the fill appear with their area and supply pins only. The tables come from states that have settled for 1 us, because the floating nodes of the networks keep charging for hundreds of ns and a 1 ns hold made TH34w2's reset 12 % faster at the slow corner (review row E1).
 
 | cell | corner | set delay (ns) | reset delay (ns) | set energy (pJ) | reset energy (pJ) | pin capacitance (fF) |
 |---|---|---|---|---|---|---|
@@ -84,7 +86,22 @@ A set arc runs from every input with every side state that lets exactly that inp
 | `ufncl_th24comp_1` | `tt_025C_3v30` | 0.519 to 0.585 | 0.736 to 0.868 | 0.091 to 0.105 | 0.203 to 0.235 | A 7.2, B 6.7, C 7.5, D 8.1 |
 | `ufncl_th24comp_1` | `ss_100C_3v00` | 0.745 to 0.844 | 1.065 to 1.262 | 0.076 to 0.089 | 0.167 to 0.194 | A 7.2, B 6.7, C 7.4, D 8.0 |
 
-Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range over the cell's input pins, and the capacitance is the mean of rise and fall. They come from `build/char/<corner>/results.json` of the `make characterise` stage of `.ci/run` on a clean clone of this change, run on two cores (`taskset -c 0,1`). Each deck held 1,035 transient runs, 62 of them for leakage states. In the two clean-clone runs made when the characteriser was added, the two corners ran in parallel in 87 and 91 s (typical) and 84 and 89 s (slow), within a stage of 94 and 98 s, and the figures were the same in both. The liberty, arcs and logic checks of signoff passed for every logic cell at both corners in the same run.
+Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range over the cell's input pins, and the capacitance is the mean of rise and fall. They come from `build/char/<corner>/results.json` of the `make characterise` stage of `.ci/run` on a clean clone of the change that added the characteriser, run on two cores (`taskset -c 0,1`). Each deck then held 1,035 transient runs, 62 of them for leakage states. In the two clean-clone runs of that change, the two corners ran in parallel in 87 and 91 s (typical) and 84 and 89 s (slow), within a stage of 94 and 98 s, and the figures were the same in both. The liberty, arcs and logic checks of signoff passed for every logic cell at both corners in the same run.
+
+The reset pin has one timing group in the form that the kit gives RESET_B of `sky130_fd_sc_hd__dlrtp_1`, with `timing_type : clear` and `timing_sense : negative_unate`, because our RST is active high. Its `cell_fall` and `fall_transition` hold the slowest held state and its `cell_rise` and `rise_transition` the slowest release. Note that OpenSTA builds only the arc of RST rising to Y falling from a `clear` group, so the timing of a block does not see the release (review row E6).
+
+| cell | corner | arc | Y rise (ns) | Y fall (ns) | pin capacitance (fF) |
+|---|---|---|---|---|---|
+| `ufncl_th22n_1` | `tt_025C_3v30` | A and B, `when !RST` | 0.474 to 0.481 | 0.472 to 0.473 | A 7.1, B 7.9, RST 4.3 |
+| `ufncl_th22n_1` | `tt_025C_3v30` | RST | 0.617 (release) | 0.414, 0.420, 0.435 (A B = 10, 01, 11) | |
+| `ufncl_th22n_1` | `ss_100C_3v00` | A and B, `when !RST` | 0.693 to 0.698 | 0.662 to 0.665 | A 6.9, B 7.9, RST 4.2 |
+| `ufncl_th22n_1` | `ss_100C_3v00` | RST | 0.889 (release) | 0.569, 0.579, 0.597 (A B = 10, 01, 11) | |
+| `ufncl_nor2_1` | `tt_025C_3v30` | A and B | 0.266 to 0.287 | 0.108 to 0.118 | A 4.2, B 4.3 |
+| `ufncl_nor2_1` | `ss_100C_3v00` | A and B | 0.366 to 0.396 | 0.143 to 0.157 | A 4.1, B 4.2 |
+| `ufncl_inv_1` | `tt_025C_3v30` | A | 0.145 | 0.101 | A 4.2 |
+| `ufncl_inv_1` | `ss_100C_3v00` | A | 0.190 | 0.133 | A 4.1 |
+
+These figures, at the same grid point, come from `build/char/<corner>/results.json` of one `taskset -c 0,1 make characterise` in the development worktree of this change. Each deck now holds 1,297 transient runs, 78 of them for leakage states, and the two corners ran in parallel in 136 s each. The Liberty of the four older cells came out byte for byte as committed. The liberty, arcs and logic checks of signoff passed every item for every logic cell at both corners on that Liberty, through a copy of `signoff/ufncl.toml` that read `build/lib` and models written from it.
 
 ## Verilog views
 
@@ -156,11 +173,11 @@ The behaviour table takes one of three forms.
 
 | `function` | fields | example |
 |---|---|---|
-| `threshold` | `threshold`, `weights`, `set`, `reset` | `ufncl_th22_1.behaviour.toml`, and TH12 as `threshold = 1`, `weights = { A = 1, B = 1 }`, `set = "A \| B"`, `reset = "all"` |
+| `threshold` | `threshold`, `weights`, `set`, `reset`, and `reset_pin` for an input that forces Y to 0 | `ufncl_th22_1.behaviour.toml`, and TH12 as `threshold = 1`, `weights = { A = 1, B = 1 }`, `set = "A \| B"`, `reset = "all"` |
 | `combinational` | `expression`, a table with one entry per output | `expression = { Y = "!(A \| B)" }` |
 | `none` | none | `ufncl_tap_1.behaviour.toml` and `ufncl_fill_1.behaviour.toml` |
 
-A `set` that is not a weighted count (TH24comp's) stands without `threshold` and `weights`. The characteriser handles the `threshold` form only today. It stops on a `combinational` cell with `function 'combinational' has no characterisation (threshold gates only)`, so a TH1n gate is written in the `threshold` form and gets a statetable like the other gates.
+A `set` that is not a weighted count (TH24comp's) stands without `threshold` and `weights`. The characteriser takes both logic forms. A `combinational` cell must have one output in which every input is unate.
 
 1. Run `make cells`. The cell is drawn into `build/` with a report of its width, density and tracks in `build/reports/<cell>.json`. A placement or routing failure names the net, the columns and what blocked each track.
 2. Add the cell to `cells` in the `[library]` table of `signoff/ufncl.toml`, in any place of the list.
