@@ -26,7 +26,7 @@ This table lists every finding of the design review and every case found after i
      - With A and B held asserted, RST falling makes Y rise. The plan measured only RST rising, so the Liberty check fails ``ufncl_th22n_1/<corner>/complete`` at both CI corners.
      - High
      - The characteriser measures RST falling to Y rising under ``when "A & B"``, the A and B arcs carry ``!RST`` in their ``when``, and the Verilog specify block gets the same arc.
-     - The characteriser runs RST rising from each held state with Y at 1 (A B = 11, 10, 01) and, from A B = 11, RST falling again. The A and B groups carry ``when`` and ``sdf_cond`` ``!RST``. RST has one group with ``timing_type : clear`` and ``timing_sense : negative_unate``, as the kit writes RESET_B of ``sky130_fd_sc_hd__dlrtp_1``, with ``cell_fall`` from the slowest held state and ``cell_rise`` from the release. ``signoff run`` with ``--only liberty,arcs,logic`` on a copy of ``signoff/ufncl.toml`` that read ``build/lib`` passed every item at both CI corners, ``ufncl_th22n_1/<corner>/complete`` included. A form with one RST group per held state under its own ``when`` (``A&B`` with both edges, ``A&!B`` and ``!A&B`` with the fall only), written from the same runs, passed the same checks. ``tests/test_characterise.py``: ``test_liberty_of_a_reset_pin_cell_has_both_reset_pin_edges`` on a case gate with a reset pin that the library does not ship, with the runs, waveforms and leakage routes of that gate.
+     - The characteriser runs RST rising from each held state with Y at 1 (A B = 11, 10, 01) and, from A B = 11, RST falling again. The A and B groups carry ``when`` and ``sdf_cond`` ``!RST``. RST has one group per held state under its own ``when`` (``A&B`` with both edges, ``A&!B`` and ``!A&B`` with the fall only) and ``timing_type : combinational`` (row E6). The kit's form for RESET_B of ``sky130_fd_sc_hd__dlrtp_1``, one ``clear`` group with ``cell_fall`` from the slowest held state and ``cell_rise`` from the release, passed ``signoff run --only liberty,arcs,logic`` on a copy of ``signoff/ufncl.toml`` that read ``build/lib`` at both CI corners, ``ufncl_th22n_1/<corner>/complete`` included, and so did the form kept, written from the same runs. The whole signoff run of ``.ci/run`` judges the form kept. ``tests/test_characterise.py``: ``test_liberty_of_a_reset_pin_cell_has_both_reset_pin_edges`` on a case gate with a reset pin that the library does not ship, with the runs, waveforms and leakage routes of that gate.
    * - 4\. The planted faults never reach the layout
      - Signoff copies the project together with its build before it applies a fault's patch. A patch to a cell source with no build step leaves the clean GDS in the copy, so LVS passes and the faults check fails.
      - High
@@ -200,8 +200,8 @@ This table lists every finding of the design review and every case found after i
    * - E6\. OpenSTA keeps no release arc from a ``clear`` group
      - OpenSTA's ``report_lib_cell`` on our typical Liberty lists RST to Y only as a set or clear arc from RST rising. The ``cell_rise`` of the ``clear`` group, which holds the release, is read by signoff's checks but gives OpenSTA no arc, so the timing of a block does not see RST falling with A and B asserted.
      - Medium
-     - None yet. The Liberty keeps the kit's form, which signoff passes. With one RST group per held state under ``timing_type : combinational``, OpenSTA lists RST falling to Y rising under ``when A*B``, and signoff passed that form as well.
-     - The OpenSTA report and the two scratch signoff runs named in row 3.
+     - The reset pin gets one ``combinational`` group per held state under its own ``when``, and the release sits in the group of the state that sets Y. OpenSTA lists RST falling to Y rising under ``when A*B`` from that form, and signoff passes it.
+     - ``tests/test_characterise.py`` (``test_liberty_of_a_reset_pin_cell_has_both_reset_pin_edges``: seven RST groups of a case gate, the release only in those of states that set Y). The whole signoff run of ``.ci/run``.
    * - F1\. No kit gives a silent empty build
      - With ``PDK_ROOT`` unset or naming a folder that holds no kit, Magic started without the kit's start-up file and saved every cell as an empty 41-byte .mag of the technology ``minimum``. ``make cells`` exited 0, because its check only asked for a file that was not empty.
      - High

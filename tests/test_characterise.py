@@ -575,21 +575,32 @@ def test_liberty_of_a_reset_pin_cell_has_both_reset_pin_edges():
     assert "L L H H : - : L" in cell and "L H H L : - : H" in cell and "H L L L : - : N" in cell
     timings = groups(cell, "timing")
     related = [re.search(r'related_pin : "(\w+)"', group).group(1) for group in timings]
-    assert related == ["A", "B", "C", "CLR"]
+    assert related == ["A", "B", "C"] + ["CLR"] * 7
     for group in timings[:3]:
         assert 'when : "!CLR";' in group and 'sdf_cond : "!CLR";' in group
         assert "timing_sense : positive_unate;" in group and "timing_type : combinational;" in group
     for group in groups(cell, "internal_power")[:3]:
         assert 'when : "!CLR";' in group
-    clear = timings[3]
-    assert "timing_sense : negative_unate;" in clear and "timing_type : clear;" in clear
-    assert "when" not in clear and "sdf_cond" not in clear
-    for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        assert f"{table} (" in clear
+    # One group per held state of A, B and C, each under its own when
+    clears = {re.search(r'when : "([^"]*)";', group).group(1): group for group in timings[3:]}
+    assert len(clears) == 7 and "!A&!B&!C" not in clears
+    for when, group in clears.items():
+        assert "timing_sense : negative_unate;" in group and "timing_type : combinational;" in group
+        assert f'sdf_cond : "{when}";' in group
+        assert "cell_fall (" in group and "fall_transition (" in group
+        # Only a state that sets Y has the release
+        release = when.count("!") <= 1
+        assert ("cell_rise (" in group) == release and ("rise_transition (" in group) == release
     # Row 1 (slew 0.072 ns), column 2 (load 0.01 pF): 0.1 ns x 2 x 3 times the side's factor
-    assert table_value(clear, "cell_fall") == pytest.approx(0.6 * 3.0)
-    assert table_value(clear, "cell_rise") == pytest.approx(1.2 * 2.0)
-    assert "rise_power (" in groups(cell, "internal_power")[3] and "fall_power (" in groups(cell, "internal_power")[3]
+    assert table_value(clears["A&!B&!C"], "cell_fall") == pytest.approx(0.6 * 3.0)
+    assert table_value(clears["A&B&!C"], "cell_fall") == pytest.approx(0.6 * 2.0)
+    assert table_value(clears["A&B&!C"], "cell_rise") == pytest.approx(1.2 * 2.0)
+    assert table_value(clears["A&B&C"], "cell_rise") == pytest.approx(1.2)
+    powers = groups(cell, "internal_power")[3:]
+    assert len(powers) == 7
+    for group in powers:
+        release = re.search(r'when : "([^"]*)";', group).group(1).count("!") <= 1
+        assert "fall_power (" in group and ("rise_power (" in group) == release
 
 
 def test_th22n_data_groups_name_rst():
@@ -598,7 +609,8 @@ def test_th22n_data_groups_name_rst():
     text = library_text(session.corner, session.settings,
                         [(behaviour("ufncl_th22n_1"), 41.026, results["ufncl_th22n_1"])], "test tables")
     assert text.count('when : "!RST";') == 4 and text.count('sdf_cond : "!RST";') == 2
-    assert 'related_pin : "RST";' in text and "timing_type : clear;" in text
+    assert 'related_pin : "RST";' in text and "timing_type : clear;" not in text
+    assert [when for when in re.findall(r'sdf_cond : "([^"]*)";', text) if "RST" not in when] == ["!A&B", "A&!B", "A&B"]
 
 
 # Leakage against a DC operating point
@@ -741,3 +753,12 @@ def test_publish_keeps_unchanged_bytes_and_replaces_changed_ones(tmp_path):
     assert target.stat().st_mtime == 1_000_000_000
     assert publish(target, "second\n")
     assert target.read_text() == "second\n"
+
+
+def test_held_state_naming_a_pin_that_is_not_counted_fails():
+    from ufncl.liberty import state_condition
+    th22n = behaviour("ufncl_th22n_1")
+    assert state_condition(th22n, "A+B") == "A&B"
+    assert state_condition(th22n, "B") == "!A&B"
+    with pytest.raises(ValueError, match="RST, which is not a data input"):
+        state_condition(th22n, "A+RST")

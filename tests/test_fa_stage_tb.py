@@ -80,7 +80,7 @@ PLANTED = [
     ("completion_without_propagate", "outputs_complete asserts with an output held NULL"),
     ("input_gate_tied", "ko does not ask for DATA within the wait"),
     ("sum_register_without_ki", "an S or Co rail falls while ki asks for DATA"),
-    ("carry_register_without_ki", "an S or Co rail rises while ki asks for NULL"),
+    ("carry_register_without_ki", "an S or Co rail falls while ki asks for DATA"),
     ("input_register_gated_by_ko", "the input register leaves DATA with an output register bit held NULL"),
     ("output_completion_without_carry", "the input register leaves DATA with an output register bit held NULL"),
     ("input_completion_without_carry", "ko asks for NULL before every input register bit is DATA"),

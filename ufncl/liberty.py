@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from ufncl.behaviour import And, Behaviour, Constant, Expression, Input, Not, Or
-from ufncl.characterise.arcs import RESET, THRESHOLD
+from ufncl.characterise.arcs import FALL, RESET, RISE, THRESHOLD
 from ufncl.characterise.measure import CellResults, PinTables
 from ufncl.characterise.setup import Corner, Settings
 
@@ -163,10 +163,34 @@ def _operand(expression: Expression) -> str:
 
 
 def condition(behaviour: Behaviour, tables: PinTables) -> str | None:
-    """The `when` of a pin's groups: a data pin's arcs hold the reset pin deasserted."""
+    """The `when` of a data pin's groups: its arcs hold the reset pin deasserted."""
     if tables.kind == THRESHOLD and behaviour.reset_pin is not None:
         return f"!{behaviour.reset_pin}"
     return None
+
+
+def state_condition(behaviour: Behaviour, side: str) -> str:
+    """The `when` of one held state of the data inputs, from its side name."""
+    asserted = set() if side == "none" else set(side.split("+"))
+    unknown = asserted - set(behaviour.data_inputs)
+    if unknown:
+        raise ValueError(f"{behaviour.cell}: side state {side} names {sorted(unknown)[0]}, which is not a data input")
+    return "&".join(name if name in asserted else f"!{name}" for name in behaviour.data_inputs)
+
+
+def _groups(behaviour: Behaviour, tables: PinTables) -> list[tuple[str | None, dict[str, list]]]:
+    """Each timing group of a pin: its `when` and its tables by output edge.
+
+    The reset pin gets one group per held state, because OpenSTA reads the
+    release (the reset pin falling to Y rising) from no `clear` group.
+    """
+    if tables.kind != RESET:
+        return [(condition(behaviour, tables), {RISE: tables.rise, FALL: tables.fall})]
+    if not tables.states:
+        raise ValueError(f"{behaviour.cell}: no held state for the arcs of {tables.pin}")
+    groups = [(state_condition(behaviour, side), by_edge) for side, by_edge in tables.states.items()]
+    # In counting order of the data inputs, first input most significant
+    return sorted(groups, key=lambda group: [not term.startswith("!") for term in group[0].split("&")])
 
 
 def _when(when: str | None, depth: int, sdf: bool) -> list[str]:
@@ -180,26 +204,33 @@ def _when(when: str | None, depth: int, sdf: bool) -> list[str]:
 
 def _timing(behaviour: Behaviour, tables: PinTables, settings: Settings, depth: int) -> list[str]:
     ns = lambda rows, name: [[getattr(point, name) * 1e9 for point in row] for row in rows]
-    body = [
-        _attribute("related_pin", tables.pin, depth + 1, True),
-        _attribute("timing_sense", tables.sense, depth + 1),
-        _attribute("timing_type", "clear" if tables.kind == RESET else "combinational", depth + 1),
-    ]
-    body += _when(condition(behaviour, tables), depth + 1, sdf=True)
-    body += _table("cell_rise", "delay_template", settings, ns(tables.rise, "delay"), depth + 1)
-    body += _table("rise_transition", "delay_template", settings, ns(tables.rise, "slew"), depth + 1)
-    body += _table("cell_fall", "delay_template", settings, ns(tables.fall, "delay"), depth + 1)
-    body += _table("fall_transition", "delay_template", settings, ns(tables.fall, "slew"), depth + 1)
-    return _group("timing", "", body, depth)
+    lines = []
+    for when, by_edge in _groups(behaviour, tables):
+        body = [
+            _attribute("related_pin", tables.pin, depth + 1, True),
+            _attribute("timing_sense", tables.sense, depth + 1),
+            _attribute("timing_type", "combinational", depth + 1),
+        ]
+        body += _when(when, depth + 1, sdf=True)
+        for edge in (RISE, FALL):
+            if edge in by_edge:
+                body += _table(f"cell_{edge}", "delay_template", settings, ns(by_edge[edge], "delay"), depth + 1)
+                body += _table(f"{edge}_transition", "delay_template", settings, ns(by_edge[edge], "slew"), depth + 1)
+        lines += _group("timing", "", body, depth)
+    return lines
 
 
 def _internal_power(behaviour: Behaviour, tables: PinTables, settings: Settings, depth: int) -> list[str]:
     pj = lambda rows: [[point.energy * 1e12 for point in row] for row in rows]
-    body = [_attribute("related_pin", tables.pin, depth + 1, True)]
-    body += _when(condition(behaviour, tables), depth + 1, sdf=False)
-    body += _table("rise_power", "energy_template", settings, pj(tables.rise), depth + 1)
-    body += _table("fall_power", "energy_template", settings, pj(tables.fall), depth + 1)
-    return _group("internal_power", "", body, depth)
+    lines = []
+    for when, by_edge in _groups(behaviour, tables):
+        body = [_attribute("related_pin", tables.pin, depth + 1, True)]
+        body += _when(when, depth + 1, sdf=False)
+        for edge in (RISE, FALL):
+            if edge in by_edge:
+                body += _table(f"{edge}_power", "energy_template", settings, pj(by_edge[edge]), depth + 1)
+        lines += _group("internal_power", "", body, depth)
+    return lines
 
 
 def cell_text(behaviour: Behaviour, area: float, results: CellResults | None, settings: Settings) -> list[str]:

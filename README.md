@@ -88,7 +88,7 @@ A set arc runs from every data input with every side state that lets exactly tha
 
 Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range over the cell's input pins, and the capacitance is the mean of rise and fall. They come from `build/char/<corner>/results.json` of the `make characterise` stage of `.ci/run` on a clean clone of the change that added the characteriser, run on two cores (`taskset -c 0,1`). Each deck then held 1,035 transient runs, 62 of them for leakage states. In the two clean-clone runs of that change, the two corners ran in parallel in 87 and 91 s (typical) and 84 and 89 s (slow), within a stage of 94 and 98 s, and the figures were the same in both. The liberty, arcs and logic checks of signoff passed for every logic cell at both corners in the same run.
 
-The reset pin has one timing group in the form that the kit gives RESET_B of `sky130_fd_sc_hd__dlrtp_1`, with `timing_type : clear` and `timing_sense : negative_unate`, because our RST is active high. Its `cell_fall` and `fall_transition` hold the slowest held state and its `cell_rise` and `rise_transition` the slowest release. Note that OpenSTA builds only the arc of RST rising to Y falling from a `clear` group, so the timing of a block does not see the release (review row E6).
+The reset pin has one timing group for each held state of the data inputs in which Y is 1, under a `when` that names that state (`A&B`, `!A&B` and `A&!B` for TH22n), with `timing_type : combinational` and `timing_sense : negative_unate`, because our RST is active high. Each holds RST rising to Y falling, and the group of a state that sets Y (`A&B`) also holds the release, RST falling to Y rising. The kit writes RESET_B of `sky130_fd_sc_hd__dlrtp_1` as one `clear` group with both edges, but OpenSTA builds only the arc of RST rising from such a group, so the timing of a block would not see the release (review row E6).
 
 | cell | corner | arc | Y rise (ns) | Y fall (ns) | pin capacitance (fF) |
 |---|---|---|---|---|---|
@@ -110,7 +110,7 @@ These figures, at the same grid point, come from `build/char/<corner>/results.js
 | `verilog/<cell>.v` | the model, with a sequential UDP for a threshold gate and a specify block for a logic cell |
 | `verilog/<cell>.blackbox.v` | the module with its ports and directions and no body, marked `(* blackbox *)` |
 
-`python3 -m ufncl.verilog` writes both from `cells/<cell>.behaviour.toml`. The UDP holds Y wherever an unknown input cannot change it, and gives x where it could. Where the inputs decide Y whatever its state, an unknown Y takes that value too, so a reset pin clears a model that starts unknown. Each timing group of Y in the typical Liberty gives one specify path, with the `cell_rise` and `cell_fall` values at input slew 0.072 ns and load 0.010 pF. A group with a `when` gives a conditional path whose condition is the `when` written in Verilog, for example `if (~RST) (A +=> Y)`. A group with only one of the two tables gives a path with that one delay, which Verilog applies to both edges, as the kit's models do for their one-edge reset paths. A group may be `combinational` or, on the reset pin only, `clear`.
+`python3 -m ufncl.verilog` writes both from `cells/<cell>.behaviour.toml`. The UDP holds Y wherever an unknown input cannot change it, and gives x where it could. Where the inputs decide Y whatever its state, an unknown Y takes that value too, so a reset pin clears a model that starts unknown. Each timing group of Y in the typical Liberty gives one specify path, with the `cell_rise` and `cell_fall` values at input slew 0.072 ns and load 0.010 pF. A group with a `when` gives a conditional path whose condition is the `when` written in Verilog, for example `if (~RST) (A +=> Y)`. A group with only one of the two tables gives a path with that one delay, which Verilog applies to both edges, as the kit's models do for their one-edge reset paths. A group may be `combinational` or, on the reset pin only, `clear` as the kit writes it.
 
 `make verilog` stops when that Liberty is missing, lacks a logic cell or lacks that grid point. It also stops when a `when` cannot be parsed or names anything but the other inputs, when two groups of one input share a `when` or can hold together, and when an input can move Y in a state where no group of that input holds or the group that holds lacks the table of that edge. Icarus would otherwise give such an edge no delay, or the shortest of the enabled paths. `ufncl/libread.py` reads the Liberty.
 
