@@ -321,8 +321,6 @@ def test_macro_that_differs_between_lefs(tmp_path):
 # The flow's own output
 
 REAL = ROOT / "tests" / "fixtures" / "block" / "fa_stage_6_final.v"
-# The real fixture was routed from the first version of the hand netlist
-FIRST = CASES / "fa_stage_first.v"
 
 
 def real_with(tmp_path, old, new):
@@ -330,32 +328,32 @@ def real_with(tmp_path, old, new):
 
 
 def test_real_routed_netlist_equals_the_hand_netlist():
-    result = compare(read_netlist(FIRST), read_netlist(REAL), read_lefs(LEFS))
-    assert (result.differences, result.instances, result.ports) == ([], 9, 13)
+    result = compare(read_netlist(HAND), read_netlist(REAL), read_lefs(LEFS))
+    assert (result.differences, result.instances, result.ports) == ([], 28, 16)
 
 
 def test_real_routed_netlist_without_an_instance(tmp_path):
-    real = real_with(tmp_path, " ufncl_th22_1 complete (.A(sum_carry_complete),\n    .B(propagate_sum_complete),\n"
-                     "    .Y(ko));\n", "")
-    assert differences(FIRST, real) == [Difference("instance", "complete", "ufncl_th22_1", None)]
+    real = real_with(tmp_path, " ufncl_th22_1 complete_outputs (.A(sum_carry_complete),\n    .B(propagate_sum_complete),\n"
+                     "    .Y(outputs_complete));\n", "")
+    assert differences(HAND, real) == [Difference("instance", "complete_outputs", "ufncl_th22_1", None)]
 
 
 def test_real_routed_netlist_with_a_buffer(tmp_path):
-    text = changed(REAL.read_text(), " ufncl_th22_1 complete (.A(sum_carry_complete),",
-                   " ufncl_buf_1 rebuffer1 (.A(sum_carry_complete),\n    .Y(net2));\n ufncl_th22_1 complete (.A(net2),")
-    assert differences(FIRST, write(tmp_path, "real.v", text)) == [
+    text = changed(REAL.read_text(), " ufncl_th22_1 complete_outputs (.A(sum_carry_complete),",
+                   " ufncl_buf_1 rebuffer1 (.A(sum_carry_complete),\n    .Y(net2));\n ufncl_th22_1 complete_outputs (.A(net2),")
+    assert differences(HAND, write(tmp_path, "real.v", text)) == [
         Difference("instance", "rebuffer1", None, "ufncl_buf_1"),
-        Difference("pin", "complete.A", "net sum_carry_complete", "net net2"),
+        Difference("pin", "complete_outputs.A", "net sum_carry_complete", "net net2"),
     ]
 
 
 def test_real_routed_netlist_with_swapped_pins(tmp_path):
-    real = real_with(tmp_path, "(.A(Co1),\n    .B(X0),", "(.A(X0),\n    .B(Co1),")
-    assert differences(FIRST, real) == [Difference("pin", "sum0.A", "net Co1", "net X0"),
-                                       Difference("pin", "sum0.B", "net X0", "net Co1")]
+    real = real_with(tmp_path, "(.A(adder_Co1),\n    .B(input_X0),", "(.A(input_X0),\n    .B(adder_Co1),")
+    assert differences(HAND, real) == [Difference("pin", "sum0.A", "net adder_Co1", "net input_X0"),
+                                       Difference("pin", "sum0.B", "net input_X0", "net adder_Co1")]
 
 
 def test_real_routed_netlist_garbled(tmp_path):
     real = real_with(tmp_path, "    .Y(P1));\n", "    .Y(P1)\n")
     with pytest.raises(NetlistError):
-        compare(read_netlist(FIRST), read_netlist(real), read_lefs(LEFS))
+        compare(read_netlist(HAND), read_netlist(real), read_lefs(LEFS))
