@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp, rows E1 to E6 from the work on the characteriser, rows F1 to F10 from a trial of the build as a new user would make it, with bad input and broken tools, and rows G1 to G6 from the work on the platform and the routed block.
+This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp, rows E1 to E6 from the work on the characteriser, rows F1 to F10 from a trial of the build as a new user would make it, with bad input and broken tools, rows G1 to G6 from the work on the platform and the routed block, and rows H1 to H5 from the work on the register cells and the registered stage.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,28 @@ This table lists every finding of the design review and every case found after i
      - Low
      - Both live in the package ``ufncl/block/``, which the layout step does not read, as ``ufncl/characterise/`` is not read.
      - ``tests/test_makefile.py``: ``test_block_code_does_not_redraw_the_cells``.
+   * - H1\. A register model never leaves x
+     - The Verilog model of ``ufncl_th22n_1`` starts with Y unknown. Its table gave rows only for a known state, so with B still unknown RST did not clear it. The two registers gate each other, so the stage stayed at x after reset in Icarus.
+     - High
+     - Where the inputs decide the next value from both states, the table row takes state ``?``, which covers an unknown state too, so a reset pin clears a model that starts unknown.
+     - ``tests/test_verilog.py`` (``test_reset_pin_clears_an_unknown_output``, ``test_reset_pin_rows_clear_any_state``, ``test_th23_row_decided_from_both_states_takes_any_state``). The stage's bench leaves reset in ``make test``.
+   * - H2\. A next stage that always answers hides wiring faults
+     - With ``ki`` answering after a fixed 1 ns, six planted faults passed all eight vectors, among them completion trees that leave out Y, Ci or Co and register gates wired to the wrong signal, because every bit happened to arrive before the one that was left out.
+     - High
+     - The bench also holds each input-register bit and each of S, Co and P by force through a whole wait, under DATA and under NULL, and stalls the next stage through a whole wait after DATA and after NULL.
+     - ``tests/test_fa_stage_tb.py``: each patch of ``tests/cases/fa_stage/`` must fail the bench with its named message, and ``test_every_planted_bug_is_run``.
+   * - H3\. Icarus gives an uncovered edge no delay
+     - With no specify path enabled for an edge, Icarus 13 applies zero delay without a warning, and with two enabled paths it takes the shorter, also without a warning. A one-delay path gives both edges the same value.
+     - Medium
+     - ``make verilog`` stops when an input can move Y in a state where no group of that input holds, when the group that holds lacks the table of that edge, and when two groups of one input can hold together.
+     - ``tests/test_verilog.py`` (``test_edge_without_group_fails``, ``test_overlapping_whens_fail``, ``test_one_table_group_where_other_edge_can_happen_fails``, ``test_conditional_paths_in_icarus``).
+   * - H4\. The stage needs a reset longer than the adder's NULL
+     - ``rst_n`` must stay low until NULL has passed the adder. On the zero-delay models the bench passed with a reset of 1.90 ns and failed at 1.89 ns.
+     - Low
+     - None in the stage, since a reset is held far longer than a gate delay. The bench holds ``rst_n`` low for 5 ns, and ``block/README.md`` says so.
+     - ``tests/test_fa_stage_tb.py`` (``test_reset_shorter_than_the_adder_fails``).
+   * - H5\. Pin access takes most of the routed block's flow
+     - With the register cells in the block, the flow took 220.7 s from netlist to merged GDS against 54.3 s for the first version. Pin access took 85 s in global routing and 103 s in detailed routing, for 15 unique instance patterns and 110 pins.
+     - Low
+     - None yet. The block still routes with no violation and the stage takes well under the CI budget. Which cell's pins cost the time was not found.
+     - The ``make block`` stage time printed by ``make test``.

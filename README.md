@@ -43,6 +43,9 @@ The project needs the `signoff` command of this machine's image. Its last line i
 | `ufncl_th23_1` | Y asserts when two of A, B and C are asserted and deasserts when all three are deasserted | 25 sites (12.0 um) | 8, at column 8 | 1, 2, 3, 5, 6, 7, 9 | 22 |
 | `ufncl_th34w2_1` | Y asserts when 2A + B + C + D reaches 3 (A weighs 2) and deasserts when all four are deasserted | 31 sites (14.88 um) | 8, at column 14 | 1, 3, 4, 6, 7, 9 | 26 |
 | `ufncl_th24comp_1` | Y asserts on AC + BC + AD + BD and deasserts when all four are deasserted | 25 sites (12.0 um) | 7, at column 7 | 1, 2, 3, 5, 6, 7, 8, 9 | 20 |
+| `ufncl_th22n_1` | TH22 whose RST, when asserted, forces Y to NULL (0) whatever A and B are | 21 sites (10.08 um) | 7, at column 14 | 1, 3, 4, 6, 7, 9 | 16 |
+| `ufncl_nor2_1` | Y = !(A + B), the acknowledge of a dual-rail bit | 7 sites (3.36 um) | 2, at column 2 | 9 | 4 |
+| `ufncl_inv_1` | Y = !A | 5 sites (2.4 um) | 0 | none | 2 |
 | `ufncl_tap_1` | n-well and substrate taps for the tapless row cells (LEF class CORE WELLTAP) | 3 sites (1.44 um) | | | 0 |
 | `ufncl_fill_1` | rails, n-well, implants and the thick-oxide marker with no device, for every gap of a routed row (LEF class CORE SPACER) | 1 site (0.48 um) | | | 0 |
 
@@ -53,6 +56,8 @@ The placement hints of a cell source give the left-to-right device order of each
 TH34w2 and TH24comp each need one diffusion break. TH34w2's set network is A under B, C or D in parallel, beside D, C and B in series; its hold0 network is the dual of that, and its reset network takes C, B, A and D from ZN down. TH24comp's set network is A or B over C or D. Their row orders were chosen from the orders whose N and P rows line up gate for gate, as the ones with the fewest nets open at any column that then routed. Two TH24comp gates give the half adder's sum rails, as `tests/cases/behaviour/half_adder_sum_tb.v` shows on the Verilog models.
 
 TH23 takes its set network as three series pairs (AB, AC and BC) and its hold0 network as their dual, so neither network has an internal node shared by three devices. Both rows then share diffusion from end to end with their gates in the same order.
+
+TH22n is TH22 with three more devices and the RST inverter. RSTB, the inverse of RST, gates a PMOS from VPWR to ZN and an NMOS footer between VGND and the common source node of the set and hold1 networks. While RST is asserted the footer is off, so no path pulls ZN low, and the PMOS holds ZN high, so Y is 0 in every state of A, B and Y and no network fights another. Each of its rows needs one diffusion break, because four nets of a row end an odd number of devices.
 
 Each device is drawn at its row's W (0.84 um N, 1.26 um P) and at L = 0.5 um. The assembler refuses any other W or L with an error that names the device, since the gate pitch and the rows are drawn for those sizes only. An output pin carries ANTENNADIFFAREA (the S/D diffusion on its net) beside each input's ANTENNAGATEAREA. Every hand-written CDL carries a `*.PININFO` line and a named `.ENDS`, as the kit's CDL does, and `make cells` stops on one that does not.
 
@@ -73,7 +78,7 @@ Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gat
 | pin capacitance | charge over swing of the pin's source, rising and falling alone with the other inputs low |
 | leakage | each input vector with each value of Y that it can hold, read after 1 ms. Y at 0 is reached from all inputs low, Y at 1 from every data input high with the reset pin low, and a combinational cell starts in the vector |
 
-A set arc runs from every data input with every side state that lets exactly that input complete the threshold. A combinational arc runs from every input with every side state in which that input moves Y, and its timing sense comes from the function, so NOR2's A is measured with B low and is negative unate. An input that moves Y up in one side state and down in another is refused as not unate, and so is a combinational cell with more than one output. At each grid point the timing group of a pin holds the side state with the longest delay, so no `when` is written, except that the data pins of a gate with a reset pin carry `when` and `sdf_cond` `!RST` in their timing and internal power groups. `results.json` also keeps the tables of each side state under `states`. A slow edge into an inverting cell can move Y past 50 % before the input gets there, so a delay may be negative (Y falling in INV and NOR2 at the two slowest slews and the smallest loads), and only the slews must be positive. The grid is six input slews (0.026 to 2.5 ns) by five loads (0.001 to 0.05 pF) at both corners. Each state-holding output is modelled by a `statetable` with the internal node `IQ`, whose inputs include the reset pin, a combinational output by its `function`, and the tap and the fill appear with their area and supply pins only. The tables come from states that have settled for 1 us, because the floating nodes of the networks keep charging for hundreds of ns and a 1 ns hold made TH34w2's reset 12 % faster at the slow corner (review row E1).
+A set arc runs from every data input with every side state that lets exactly that input complete the threshold. A combinational arc runs from every input with every side state in which that input moves Y, and its timing sense comes from the function, so NOR2's A is measured with B low and is negative unate. An input that moves Y up in one side state and down in another is refused as not unate, and so is a combinational cell with more than one output. At each grid point the timing group of a data pin holds the side state with the longest delay, so no `when` is written, except that the data pins of a gate with a reset pin carry `when` and `sdf_cond` `!RST` in their timing and internal power groups. The reset pin's groups are written one per held state, as described below. `results.json` also keeps the tables of each side state under `states`. A slow edge into an inverting cell can move Y past 50 % before the input gets there, so a delay may be negative (Y falling in INV and NOR2 at the two slowest slews and the smallest loads), and only the slews must be positive. The grid is six input slews (0.026 to 2.5 ns) by five loads (0.001 to 0.05 pF) at both corners. Each state-holding output is modelled by a `statetable` with the internal node `IQ`, whose inputs include the reset pin, a combinational output by its `function`, and the tap and the fill appear with their area and supply pins only. The tables come from states that have settled for 1 us, because the floating nodes of the networks keep charging for hundreds of ns and a 1 ns hold made TH34w2's reset 12 % faster at the slow corner (review row E1).
 
 | cell | corner | set delay (ns) | reset delay (ns) | set energy (pJ) | reset energy (pJ) | pin capacitance (fF) |
 |---|---|---|---|---|---|---|
@@ -187,7 +192,7 @@ A `set` that is not a weighted count (TH24comp's) stands without `threshold` and
 4. Copy the cell's group from `build/lib/ufncl_thick__tt_025C_3v30.lib` into `tests/cases/liberty/ufncl_thick__fixture.lib`, because the tests of the Verilog writer run on every behaviour file against that fixture.
 5. Run `make test`. Every check of signoff must pass for the new cell.
 6. Remove the cell's `unbuilt:cell:<cell>` row from `signoff/pending`. Rows may only be dropped or narrowed there, and a new row must start its reason with `tool:`. Signoff does not tell you that a row has nothing under it, so this step is yours to remember.
-7. The routed block must use every row cell, so once `block/fa_stage.v` exists the new cell must appear in it. The block is not built yet (`unbuilt:block:fa_stage` in `signoff/pending`).
+7. The routed block must use every row cell, so the new cell must appear in `block/fa_stage.v`, with its rows in `block/README.md`, and signoff's `routed` check fails until it does.
 8. Give the cell a row in the table of cells and in the characterisation table above, from its report and `build/char/<corner>/results.json`, and bring the count of transient runs up to date.
 9. Commit the three sources, the views, the fixture, `signoff/ufncl.toml`, `signoff/pending` and this README together.
 
