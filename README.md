@@ -106,7 +106,7 @@ The reset pin has one timing group for each held state of the data inputs in whi
 | `ufncl_inv_1` | `tt_025C_3v30` | A | 0.145 | 0.101 | A 4.2 |
 | `ufncl_inv_1` | `ss_100C_3v00` | A | 0.190 | 0.133 | A 4.1 |
 
-These figures, at the same grid point, come from `build/char/<corner>/results.json` of one `taskset -c 0,1 make characterise` in the development worktree of this change. Each deck now holds 1,297 transient runs, 78 of them for leakage states, and the two corners ran in parallel in 136 s each. The Liberty of the four older cells came out byte for byte as committed. The liberty, arcs and logic checks of signoff passed every item for every logic cell at both corners on that Liberty, through a copy of `signoff/ufncl.toml` that read `build/lib` and models written from it.
+These figures, at the same grid point, come from `build/char/<corner>/results.json` of the `make characterise` stage of the `.ci/run` of commit 17d4f8c on a clean clone, run on two cores (`taskset -c 0,1`), and a run in the development checkout gave the same files. Each deck now holds 1,297 transient runs, 78 of them for leakage states, and in that run the two corners took 132 s (typical) and 134 s (slow) in parallel, within a stage of 138 s. The Liberty of the four older cells came out byte for byte as committed before, and the liberty, arcs and logic checks of signoff passed every item for every logic cell at both corners in the same run.
 
 ## Verilog views
 
@@ -131,7 +131,7 @@ As in the kit's models, VGND, VNB, VPB and VPWR are ports only when `USE_POWER_P
 
 ## The block
 
-`block/fa_stage.v` is the hand-written netlist of the block, and `block/README.md` gives its ports, instances and bench. It is one NCL pipeline stage of 28 gates. X, Y and Ci pass through an input register of `ufncl_th22n_1`, the dual-rail full adder and an output register of `ufncl_th22n_1` that `ki` gates. Each register has a `ufncl_nor2_1` per bit and a `ufncl_th22_1` tree for its completion. The output register's completion gates the input register, and the input register's completion is `ko`. `rst_n` resets both registers to NULL through a `ufncl_inv_1`. The half-adder sum of the registered operands and the completion of S, Co and P stand beside the stage, with their own output `outputs_complete`. `make block` places and routes it through OpenROAD-flow-scripts (`$FLOW_HOME`) on our own platform in `platform/ufncl/`, with the design's settings in `block/config.mk`. The figures further below are those of the first version, which held the adder, the half-adder sum and the completion of the outputs, nine gates in all.
+`block/fa_stage.v` is the hand-written netlist of the block, and `block/README.md` gives its ports, instances and bench. It is one NCL pipeline stage of 28 gates. X, Y and Ci pass through an input register of `ufncl_th22n_1`, the dual-rail full adder and an output register of `ufncl_th22n_1` that `ki` gates. Each register has a `ufncl_nor2_1` per bit and a `ufncl_th22_1` tree for its completion. The output register's completion gates the input register, and the input register's completion is `ko`. `rst_n` resets both registers to NULL through a `ufncl_inv_1`. The half-adder sum of the registered operands and the completion of S, Co and P stand beside the stage, with their own output `outputs_complete`. `make block` places and routes it through OpenROAD-flow-scripts (`$FLOW_HOME`) on our own platform in `platform/ufncl/`, with the design's settings in `block/config.mk`.
 
 | platform file | what it does |
 |---|---|
@@ -152,15 +152,15 @@ After the flow `make block` checks that detailed routing left no violation and c
 
 | figure | value |
 |---|---|
-| gates from the netlist | 9 |
-| taps and fills placed by the flow | 10 and 319 |
-| core | 34.56 by 32.56 um (8 rows), 1125.27 um² |
-| utilisation | 44.6 % |
+| gates from the netlist | 28 |
+| taps and fills placed by the flow | 21 and 615 |
+| core | 48.0 by 48.84 um (12 rows), 2344.32 um² |
+| utilisation | 48.75 % |
 | detailed-routing violations | 0 |
-| routed wire length | 380 um |
-| flow time, netlist to merged GDS, one thread | 54.3 s |
+| routed wire length | 874 um |
+| flow time, netlist to merged GDS, one thread | 216.7 s |
 
-The figures come from `build/block/figures.json` and signoff's `report.json` of the `.ci/run` of commit bd3c61d on a clean clone, run on two cores (`taskset -c 0,1`). In that run the `routed` check of signoff passed with 338 instances, and the `make block` stage took 55 s. The core area and utilisation agree with a hand calculation from the cells' areas (502.08 um² of gates and taps in 34.56 by 32.56 um), and a sum of the routed segments in that run's `6_final.def`, made once by a short script, gave 380.3 um of wire (201.8 on met2, 140.9 on met3 and 37.6 on met1).
+The figures come from `build/block/figures.json` and signoff's `report.json` of the `.ci/run` of commit 17d4f8c on a clean clone, run on two cores (`taskset -c 0,1`). In that run the `routed` check of signoff passed with 664 instances and 406 devices matched in LVS, and the `make block` stage took 218 s. The core area and utilisation agree with a hand calculation from the cells' areas (1142.86 um² of gates and taps in 48.0 by 48.84 um), and a sum of the routed segments in that run's `6_final.def`, made once by a short script, gave 874.5 um of wire (515.9 on met2, 224.4 on met1 and 134.2 on met3). Pin access takes most of the flow's time (review row H5). The first version of nine gates took 54.3 s in the same flow.
 
 ## Adding a cell
 
