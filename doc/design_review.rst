@@ -298,7 +298,7 @@ This table lists every finding of the design review and every case found after i
      - ``make verilog`` stops when an input can move Y in a state where no group of that input holds, when the group that holds lacks the table of that edge, and when two groups of one input can hold together.
      - ``tests/test_verilog.py`` (``test_edge_without_group_fails``, ``test_overlapping_whens_fail``, ``test_one_table_group_where_other_edge_can_happen_fails``, ``test_conditional_paths_in_icarus``).
    * - H4\. The stage needs a reset longer than the adder's NULL
-     - ``rst_n`` must stay low until NULL has passed the adder. On the zero-delay models the bench passed with a reset of 1.90 ns and failed at 1.89 ns.
+     - ``rst_n`` must stay low until NULL has passed the adder and the gates beside the registers, which have no reset. With the committed models and their typical specify delays the bench passed with a reset of 2.05 ns and failed at 2.04 ns, where ``outputs_complete`` was still unknown.
      - Low
      - None in the stage, since a reset is held far longer than a gate delay. The bench holds ``rst_n`` low for 5 ns, and ``block/README.md`` says so.
      - ``tests/test_fa_stage_tb.py`` (``test_reset_shorter_than_the_adder_fails``).

@@ -145,7 +145,7 @@ def test_wait_just_short_of_the_handshake_fails(tmp_path):
 
 
 def test_reset_shorter_than_the_adder_fails(tmp_path):
-    # The adder needs about 1.9 ns to return to NULL, so 1 ns of reset lets the output register take its unknowns
+    # The stage needs about 2 ns to return to NULL, so 1 ns of reset leaves it unknown
     status, lines = simulate(tmp_path, NETLIST, "-Pfa_stage_tb.RESET_STEPS=100")
     assert status != 0
     assert PASS not in lines
