@@ -85,6 +85,26 @@ class Or:
 
 Expression = Constant | Input | Not | And | Or
 
+def expression_text(expression: Expression, negate: str = "!", conjunction: str = "&",
+                    disjunction: str = "|", constants: tuple[str, str] = ("0", "1")) -> str:
+    """Text of a parsed expression in one tool's operators, with an And or Or operand in parentheses."""
+    def operand(inner: Expression) -> str:
+        text = expression_text(inner, negate, conjunction, disjunction, constants)
+        return f"({text})" if isinstance(inner, (And, Or)) else text
+
+    if isinstance(expression, Constant):
+        return constants[expression.value]
+    if isinstance(expression, Input):
+        return expression.name
+    if isinstance(expression, Not):
+        return f"{negate}{operand(expression.operand)}"
+    if isinstance(expression, And):
+        return conjunction.join(operand(inner) for inner in expression.operands)
+    if isinstance(expression, Or):
+        return disjunction.join(operand(inner) for inner in expression.operands)
+    raise TypeError(f"not an expression: {expression!r}")
+
+
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([&|!()]))")
 
 

@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from ufncl.behaviour import And, Behaviour, Constant, Expression, Input, Not, Or
+from ufncl.behaviour import Behaviour, Expression, expression_text
 from ufncl.characterise.arcs import FALL, RESET, RISE, THRESHOLD
 from ufncl.characterise.measure import CellResults, PinTables
 from ufncl.characterise.setup import Corner, Settings
@@ -144,22 +144,7 @@ def _supplies(depth: int) -> list[str]:
 
 def function_text(expression: Expression) -> str:
     """Liberty text of a behaviour expression."""
-    if isinstance(expression, Constant):
-        return str(expression.value)
-    if isinstance(expression, Input):
-        return expression.name
-    if isinstance(expression, Not):
-        return f"!{_operand(expression.operand)}"
-    if isinstance(expression, And):
-        return "&".join(_operand(operand) for operand in expression.operands)
-    if isinstance(expression, Or):
-        return "|".join(_operand(operand) for operand in expression.operands)
-    raise TypeError(f"not an expression: {expression!r}")
-
-
-def _operand(expression: Expression) -> str:
-    text = function_text(expression)
-    return f"({text})" if isinstance(expression, (And, Or)) else text
+    return expression_text(expression)
 
 
 def condition(behaviour: Behaviour, tables: PinTables) -> str | None:

@@ -9,17 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ufncl import libread
-from ufncl.behaviour import (
-    SUPPLY_PORTS,
-    And,
-    Behaviour,
-    Constant,
-    Expression,
-    Input,
-    Not,
-    Or,
-    load,
-)
+from ufncl.behaviour import SUPPLY_PORTS, Behaviour, Expression, expression_text, load
 
 INDENT = "    "
 ROOT = Path(__file__).resolve().parent.parent
@@ -226,24 +216,7 @@ def _module(behaviour: Behaviour, delays: Delays | None) -> list[str]:
 
 def _expression(expression: Expression) -> str:
     """Verilog text for a parsed expression."""
-    if isinstance(expression, Constant):
-        return f"1'b{expression.value}"
-    if isinstance(expression, Input):
-        return expression.name
-    if isinstance(expression, Not):
-        return f"~{_operand(expression.operand)}"
-    if isinstance(expression, And):
-        return " & ".join(_operand(operand) for operand in expression.operands)
-    if isinstance(expression, Or):
-        return " | ".join(_operand(operand) for operand in expression.operands)
-    raise TypeError(f"not an expression: {expression!r}")
-
-
-def _operand(expression: Expression) -> str:
-    text = _expression(expression)
-    if isinstance(expression, (And, Or)):
-        return f"({text})"
-    return text
+    return expression_text(expression, "~", " & ", " | ", ("1'b0", "1'b1"))
 
 
 # Delays
