@@ -303,7 +303,7 @@ This table lists every finding of the design review and every case found after i
      - None in the stage, since a reset is held far longer than a gate delay. The bench holds ``rst_n`` low for 5 ns, and ``block/README.md`` says so.
      - ``tests/test_fa_stage_tb.py`` (``test_reset_shorter_than_the_adder_fails``).
    * - H5\. Pin access takes most of the routed block's flow
-     - With the register cells in the block, the flow took 220.7 s from netlist to merged GDS against 54.3 s for the first version. Pin access took 85 s in global routing and 103 s in detailed routing, for 15 unique instance patterns and 110 pins.
+     - The flow of the registered stage took 216.7 s from netlist to merged GDS, of which pin access took about 85 s in global routing and 100 s in detailed routing. A study in a scratch folder timed ``pin_access`` on one instance of each master. TH34w2 took 25.3 s (R0) and 21.8 s (MX), TH24comp 11.9 and 11.0 s, TH23 9.0 and 8.7 s, TH22n 3.2 and 4.4 s, and NOR2 and INV under 0.2 s. Each pin is every li1 and met1 shape of its net, which gives 20 to 36 access points on a TH34w2 pin, and OpenROAD checks every pair of points on neighbouring pins. A rerun of the first version's nine gates in the same study spent 56 s in pin access in each routing step, so the 54.3 s of that version's run was not reproduced here.
      - Low
-     - None yet. The block still routes with no violation and the stage takes well under the CI budget. Which cell's pins cost the time was not found.
+     - None yet. The block routes with no violation and the stage keeps well within the CI budget. In the study, LEF copies with one met1 landing pad per pin, the other shapes written as obstruction, cut pin access to 2.5 s and still routed with no violation, with 18 % more wire. Writing a few landing places as the pin and the rest as obstruction is a change to the generator for every cell, left for its own issue.
      - The ``make block`` stage time printed by ``make test``.

@@ -160,7 +160,7 @@ After the flow `make block` checks that detailed routing left no violation and c
 | routed wire length | 874 um |
 | flow time, netlist to merged GDS, one thread | 216.7 s |
 
-The figures come from `build/block/figures.json` and signoff's `report.json` of the `.ci/run` of commit 17d4f8c on a clean clone, run on two cores (`taskset -c 0,1`). In that run the `routed` check of signoff passed with 664 instances and 406 devices matched in LVS, and the `make block` stage took 218 s. The core area and utilisation agree with a hand calculation from the cells' areas (1142.86 um² of gates and taps in 48.0 by 48.84 um), and a sum of the routed segments in that run's `6_final.def`, made once by a short script, gave 874.5 um of wire (515.9 on met2, 224.4 on met1 and 134.2 on met3). Pin access takes most of the flow's time (review row H5). The first version of nine gates took 54.3 s in the same flow.
+The figures come from `build/block/figures.json` and signoff's `report.json` of the `.ci/run` of commit 17d4f8c on a clean clone, run on two cores (`taskset -c 0,1`). In that run the `routed` check of signoff passed with 664 instances and 406 devices matched in LVS, and the `make block` stage took 218 s. The core area and utilisation agree with a hand calculation from the cells' areas (1142.86 um² of gates and taps in 48.0 by 48.84 um), and a sum of the routed segments in that run's `6_final.def`, made once by a short script, gave 874.5 um of wire (515.9 on met2, 224.4 on met1 and 134.2 on met3). Pin access takes most of the flow's time, and most of that goes to the large pins of TH34w2, TH24comp and TH23 (review row H5).
 
 ## Adding a cell
 
