@@ -298,12 +298,12 @@ This table lists every finding of the design review and every case found after i
      - ``make verilog`` stops when an input can move Y in a state where no group of that input holds, when the group that holds lacks the table of that edge, and when two groups of one input can hold together.
      - ``tests/test_verilog.py`` (``test_edge_without_group_fails``, ``test_overlapping_whens_fail``, ``test_one_table_group_where_other_edge_can_happen_fails``, ``test_conditional_paths_in_icarus``).
    * - H4\. The stage needs a reset longer than the adder's NULL
-     - ``rst_n`` must stay low until NULL has passed the adder and the gates beside the registers, which have no reset. With the committed models and their typical specify delays the bench passed with a reset of 2.05 ns and failed at 2.04 ns, where ``outputs_complete`` was still unknown.
+     - ``rst_n`` must stay low until NULL has passed the adder and the gates beside the registers, which have no reset. In runs made once in the development checkout, with the committed models and their typical specify delays, the bench passed with a reset of 2.05 ns and failed at 2.04 ns, where ``outputs_complete`` was still unknown.
      - Low
      - None in the stage, since a reset is held far longer than a gate delay. The bench holds ``rst_n`` low for 5 ns, and ``block/README.md`` says so.
      - ``tests/test_fa_stage_tb.py`` (``test_reset_shorter_than_the_adder_fails``).
    * - H5\. Pin access takes most of the routed block's flow
-     - The flow of the registered stage took 216.7 s from netlist to merged GDS, of which pin access took about 85 s in global routing and 100 s in detailed routing. A study in a scratch folder timed ``pin_access`` on one instance of each master. TH34w2 took 25.3 s (R0) and 21.8 s (MX), TH24comp 11.9 and 11.0 s, TH23 9.0 and 8.7 s, TH22n 3.2 and 4.4 s, and NOR2 and INV under 0.2 s. Each pin is every li1 and met1 shape of its net, which gives 20 to 36 access points on a TH34w2 pin, and OpenROAD checks every pair of points on neighbouring pins. A rerun of the first version's nine gates in the same study spent 56 s in pin access in each routing step, so the 54.3 s of that version's run was not reproduced here.
+     - In the ``.ci/run`` of commit 17d4f8c the flow of the registered stage took 216.7 s from netlist to merged GDS, of which pin access took about 85 s in global routing and 100 s in detailed routing. A study in a scratch folder timed ``pin_access`` on one instance of each master. TH34w2 took 25.3 s (R0) and 21.8 s (MX), TH24comp 11.9 and 11.0 s, TH23 9.0 and 8.7 s, TH22n 3.2 and 4.4 s, and NOR2 and INV under 0.2 s. Each pin is every li1 and met1 shape of its net, which gives 20 to 36 access points on a TH34w2 pin, and OpenROAD checks every pair of points on neighbouring pins. A rerun of the first version's nine gates in the same study spent 56 s in pin access in each routing step, so the 54.3 s of that version's run was not reproduced here.
      - Low
      - None yet. The block routes with no violation and the stage keeps well within the CI budget. In the study, LEF copies with one met1 landing pad per pin, the other shapes written as obstruction, cut pin access to 2.5 s and still routed with no violation, with 18 % more wire. Writing a few landing places as the pin and the rest as obstruction is a change to the generator for every cell, left for its own issue.
      - The ``make block`` stage time printed by ``make test``.

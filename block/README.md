@@ -8,7 +8,7 @@ The input register is gated by the output register's completion (`output_null`),
 
 A typical cycle runs as follows. With both registers NULL and `ki` = 1, X, Y and Ci arrive as DATA and the input register takes them. `ko` falls once all three bits are DATA, the adder settles, and the output register takes S and Co. `output_null` then falls, so the input register takes the NULL that the stage before sends after `ko` fell. `ko` rises again, and the adder returns to NULL. Once the next stage lowers `ki`, the output register returns to NULL, `output_null` rises and the input register is ready for the next DATA.
 
-`rst_n` must stay low until the NULL of the reset input register has passed the adder (the TH23 fall and then the TH34w2 fall). Otherwise the output register takes what the adder held before reset. With the committed models and their typical specify delays, the bench passed with `RESET_STEPS` = 205 (2.05 ns of reset) and failed with 204, where `outputs_complete` was still unknown when reset ended. The gates beside the registers have no reset and settle only once NULL has reached them. The bench holds reset for 500 steps (5 ns).
+`rst_n` must stay low until the NULL of the reset input register has passed the adder (the TH23 fall and then the TH34w2 fall). Otherwise the output register takes what the adder held before reset. In runs made once in the development checkout of the change that added the registers, with the committed models and their typical specify delays, the bench passed with `RESET_STEPS` = 205 (2.05 ns of reset) and failed with 204, where `outputs_complete` was still unknown when reset ended. The gates beside the registers have no reset and settle only once NULL has reached them. The bench holds reset for 500 steps (5 ns).
 
 P and `outputs_complete` are not part of the handshake. The input register lets go of its DATA once the output register holds S and Co, so `complete_propagate_sum` sees P and S together only because the one propagate gate switches before the adder, the output register and its completion have let the input register go.
 
