@@ -15,6 +15,7 @@ EXTRACTED = $(LOGIC_CELLS:%=build/extracted/%.spice)
 LIBERTY = $(CORNERS:%=build/lib/ufncl_thick__%.lib)
 TT_LIBERTY = build/lib/ufncl_thick__tt_025C_3v30.lib
 VERILOG = $(CELLS:%=build/verilog/%.v) $(CELLS:%=build/verilog/%.blackbox.v)
+HOLD_DECK = build/hold/hold.sp
 
 # What each step reads
 LAYOUT_INPUTS = $(SOURCES) $(wildcard cells/ufncl_*.cdl) rules/sky130_thick.toml \
@@ -22,17 +23,20 @@ LAYOUT_INPUTS = $(SOURCES) $(wildcard cells/ufncl_*.cdl) rules/sky130_thick.toml
 CHARACTERISER = $(wildcard cells/ufncl_*) rules/characterisation.toml signoff/ufncl.limits.toml \
   $(wildcard ufncl/characterise/*.py) ufncl/liberty.py ufncl/behaviour.py
 VERILOG_INPUTS = $(wildcard cells/ufncl_*.behaviour.toml) ufncl/verilog.py ufncl/libread.py ufncl/behaviour.py
+HOLD_INPUTS = $(wildcard cells/ufncl_*.toml cells/ufncl_*.cdl) rules/characterisation.toml ufncl/hold.py ufncl/cell.py ufncl/behaviour.py \
+  ufncl/characterise/arcs.py ufncl/characterise/setup.py
 BLOCK = build/block/6_final.odb
 BLOCK_INPUTS = block/fa_stage.v block/config.mk block/fa_stage.sdc $(wildcard platform/ufncl/*) lef/ufncl_site.lef rules/sky130_thick.toml \
   $(wildcard ufncl/block/*.py)
 
-.PHONY: all cells extract characterise corners verilog views block block-tb signoff pytest test clean
+.PHONY: all cells extract characterise corners verilog hold hold-check views block block-tb signoff pytest test clean
 .DELETE_ON_ERROR:
 
 # The corners run in parallel, so the Liberty is always made through the characterise target.
 all:
 	@$(MAKE) --no-print-directory characterise
 	@$(MAKE) --no-print-directory verilog
+	@$(MAKE) --no-print-directory hold
 
 # GDS, LEF, figures and .mag under build/. `make cells` always draws; the other steps draw only after a change.
 cells:
@@ -71,12 +75,23 @@ $(VERILOG) &: $(TT_LIBERTY) $(VERILOG_INPUTS)
 	rm -rf build/verilog
 	$(PYTHON) -m ufncl.verilog --liberty $(TT_LIBERTY) --out build/verilog cells/ufncl_*.behaviour.toml
 
+# Hold and quiescent bench of every threshold gate, from the behaviour files and cell sources
+hold: $(HOLD_DECK)
+
+$(HOLD_DECK): $(HOLD_INPUTS)
+	$(PYTHON) -m ufncl.hold deck --out $@
+
+# The bench's supply current of one state against the typical Liberty's leakage, once both are built
+hold-check: $(EXTRACTED) $(TT_LIBERTY) $(HOLD_INPUTS)
+	$(PYTHON) -m pytest -q tests/flow
+
 # Copy the built views over the committed ones
 views: all
-	mkdir -p lef verilog lib
+	mkdir -p lef verilog lib benches/hold
 	cp $(LEF) lef/
 	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
+	cp $(HOLD_DECK) benches/hold/
 
 # The routed block, through OpenROAD-flow-scripts on platform/ufncl
 block: $(BLOCK)
@@ -110,6 +125,7 @@ test:
 	@scripts/stage pytest $(MAKE) --no-print-directory pytest
 	@scripts/stage cells $(MAKE) --no-print-directory cells
 	@scripts/stage characterise $(MAKE) --no-print-directory characterise
+	@scripts/stage hold-check $(MAKE) --no-print-directory hold-check
 	@scripts/stage block $(MAKE) --no-print-directory block
 	@scripts/stage handshake $(MAKE) --no-print-directory block-tb
 	@scripts/stage handshake-routed $(MAKE) --no-print-directory block-tb NETLIST=$(BLOCK:.odb=.v)

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp, rows E1 to E6 from the work on the characteriser, rows F1 to F10 from a trial of the build as a new user would make it, with bad input and broken tools, rows G1 to G6 from the work on the platform and the routed block, and rows H1 to H5 from the work on the register cells and the registered stage.
+This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp, rows E1 to E6 from the work on the characteriser, rows F1 to F10 from a trial of the build as a new user would make it, with bad input and broken tools, rows G1 to G6 from the work on the platform and the routed block, rows H1 to H5 from the work on the register cells and the registered stage, and rows I1 to I5 from the work on the hold and quiescent bench.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +307,28 @@ This table lists every finding of the design review and every case found after i
      - Low
      - None yet. The block routes with no violation and the stage keeps well within the CI budget. In the study, LEF copies with one met1 landing pad per pin, the other shapes written as obstruction, cut pin access to 2.5 s and still routed with no violation, with 18 % more wire. Writing a few landing places as the pin and the rest as obstruction is a change to the generator for every cell, left for its own issue.
      - The ``make block`` stage time printed by ``make test``.
+   * - I1\. Hysteresis and quiescent current are unseen outside TH23
+     - Only TH23 had a hold bench, and signoff's logic check sees only what reaches Y once a state has settled. Two random draws of design bugs, each made in a cell source and its CDL alike so that LVS still matches, left twelve survivors in TH22, TH22n, TH23, TH24comp and TH34w2. Some lose a held state under a 100 nA pull of ZN, some leave ZN floating, and some draw 44 to 100 uA between the rails or 160 to 246 uA from an input while Y stays right.
+     - High
+     - The bench ``benches/hold/hold.sp``, written by ``python3 -m ufncl.hold deck`` from the behaviour files and cell sources with no code that names a cell, takes every threshold gate through every stable state at both CI corners. It reads the supply current, each input's current, ZN's distance from its rail and, where Y is held by hysteresis, Y after the pull. Rows ``hold_ratio``, ``hold_zn_margin``, ``hold_supply_current`` and ``hold_input_current`` of ``signoff/ufncl.toml`` bound the worst state of each. No one row catches all twelve at both corners. The hold ratio misses five of them at one corner or both, and at the typical corner only the input current catches the case that loads input B.
+     - The twelve ``[[fault]]`` entries of ``signoff/ufncl.toml``, patches in ``tests/fixtures/survivors/``, each with the row it must fail, judged by signoff's faults check in ``.ci/run``. ``tests/test_hold.py`` covers the deck, the settings and the summary (a figure just past each bound and just inside, the worst state in both orders, missing, garbled and cut printouts), and runs the deck on TH22's schematic with and without its hold0 network.
+   * - I2\. A diode-connected hold device keeps Y right under the pull
+     - In ``th34w2_hold0_diode_connected`` the gate of MP9 is on its own drain. With A B C D = 0110 and Y held at 0, Y does not flip under the 100 nA pull, so the hold ratio passes. Before the pull ZN lay at 0.96 of VDD at the typical corner, inside the 10 % bound, and at 0.876 at the slow one.
+     - Medium
+     - The ZN margin of a held state is the worse of its readings before the pull and at the end of it. Under the pull that ZN lay at 0.748 of VDD at both corners, where the clean cells' worst was 0.9989.
+     - The fault ``th34w2_hold0_diode_connected`` with ``fails = "spec:hold_zn_margin"``. ``tests/test_hold.py`` (``test_zn_margin_at_its_bound`` with ZN past the bound only under the pull, ``test_worst_zn_margin_under_the_pull_in_both_orders``).
+   * - I3\. ngspice's default gmin hides the quiescent current
+     - At the default gmin of 1e-12 S the typical Liberty gives TH22 38 to 72 pW in its six states. With the same netlist and timeline at 1e-15 S the bench read 4.5 to 24 pW, so gmin carried 57 to 88 % of the figure.
+     - Medium
+     - The bench reads its currents at the gmin of its ``[hold]`` table, 1e-15 S, and its deck states it. The Liberty's leakage is left to the characteriser's own settings.
+     - ``tests/flow/test_hold_leakage.py``, run by ``make hold-check`` after characterisation in ``make test``. It runs the bench's deck for TH22 at the characteriser's leakage options on the extracted netlist, and every state must lie within 5 % of the typical Liberty's ``leakage_power`` of the same ``when``. In the development checkout the six states agreed within 0.004 %.
+   * - I4\. A summary that reads nothing would pass
+     - The rows judge figures that the summary prints after the deck has run. A deck that stopped early, or a summary that skipped unreadable lines, would judge only the states that it read.
+     - Medium
+     - The summary recomputes every state from the behaviour files, fails when one is missing or read twice, when a value is not a finite number, when a decided state carries a pull or a held state lacks one, and when ``@hold-supply`` or ``@hold-end`` is missing, and then prints no figure, so every row fails.
+     - ``tests/test_hold.py`` (``test_garbled_printout_fails``, ``test_truncated_printout_names_the_first_missing_state``, ``test_misnamed_state_fails``, ``test_summary_of_a_missing_or_broken_log_fails_and_prints_no_figure``).
+   * - I5\. Each state is reached by one route only
+     - A held state is reached from every input low or from every data input high, never by dropping one input at a time. A defect whose effect depends on the charge left on a floating node by another route (TH23 with A alone and Y at 1, reached from A B rather than from A B C) is not exercised, and neither is a defect that draws current only while an input moves.
+     - Low
+     - None yet. The bench reaches each state by the route whose result the behaviour decides, and each state settles for 1 ms, which drains such charge through leakage at both corners. The twelve survivors need no other route.
+     - None. It would need a case that only another route shows, and none is known.

@@ -48,7 +48,10 @@ def later(project, changed):
 
 def test_make_test_runs_each_step_once(project):
     calls = run(project, "test")
-    assert count(calls, "-m pytest") == 1
+    assert [call for call in calls if call.startswith("-m pytest")] == ["-m pytest -q", "-m pytest -q tests/flow"]
+    assert calls.index("-m pytest -q tests/flow") > max(calls.index(f"-m ufncl.characterise --corner {corner}")
+                                                        for corner in CORNERS)
+    assert count(calls, "-m ufncl.hold deck") == 1
     assert count(calls, "-m ufncl.build") == 1
     assert count(calls, "extract") == 1
     assert sorted(call for call in calls if call.startswith("-m ufncl.characterise")) == \
@@ -158,3 +161,20 @@ def test_block_tb_without_its_bench_fails(project):
                             stdin=subprocess.DEVNULL)
     assert result.returncode != 0
     assert "stub: no source tb/fa_stage_tb.v" in result.stderr
+
+
+@pytest.mark.parametrize("changed", ["cells/ufncl_th22_1.toml", "cells/ufncl_th22_1.cdl", "cells/ufncl_th23_1.behaviour.toml",
+                                     "rules/characterisation.toml", "ufncl/hold.py", "ufncl/characterise/arcs.py"])
+def test_hold_deck_after_a_change_is_written_again_and_copied(project, changed):
+    run(project, "all")
+    later(project, changed)
+    calls = run(project, "views")
+    assert calls.count("-m ufncl.hold deck --out build/hold/hold.sp") == 1
+    assert (project / "benches" / "hold" / "hold.sp").read_text().startswith("stub output of -m ufncl.hold deck")
+
+
+@pytest.mark.parametrize("changed", ["README.md", "block/fa_stage.v", "ufncl/liberty.py"])
+def test_hold_deck_after_an_unrelated_change_is_not_written(project, changed):
+    run(project, "all")
+    later(project, changed)
+    assert count(run(project, "views"), "-m ufncl.hold") == 0

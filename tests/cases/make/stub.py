@@ -39,6 +39,8 @@ elif arguments[:2] == ["-m", "ufncl.verilog"]:
     for name in cells:
         touch(f"{out}/{name}.v")
         touch(f"{out}/{name}.blackbox.v")
+elif arguments[:2] == ["-m", "ufncl.hold"]:
+    touch(arguments[arguments.index("--out") + 1])
 elif arguments[:2] == ["-m", "ufncl.block"]:
     for suffix in ("odb", "gds", "v", "def"):
         touch(f"build/block/6_final.{suffix}")

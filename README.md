@@ -6,10 +6,10 @@ ufncl_thick is a library of thick-oxide NULL convention logic (NCL) threshold ga
 
 | command | what it does |
 |---|---|
-| `make` | builds the library under `build/`: GDS, Magic .mag, LEF and a figure report for each cell, the Liberty of both CI corners and the Verilog views |
-| `make test` | runs pytest, rebuilds every cell, characterises both CI corners, places and routes the block, runs the block's Icarus bench on the hand and the routed netlist, writes the Verilog views and runs `signoff run signoff/ufncl.toml`, with the time of each stage, then prints `signoff/pending` |
+| `make` | builds the library under `build/`: GDS, Magic .mag, LEF and a figure report for each cell, the Liberty of both CI corners, the Verilog views and the hold bench |
+| `make test` | runs pytest, rebuilds every cell, characterises both CI corners, compares the hold bench with the typical Liberty's leakage, places and routes the block, runs the block's Icarus bench on the hand and the routed netlist, writes the Verilog views and runs `signoff run signoff/ufncl.toml`, with the time of each stage, then prints `signoff/pending` |
 
-The steps can also be run alone. `make cells` draws the cells, `make characterise` extracts them with `signoff extract` and characterises both corners in parallel, `make characterise CELL=ufncl_th22_1` characterises one cell at the typical corner into `build/char/tt_025C_3v30/partial.lib`, and `make verilog` writes each cell's Verilog model and blackbox into `build/verilog/`. `make block` places and routes `block/fa_stage.v` into `build/block/`, and `make block-tb` runs its Icarus bench on the hand netlist, or on the routed one with `NETLIST=build/block/6_final.v` (see the block section below). `make views` copies the built LEF, Liberty, Verilog models and blackboxes over the committed copies in `lef/`, `lib/` and `verilog/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
+The steps can also be run alone. `make cells` draws the cells, `make characterise` extracts them with `signoff extract` and characterises both corners in parallel, `make characterise CELL=ufncl_th22_1` characterises one cell at the typical corner into `build/char/tt_025C_3v30/partial.lib`, and `make verilog` writes each cell's Verilog model and blackbox into `build/verilog/`. `make block` places and routes `block/fa_stage.v` into `build/block/`, and `make block-tb` runs its Icarus bench on the hand netlist, or on the routed one with `NETLIST=build/block/6_final.v` (see the block section below). `make hold` writes the hold and quiescent bench into `build/hold/`, and `make hold-check` compares it with the typical Liberty's leakage. `make views` copies the built LEF, Liberty, Verilog models and blackboxes and the hold bench over the committed copies in `lef/`, `lib/`, `verilog/` and `benches/hold/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
 
 `make cells` always draws. Every other step runs only when one of its inputs is newer than its output, so `make test` after `make` draws once and characterises nothing. The Liberty depends on the extracted netlists, the cell reports (for the area), every file in `cells/`, `rules/characterisation.toml`, the corner list and the characteriser's code, so `make views` after a change to any of them characterises again. The build writes a GDS, LEF or report only when its bytes change, and a GDS carries a fixed timestamp, so two builds of one source give the same bytes and an unchanged cell is not extracted again.
 
@@ -123,11 +123,54 @@ As in the kit's models, VGND, VNB, VPB and VPWR are ports only when `USE_POWER_P
 
 ## Planted faults
 
-`signoff/ufncl.toml` lists the specification's four faults. Each is a patch whose first lines say that it is a deliberate test bug, and signoff remakes the copy's GDS with `make cells` before it judges it. Three are caught by lvs: `th34w2_weight_swap` (A and B exchanged in the TH34w2 source), `th24comp_ac_swap` (A and C exchanged in the TH24comp source) and `contacts_removed` (every contact of TH22's N-row ZN node left out). `th23_hold1_removed` takes the hold1 network out of the TH23 source and schematic alike, so lvs still passes, and the `th23_hold` bench catches it. In those two runs of `.ci/run` the faults check took 25 and 24 s of a signoff stage of 70 and 72 s. Removing one of the two contacts of TH22's N-row ZN node changes no signoff result (review row D3). `tests/cases/yield/one_contact_th22.patch` keeps that case for the yield checker.
+`signoff/ufncl.toml` lists the specification's four faults. Each is a patch whose first lines say that it is a deliberate test bug, and signoff remakes the copy's GDS with `make cells` before it judges it. Three are caught by lvs: `th34w2_weight_swap` (A and B exchanged in the TH34w2 source), `th24comp_ac_swap` (A and C exchanged in the TH24comp source) and `contacts_removed` (every contact of TH22's N-row ZN node left out). `th23_hold1_removed` takes the hold1 network out of the TH23 source and schematic alike, so lvs still passes, and the `th23_hold` bench catches it. In those two runs of `.ci/run` the faults check took 25 and 24 s of a signoff stage of 70 and 72 s. Removing one of the two contacts of TH22's N-row ZN node changes no signoff result (review row D3). `tests/cases/yield/one_contact_th22.patch` keeps that case for the yield checker. Beside them stand the twelve hold and quiescent cases of the next section, each caught by a row of the hold bench.
 
-## TH23 hold bench
+## Hold and quiescent bench
 
-`benches/th23_hold.sp` judges the locked row `th23_hold`. It steps TH23 through every hold state at Y = 0 (one input asserted from NULL) and at Y = 1 (two inputs asserted, then one dropped), and in each it pulls ZN towards the wrong rail with 100 nA for 1 us. `hold_ratio` is the worst of Y/VDD at Y = 1 and 1 - Y/VDD at Y = 0 at the end of each pull, and it must be at least 0.9. In the `.ci/run` of this change on a clean clone, the clean cell read 1.000 at both CI corners, and the fault `th23_hold1_removed` read −1.3e-5 at the typical corner and −1.0e-5 at the slow one, so the bench catches a gate without its hold1 network.
+A fault in a hold network often leaves every settled output right, so signoff's logic check passes it, while the gate loses its hysteresis or draws current between the rails. `benches/hold/hold.sp` takes every threshold gate through every stable state on the netlist that `signoff extract` writes, at both CI corners, and reads what the logic check cannot see. `python3 -m ufncl.hold deck` writes it into `build/hold/` from the behaviour files and cell sources, and `make views` copies it into `benches/hold/`. The code names no cell. A gate's held node is the net on the gates of the devices that drive its output (ZN in every gate of the library), and a source whose output devices take their gates from two nets or from a port is refused.
+
+A stable state is an input vector with a value of Y that it can hold, reached as the characteriser reaches its leakage states (Y at 0 from every input low, Y at 1 from every data input high with the reset pin low). Run k of the deck takes every gate to its own k-th state at once, so a corner takes 23 runs, the number of TH34w2's states. In each state the bench reads these figures.
+
+| figure | how it is read |
+|---|---|
+| supply current | the current of the gate's own VPWR and VPB source, 0.999 ms after the inputs moved, the moment at which the leakage states are read |
+| input current | the DC current of each input's source at the same moment |
+| ZN margin | one less ZN's distance from its rail as a share of VDD, before the pull and at its end, the worse of the two |
+| hold ratio | only where Y is kept by hysteresis. After 100 nA pulls ZN towards the wrong rail for 1 us, Y/VDD at Y = 1 and 1 − Y/VDD at Y = 0 |
+
+The currents are read at a gmin of 1e-15 S, because ngspice's default of 1e-12 S across every junction is larger than the thick-oxide devices' own leakage. At 1 ms the floating nodes of the networks are still settling, so the input currents include a few tenths of a picoampere that the extracted coupling capacitors carry. The deck prints one `@hold` line per state, and signoff then runs `python3 -m ufncl.hold summary` on its printout. The summary fails, and prints no figure, when the printout is missing, garbled or cut short or when any state is missing or read twice. Otherwise it prints the worst of each figure with the cell, the input vector and Y where it lies, then the worst of each figure within each cell.
+
+| row of `signoff/ufncl.toml` | figure | bound |
+|---|---|---|
+| `hold_ratio` | `hold.hold_ratio` | at least 0.9, the value of the locked TH23 row |
+| `hold_zn_margin` | `hold.zn_margin` | at least 0.9 |
+| `hold_supply_current` | `hold.supply_current_share`, the largest supply current over `supply_limit_na` | at most 1 |
+| `hold_input_current` | `hold.input_current_share`, the largest input current over `input_limit_na` | at most 1 |
+
+The two current limits are stated once, in the `[hold]` table of `rules/characterisation.toml`, and two stretch rows print the currents themselves in nA. The supply limit of 10 nA lies 45 times above the clean cells' worst state (0.224 nA, TH34w2 at `ss_100C_3v00`) and 1.9 times below the smallest current that a defect drew (18.8 nA, TH24comp with its hold0 network cut from ZN, at `tt_025C_3v30`), while networks that fight drew 44 to 100 uA. The input limit of 1 nA lies 1,600 times above the clean cells' worst pin (0.61 pA) and more than five decades below the 160 to 246 uA of an input wired into a network. These figures come from `signoff run signoff/ufncl.toml --only spec`, made once in the development checkout on the clean library and on a copy of the project with each case below applied.
+
+The twelve cases below survived two random draws of design bugs, each made in a cell source and its CDL alike so that LVS still matches. Each is a `[[fault]]` of `signoff/ufncl.toml` with its patch in `tests/fixtures/survivors/`, and each names the row with the widest margin.
+
+| case | row that must fail | its figure at the two CI corners |
+|---|---|---|
+| `th22_hold1_device_on_reset_node` | `hold_supply_current` | 44 to 69 uA, and a ZN margin of 0.62 to 0.63 |
+| `th22_inputs_exchanged_on_mp1_and_mp5` | `hold_supply_current` | 64 to 98 uA, with Y right |
+| `th23_hold1_source_on_input_b` | `hold_input_current` | 160 to 246 uA into input B |
+| `th22_inputs_exchanged_on_mn5_and_mp4` | `hold_ratio` | 0 (within 1e-8) |
+| `th22_hold0_source_on_zn` | `hold_ratio` | 0 |
+| `th22n_hold_gate_on_set_node` | `hold_ratio` | 0, with 42 to 61 uA |
+| `th24comp_hold0_device_on_set_node` | `hold_ratio` | 0, with 66 to 100 uA |
+| `th24comp_hold0_cut_from_zn` | `hold_zn_margin` | 0.65 to 0.67, with 18.8 to 78.8 nA |
+| `th34w2_hold0_gate_on_internal_node` | `hold_ratio` | 0 |
+| `th34w2_hold0_device_removed` | `hold_ratio` | 0 |
+| `th34w2_hold0_diode_connected` | `hold_zn_margin` | 0.748 to 0.749 at the end of the pull, where Y still holds |
+| `th34w2_hold1_device_removed` | `hold_ratio` | 0 (within 2e-8) |
+
+The diode-connected case is why the ZN margin is also read at the end of the pull. Before the pull its ZN lay at 0.96 of VDD at the typical corner and 0.876 at the slow one (review row I2).
+
+`tests/flow/test_hold_leakage.py` compares the bench with a second simulation. `make hold-check`, a stage of `make test` after characterisation, runs the bench's deck for TH22 on its extracted netlist at `tt_025C_3v30` with no gmin of its own, so at the characteriser's leakage options, and every state's supply power must lie within 5 % of the typical Liberty's `leakage_power` under the same `when`. In the development checkout the six states agreed within 0.004 %, while at 1e-15 S the same states read 57 to 88 % lower (4.5 pW against 38 pW with every input low).
+
+TH23 also keeps its own bench, `benches/th23_hold.sp`, for the locked row `th23_hold`. It steps TH23 through every hold state at Y = 0 (one input asserted from NULL) and at Y = 1 (two inputs asserted, then one dropped), and in each it pulls ZN towards the wrong rail with 100 nA for 1 us. In the `.ci/run` of the change that added it, the clean cell read 1.000 at both CI corners, and the fault `th23_hold1_removed` read −1.3e-5 at the typical corner and −1.0e-5 at the slow one.
 
 ## The block
 
@@ -188,7 +231,7 @@ A `set` that is not a weighted count (TH24comp's) stands without `threshold` and
 
 1. Run `make cells`. The cell is drawn into `build/` with a report of its width, density and tracks in `build/reports/<cell>.json`. A placement or routing failure names the net, the columns and what blocked each track.
 2. Add the cell to `cells` in the `[library]` table of `signoff/ufncl.toml`, in any place of the list.
-3. Run `make views`, which extracts, characterises both CI corners, writes the Verilog views and copies LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`.
+3. Run `make views`, which extracts, characterises both CI corners, writes the Verilog views and the hold bench and copies LEF, Liberty, Verilog and a threshold gate's new hold bench into `lef/`, `lib/`, `verilog/` and `benches/hold/`.
 4. Copy the cell's group from `build/lib/ufncl_thick__tt_025C_3v30.lib` into `tests/cases/liberty/ufncl_thick__fixture.lib`, because the tests of the Verilog writer run on every behaviour file against that fixture.
 5. Run `make test`. Every check of signoff must pass for the new cell.
 6. Remove the cell's `unbuilt:cell:<cell>` row from `signoff/pending`. Rows may only be dropped or narrowed there, and a new row must start its reason with `tool:`. Signoff does not tell you that a row has nothing under it, so this step is yours to remember.
@@ -212,7 +255,8 @@ A `set` that is not a weighted count (TH24comp's) stands without `threshold` and
 | `ufncl/characterise/` | arcs and states from the behaviour tables, the ngspice session of a corner and the reader of its printout |
 | `ufncl/liberty.py` | the Liberty writer |
 | `rules/characterisation.toml` | the characterisation grid, thresholds, tolerances and timeline |
-| `benches/` | the TH23 hold bench |
+| `benches/` | the TH23 hold bench, and in `hold/` the generated hold and quiescent bench of every threshold gate |
+| `ufncl/hold.py` | the hold bench's deck from the behaviour files and cell sources, and the summary that signoff runs on its printout |
 | `block/` | the block's hand netlist, its flow settings and its README |
 | `tb/` | the Icarus handshake bench of the block |
 | `cells/` | cell sources, hand-written CDL schematics and behaviour tables |
