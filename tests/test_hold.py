@@ -15,6 +15,8 @@ from ufncl import hold
 from ufncl.characterise.arcs import stable_states
 from ufncl.characterise.setup import find_corner, kit_model_lines, load_settings
 
+from test_characterise import _schematic_netlist
+
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
 SETTINGS = ROOT / "rules" / "characterisation.toml"
@@ -441,22 +443,12 @@ def test_failed_deck_leaves_no_deck(tmp_path):
 
 # One simulation of the schematic, on the kit's models
 
-def schematic_netlist(path, cell, edit=None):
-    """The hand CDL with each device as the kit's subcircuit."""
-    lines = []
-    for line in (CELLS / f"{cell}.cdl").read_text().splitlines():
-        if line.startswith("M"):
-            name, drain, gate, source, body, model, *sizes = line.split()
-            line = f"X{name} {drain} {gate} {source} {body} {model} {' '.join(size.lower() for size in sizes)}"
-        lines.append(edit(line) if edit else line)
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def simulate_th22(tmp_path, edit=None):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     corner = find_corner("tt_025C_3v30")
-    netlist = schematic_netlist(tmp_path / "ufncl_th22_1.spice", "ufncl_th22_1", edit)
+    netlist = _schematic_netlist(tmp_path / "ufncl_th22_1.spice", "ufncl_th22_1")
+    if edit:
+        netlist.write_text("\n".join(edit(line) for line in netlist.read_text().splitlines()) + "\n")
     header = kit_model_lines(corner.process) + [f".include {netlist}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
     (gate,) = [gate for gate in gates() if gate.cell == "ufncl_th22_1"]
     limits = hold.load_hold_settings()
