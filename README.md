@@ -138,7 +138,7 @@ A stable state is an input vector with a value of Y that it can hold, reached as
 | ZN margin | one less ZN's distance from its rail as a share of VDD, before the pull and at its end, the worse of the two |
 | hold ratio | only where Y is kept by hysteresis. After 100 nA pulls ZN towards the wrong rail for 1 us, Y/VDD at Y = 1 and 1 − Y/VDD at Y = 0 |
 
-The currents are read at a gmin of 1e-15 S, because ngspice's default of 1e-12 S across every junction is larger than the thick-oxide devices' own leakage. At 1 ms the floating nodes of the networks are still settling, so the input currents include a few tenths of a picoampere that the extracted coupling capacitors carry. The deck prints one `@hold` line per state, and signoff then runs `python3 -m ufncl.hold summary` on its printout. The summary fails, and prints no figure, when the printout is missing, garbled or cut short or when any state is missing or read twice. Otherwise it prints the worst of each figure with the cell, the input vector and Y where it lies, then the worst of each figure within each cell.
+The currents are read at a gmin of 1e-15 S, because ngspice's default of 1e-12 S across every junction is larger than the thick-oxide devices' own leakage. At 1 ms the floating nodes of the networks are still settling, and most of an input's current is the charge that they pull through the extracted coupling capacitors. In a run made once with a 5 ms settle, the worst input current at the typical corner fell from 0.61 to 0.023 pA, while the worst supply current stayed at 0.0143 nA. The deck prints one `@hold` line per state, and signoff then runs `python3 -m ufncl.hold summary` on its printout. The summary fails, and prints no figure, when the printout is missing, garbled or cut short or when any state is missing or read twice. Otherwise it prints the worst of each figure with the cell, the input vector and Y where it lies, then the worst of each figure within each cell.
 
 | row of `signoff/ufncl.toml` | figure | bound |
 |---|---|---|
@@ -146,6 +146,23 @@ The currents are read at a gmin of 1e-15 S, because ngspice's default of 1e-12 S
 | `hold_zn_margin` | `hold.zn_margin` | at least 0.9 |
 | `hold_supply_current` | `hold.supply_current_share`, the largest supply current over `supply_limit_na` | at most 1 |
 | `hold_input_current` | `hold.input_current_share`, the largest input current over `input_limit_na` | at most 1 |
+
+Every built threshold gate meets every row at both CI corners. The worst of each figure within each cell, from the summary's printout (`build/signoff/ufncl/spec/hold/<corner>/post.log`) of the `.ci/run` of commit 68f663c on a clean clone, run on two cores (`taskset -c 0,1`), is given below. The hold ratio rounds to 1.0000 in every held state, because the hold networks keep Y at its rail under the pull.
+
+| cell | corner | hold ratio | smallest ZN margin | largest supply current (nA) | largest input current (pA) |
+|---|---|---|---|---|---|
+| `ufncl_th22_1` | `tt_025C_3v30` | 1.0000 | 0.9997 | 0.0074 | 0.007 |
+| `ufncl_th22_1` | `ss_100C_3v00` | 1.0000 | 0.9995 | 0.112 | 0.000 |
+| `ufncl_th22n_1` | `tt_025C_3v30` | 1.0000 | 0.9997 | 0.0111 | 0.032 |
+| `ufncl_th22n_1` | `ss_100C_3v00` | 1.0000 | 0.9995 | 0.168 | 0.000 |
+| `ufncl_th23_1` | `tt_025C_3v30` | 1.0000 | 0.9995 | 0.0116 | 0.014 |
+| `ufncl_th23_1` | `ss_100C_3v00` | 1.0000 | 0.9992 | 0.179 | 0.350 |
+| `ufncl_th24comp_1` | `tt_025C_3v30` | 1.0000 | 0.9995 | 0.0104 | 0.018 |
+| `ufncl_th24comp_1` | `ss_100C_3v00` | 1.0000 | 0.9992 | 0.162 | 0.313 |
+| `ufncl_th34w2_1` | `tt_025C_3v30` | 1.0000 | 0.9993 | 0.0143 | 0.612 |
+| `ufncl_th34w2_1` | `ss_100C_3v00` | 1.0000 | 0.9989 | 0.224 | 0.250 |
+
+In that run the deck held 72 states, 40 of them held by hysteresis, and the spec check of signoff took 56.5 s for both benches at both corners. ngspice alone took 6.0 s on the typical deck and 6.6 s on the slow one, in runs made once on one thread in the development checkout. With the twelve cases below as faults, the faults check took 200 s of a signoff stage of 281 s in the same `.ci/run`, where the four faults of the specification alone had taken 24 and 25 s before.
 
 The two current limits are stated once, in the `[hold]` table of `rules/characterisation.toml`, and two stretch rows print the currents themselves in nA. The supply limit of 10 nA lies 45 times above the clean cells' worst state (0.224 nA, TH34w2 at `ss_100C_3v00`) and 1.9 times below the smallest current that a defect drew (18.8 nA, TH24comp with its hold0 network cut from ZN, at `tt_025C_3v30`), while networks that fight drew 44 to 100 uA. The input limit of 1 nA lies 1,600 times above the clean cells' worst pin (0.61 pA) and more than five decades below the 160 to 246 uA of an input wired into a network. These figures come from `signoff run signoff/ufncl.toml --only spec`, made once in the development checkout on the clean library and on a copy of the project with each case below applied.
 
