@@ -29,7 +29,7 @@ BLOCK = build/block/6_final.odb
 BLOCK_INPUTS = block/fa_stage.v block/config.mk block/fa_stage.sdc $(wildcard platform/ufncl/*) lef/ufncl_site.lef rules/sky130_thick.toml \
   $(wildcard ufncl/block/*.py)
 
-.PHONY: all cells extract characterise corners verilog hold hold-check views block block-tb signoff pytest test clean
+.PHONY: all cells extract characterise corners verilog hold liberty-check views block block-tb signoff pytest test clean
 .DELETE_ON_ERROR:
 
 # The corners run in parallel, so the Liberty is always made through the characterise target.
@@ -81,8 +81,8 @@ hold: $(HOLD_DECK)
 $(HOLD_DECK): $(HOLD_INPUTS)
 	$(PYTHON) -m ufncl.hold deck --out $@
 
-# The bench's supply current of one state against the typical Liberty's leakage, once both are built
-hold-check: $(EXTRACTED) $(TT_LIBERTY) $(HOLD_INPUTS)
+# Checks of the typical Liberty against the hold bench and a hand calculation, once both are built
+liberty-check: $(EXTRACTED) $(TT_LIBERTY) $(HOLD_INPUTS)
 	$(PYTHON) -m pytest -q tests/flow
 
 # Copy the built views over the committed ones
@@ -125,7 +125,7 @@ test:
 	@scripts/stage pytest $(MAKE) --no-print-directory pytest
 	@scripts/stage cells $(MAKE) --no-print-directory cells
 	@scripts/stage characterise $(MAKE) --no-print-directory characterise
-	@scripts/stage hold-check $(MAKE) --no-print-directory hold-check
+	@scripts/stage liberty-check $(MAKE) --no-print-directory liberty-check
 	@scripts/stage block $(MAKE) --no-print-directory block
 	@scripts/stage handshake $(MAKE) --no-print-directory block-tb
 	@scripts/stage handshake-routed $(MAKE) --no-print-directory block-tb NETLIST=$(BLOCK:.odb=.v)

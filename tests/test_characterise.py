@@ -4,6 +4,8 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -16,7 +18,7 @@ from ufncl.characterise.__main__ import main as characterise_main
 from ufncl.characterise.__main__ import run_ngspice
 from ufncl.characterise.setup import find_corner, load_settings
 from ufncl.files import publish
-from ufncl.liberty import function_text, library_text, statetable_rows
+from ufncl.liberty import function_text, library_text, max_capacitance, statetable_rows
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -110,7 +112,7 @@ def test_cell_without_logic_is_refused(cell):
 @pytest.mark.parametrize("cell", LOGIC)
 def test_transient_runs_per_cell(cell):
     session = session_for([cell])
-    assert session.transient_count == SIDE_STATES[cell] * 30 + INPUTS[cell] + STABLE_STATES[cell]
+    assert session.transient_count == SIDE_STATES[cell] * 42 + INPUTS[cell] + STABLE_STATES[cell]
 
 
 # Combinational cells
@@ -201,7 +203,7 @@ def test_reset_pin_is_held_low_in_data_arcs():
     gate = behaviour("ufncl_th23r_1")
     session = session_for(["ufncl_th23r_1"])
     data = [timing for timing in session.timings if timing.run.kind == "threshold"]
-    assert len(data) == 6 * 30
+    assert len(data) == 6 * 42
     for timing in data:
         waves = deck.arc_waves(gate, timing, 3.3, session.settings)
         assert {level for _, level in waves["CLR"]} == {0}
@@ -259,9 +261,9 @@ def test_reset_pin_capacitance_run_keeps_y_low():
 def test_transient_runs_per_corner(corner):
     session = session_for(LOGIC, corner)
     text = "\n".join(session.lines)
-    grid = 6 * 5
+    grid = 6 * 7
     expected = sum(SIDE_STATES.values()) * grid + sum(INPUTS.values()) + sum(STABLE_STATES.values())
-    assert expected == 1297
+    assert expected == 1777
     assert len(re.findall(r"^tran ", text, re.MULTILINE)) == expected
     assert session.transient_count == expected
     assert text.count("source ") == len(LOGIC)
@@ -555,7 +557,8 @@ def test_liberty_of_a_combinational_cell():
         for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             assert f"{table} (" in group
     assert re.findall(r'\bpin \("(\w+)"\)', cell) == ["A", "B", "C", "D", "Y"]
-    assert cell.count("\n      capacitance : ") == 4 and "max_capacitance : 0.05;" in cell
+    assert cell.count("\n      capacitance : ") == 4
+    assert "max_capacitance : 0.2;" in cell and "max_transition : 2.5;" in cell
     assert len(groups(cell, "internal_power")) == 4
     # A is slowest with B and C high, of its three side states
     assert table_value(timings[0], "cell_fall") == pytest.approx(0.6 * 3.0)
@@ -762,3 +765,99 @@ def test_held_state_naming_a_pin_that_is_not_counted_fails():
     assert state_condition(th22n, "B") == "!A&B"
     with pytest.raises(ValueError, match="RST, which is not a data input"):
         state_condition(th22n, "A+RST")
+
+
+# Output limits
+
+def slew_grid(slews_ns, side="none"):
+    """A grid [input slew][load] of points whose output slews are given in ns."""
+    return [[measure.EdgePoint(side, 1e-10, value * 1e-9, 1e-14) for value in row] for row in slews_ns]
+
+
+def limit_settings(max_transition=2.5):
+    return replace(load_settings(), slews_ns=(0.1, 1.0, 3.0), loads_pf=(0.01, 0.1, 0.2), max_transition_ns=max_transition)
+
+
+def pin_tables(pin, rise, fall=None, states=None):
+    return measure.PinTables(pin, "Y", "threshold", "positive_unate", rise, fall or rise, states or {})
+
+
+def cell_results(*tables):
+    return measure.CellResults("ufncl_x_1", pins={item.pin: item for item in tables})
+
+
+def test_max_capacitance_is_the_last_load_where_every_slew_fits():
+    grid = slew_grid([[0.5, 1.0, 2.0], [0.6, 1.1, 2.4], [9.0, 9.0, 9.0]])
+    assert max_capacitance("ufncl_x_1", cell_results(pin_tables("A", grid)), limit_settings()) == 0.2
+
+
+@pytest.mark.parametrize("last, expected", [(2.6, 0.1 + 0.1 * 1.4 / 1.5), (2.499, 0.2), (2.501, 0.1 + 0.1 * 1.4 / 1.401)])
+def test_max_capacitance_between_two_loads(last, expected):
+    # Output slews in ns at input slews 0.1 and 1.0 ns; the row at 3.0 ns lies past max_transition.
+    grid = slew_grid([[0.5, 1.0, 2.0], [0.6, 1.1, last], [9.0, 9.0, 9.0]])
+    found = max_capacitance("ufncl_x_1", cell_results(pin_tables("A", grid)), limit_settings())
+    assert found == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_max_capacitance_takes_the_worst_pin_in_both_orders(order):
+    fast = pin_tables("A", slew_grid([[0.5, 1.0, 2.0]] * 3))
+    slow = pin_tables("B", slew_grid([[0.5, 1.5, 3.5]] * 3))
+    found = max_capacitance("ufncl_x_1", cell_results(*[fast, slow][::order]), limit_settings())
+    assert found == pytest.approx(0.1 + 0.1 * 1.0 / 2.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_max_capacitance_takes_the_worst_edge_and_side_state_in_both_orders(order):
+    quick, slow = slew_grid([[0.5, 1.0, 2.0]] * 3), slew_grid([[0.5, 2.0, 4.5]] * 3)
+    edges = pin_tables("A", *[quick, slow][::order])
+    states = pin_tables("A", quick, quick, {"B": {"rise": quick}, "C": {"rise": slow}})
+    for tables in (edges, states):
+        assert max_capacitance("ufncl_x_1", cell_results(tables), limit_settings()) == pytest.approx(0.1 + 0.1 * 0.5 / 2.5)
+
+
+def test_max_capacitance_leaves_out_input_slews_past_max_transition():
+    grid = slew_grid([[0.5, 1.0, 2.0], [0.6, 1.1, 2.4], [0.7, 2.2, 2.8]])
+    results = cell_results(pin_tables("A", grid))
+    assert max_capacitance("ufncl_x_1", results, limit_settings()) == 0.2
+    within = replace(limit_settings(), slews_ns=(0.1, 1.0, 2.5))
+    assert max_capacitance("ufncl_x_1", results, within) == pytest.approx(0.1 + 0.1 * 0.3 / 0.6)
+
+
+def test_max_capacitance_fails_when_the_least_load_passes_the_limit():
+    grid = slew_grid([[2.6, 3.0, 4.0]] * 3)
+    with pytest.raises(ValueError, match="at the least load 0.01 pF passes max_transition 2.5 ns"):
+        max_capacitance("ufncl_x_1", cell_results(pin_tables("A", grid)), limit_settings())
+
+
+@pytest.mark.parametrize("text, words", [
+    ("max_transition_ns = 2.5", None),
+    ("max_transition_ns = 2.6", "at most the slowest slew"),
+    ("max_transition_ns = 0", "positive"),
+])
+def test_max_transition_within_the_slew_index(tmp_path, text, words):
+    path = tmp_path / "characterisation.toml"
+    path.write_text((ROOT / "rules" / "characterisation.toml").read_text().replace("max_transition_ns = 2.5", text))
+    if words is None:
+        assert load_settings(path).max_transition_ns == 2.5
+    else:
+        with pytest.raises(ValueError, match=words):
+            load_settings(path)
+
+
+@pytest.mark.parametrize("text, words", [("gmin = 1e-15", None), ("gmin = 1.1e-15", "at most 1e-15"), ("gmin = 0", "positive")])
+def test_leakage_gmin_does_not_mask_the_devices(tmp_path, text, words):
+    path = tmp_path / "characterisation.toml"
+    path.write_text(re.sub(r"^gmin = .*$", text, (ROOT / "rules" / "characterisation.toml").read_text(), flags=re.MULTILINE))
+    if words is None:
+        assert load_settings(path).leakage_option_text.endswith("gmin=1e-15")
+    else:
+        with pytest.raises(ValueError, match=words):
+            load_settings(path)
+
+
+def test_signoff_simulates_at_the_leakage_gmin():
+    # Signoff's leakage items compare the Liberty with its own runs at its configured gmin.
+    options = tomllib.loads((ROOT / "signoff" / "ufncl.toml").read_text())["spice"]["options"]
+    (gmin,) = re.findall(r"\bgmin=(\S+)", options)
+    assert float(gmin) == load_settings().leakage_gmin

@@ -156,9 +156,9 @@ def test_library_without_threshold_gates_is_refused(tmp_path):
 
 # Deck
 
-def deck_of(cells=None, gmin=1e-15):
+def deck_of(cells=None, settings=None):
     chosen = [gate for gate in gates() if cells is None or gate.cell in cells]
-    return hold.deck_text(chosen, load_settings(), hold.load_hold_settings(), gmin=gmin)
+    return hold.deck_text(chosen, settings or load_settings(), hold.load_hold_settings())
 
 
 def test_deck_runs_the_most_states_of_any_gate():
@@ -191,9 +191,10 @@ def test_pull_follows_the_settle_and_currents_are_read_before_it():
     assert timeline.read == pytest.approx(0.999 * settings.leakage_settle_ns)
 
 
-def test_gmin_is_stated_or_left_to_ngspice():
-    assert re.search(r"^\.options .* gmin=1e-15$", deck_of(["ufncl_th22_1"]), re.MULTILINE)
-    assert "gmin" not in deck_of(["ufncl_th22_1"], gmin=None)
+@pytest.mark.parametrize("gmin", [1e-15, 1e-17])
+def test_deck_runs_at_the_characterisers_leakage_gmin(gmin):
+    settings = replace(load_settings(), leakage_gmin=gmin)
+    assert re.search(rf"^\.options .* gmin={gmin:g}$", deck_of(["ufncl_th22_1"], settings), re.MULTILINE)
 
 
 # Settings
@@ -452,7 +453,7 @@ def simulate_th22(tmp_path, edit=None):
     header = kit_model_lines(corner.process) + [f".include {netlist}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
     (gate,) = [gate for gate in gates() if gate.cell == "ufncl_th22_1"]
     limits = hold.load_hold_settings()
-    (tmp_path / "deck.sp").write_text(hold.deck_text([gate], load_settings(), limits, gmin=limits.gmin, header=header))
+    (tmp_path / "deck.sp").write_text(hold.deck_text([gate], load_settings(), limits, header=header))
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:]

@@ -93,7 +93,7 @@ def header(corner: Corner, settings: Settings, source: str) -> list[str]:
         ]
     body += [
         _attribute("slew_derate_from_library", "1", 1),
-        _attribute("default_max_transition", _number(settings.slews_ns[-1]), 1),
+        _attribute("default_max_transition", _number(settings.max_transition_ns), 1),
         _attribute("default_cell_leakage_power", "0", 1),
         _attribute("default_input_pin_cap", "0", 1),
         _attribute("default_output_pin_cap", "0", 1),
@@ -218,6 +218,33 @@ def _internal_power(behaviour: Behaviour, tables: PinTables, settings: Settings,
     return lines
 
 
+def max_capacitance(cell: str, results: CellResults, settings: Settings) -> float:
+    """The largest load, in pF, at which no arc's output slew passes max_transition.
+
+    Input slews past max_transition are never driven, so they are left out.
+    Between two loads of the index the slew is taken as linear in the load,
+    and the answer never passes the last load.
+    """
+    limit = settings.max_transition_ns * 1e-9
+    rows = [s for s, slew in enumerate(settings.slews_ns) if slew <= settings.max_transition_ns]
+    grids = []
+    for tables in results.pins.values():
+        grids += [tables.rise, tables.fall]
+        grids += [grid for by_edge in tables.states.values() for grid in by_edge.values()]
+    if not grids:
+        raise ValueError(f"{cell}: no arc to take max_capacitance from")
+    loads = settings.loads_pf
+    worst = [max(grid[s][l].slew for grid in grids for s in rows) for l in range(len(loads))]
+    if worst[0] > limit:
+        raise ValueError(f"{cell}: output slew {worst[0] * 1e9:.4g} ns at the least load {loads[0]:g} pF "
+                         f"passes max_transition {settings.max_transition_ns:g} ns")
+    for l in range(1, len(loads)):
+        if worst[l] > limit:
+            share = (limit - worst[l - 1]) / (worst[l] - worst[l - 1])
+            return loads[l - 1] + share * (loads[l] - loads[l - 1])
+    return loads[-1]
+
+
 def cell_text(behaviour: Behaviour, area: float, results: CellResults | None, settings: Settings) -> list[str]:
     body = [_attribute("area", _number(area), 2)]
     body += _power_pins(2)
@@ -258,7 +285,8 @@ def cell_text(behaviour: Behaviour, area: float, results: CellResults | None, se
     out_body = [
         _attribute("direction", "output", 3),
         function,
-        _attribute("max_capacitance", _number(settings.loads_pf[-1]), 3),
+        _attribute("max_capacitance", _number(max_capacitance(behaviour.cell, results, settings)), 3),
+        _attribute("max_transition", _number(settings.max_transition_ns), 3),
     ] + _supplies(3)
     for pin in behaviour.inputs:
         if pin not in results.pins:

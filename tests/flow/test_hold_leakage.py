@@ -28,7 +28,7 @@ def liberty_leakage_nw(path, cell):
     return values
 
 
-def test_supply_current_equals_liberty_leakage_at_the_characterisers_gmin(tmp_path):
+def test_supply_current_equals_liberty_leakage(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     netlist = ROOT / "build" / "extracted" / f"{CELL}.spice"
     liberty = ROOT / "build" / "lib" / f"ufncl_thick__{CORNER}.lib"
@@ -37,8 +37,7 @@ def test_supply_current_equals_liberty_leakage_at_the_characterisers_gmin(tmp_pa
     corner = find_corner(CORNER)
     (gate,) = [gate for gate in hold.load_gates(ROOT) if gate.cell == CELL]
     header = kit_model_lines(corner.process) + [f".include {netlist}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
-    # No gmin of the bench's own, so the deck runs at the characteriser's leakage options alone.
-    deck = hold.deck_text([gate], load_settings(), hold.load_hold_settings(), gmin=None, header=header)
+    deck = hold.deck_text([gate], load_settings(), hold.load_hold_settings(), header=header)
     (tmp_path / "deck.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,

@@ -280,7 +280,7 @@ def build_session(
     session = Session(corner, settings)
     lines = [
         f"* ufncl_thick characterisation at {corner.name}",
-        f"* Tolerances: {settings.options}, output step a fiftieth of each run, leakage at {settings.leakage_options}",
+        f"* Tolerances: {settings.options}, output step a fiftieth of each run, leakage at {settings.leakage_option_text}",
         ".control",
         "set noaskquit",
     ]
@@ -297,7 +297,7 @@ def build_session(
         for run in capacitance_runs(behaviour):
             lines += capacitance_lines(behaviour, run, len(session.capacitances), corner, settings)
             session.capacitances.append(run)
-        lines.append(f"option {settings.leakage_options}")
+        lines.append(f"option {settings.leakage_option_text}")
         for state in stable_states(behaviour):
             lines += leakage_lines(behaviour, state, len(session.leakages), corner, settings)
             session.leakages.append(state)

@@ -42,10 +42,17 @@ class Settings:
     capacitance_slew_ns: float
     capacitance_window_ns: float
     leakage_settle_ns: float
+    leakage_gmin: float
+    max_transition_ns: float
 
     def ramp_ns(self, slew_ns: float) -> float:
         """Full straight ramp whose lower-to-upper threshold time is the slew."""
         return slew_ns * 100.0 / (self.slew_upper_pct - self.slew_lower_pct)
+
+    @property
+    def leakage_option_text(self) -> str:
+        """The options of every leakage run, gmin included."""
+        return f"{self.leakage_options} gmin={self.leakage_gmin:.6g}"
 
 
 def _read_toml(path: Path) -> dict:
@@ -62,7 +69,7 @@ def load_settings(path: Path = SETTINGS) -> Settings:
     try:
         grid, thresholds = data["grid"], data["thresholds"]
         simulator, timeline = data["simulator"], data["timeline"]
-        capacitance, leakage = data["capacitance"], data["leakage"]
+        capacitance, leakage, limits = data["capacitance"], data["leakage"], data["limits"]
         settings = Settings(
             slews_ns=tuple(float(value) for value in grid["slews_ns"]),
             loads_pf=tuple(float(value) for value in grid["loads_pf"]),
@@ -82,6 +89,8 @@ def load_settings(path: Path = SETTINGS) -> Settings:
             capacitance_slew_ns=float(capacitance["slew_ns"]),
             capacitance_window_ns=float(capacitance["window_ns"]),
             leakage_settle_ns=float(leakage["settle_ns"]),
+            leakage_gmin=float(leakage["gmin"]),
+            max_transition_ns=float(limits["max_transition_ns"]),
         )
     except KeyError as error:
         raise ValueError(f"{path}: missing {error.args[0]!r}") from None
@@ -92,6 +101,11 @@ def load_settings(path: Path = SETTINGS) -> Settings:
             raise ValueError(f"{path}: {name} must rise strictly and be positive")
     if not 0 < settings.slew_lower_pct < settings.delay_pct < settings.slew_upper_pct < 100:
         raise ValueError(f"{path}: thresholds must lie in the order lower, delay, upper")
+    if not 0 < settings.leakage_gmin <= 1e-15:
+        raise ValueError(f"{path}: leakage gmin must be positive and at most 1e-15 S, not {settings.leakage_gmin:g}")
+    if not 0 < settings.max_transition_ns <= settings.slews_ns[-1]:
+        raise ValueError(f"{path}: max_transition_ns must be positive and at most the slowest slew "
+                         f"{settings.slews_ns[-1]:g} ns, not {settings.max_transition_ns:g}")
     return settings
 
 

@@ -9,7 +9,7 @@ ufncl_thick is a library of thick-oxide NULL convention logic (NCL) threshold ga
 | `make` | builds the library under `build/`: GDS, Magic .mag, LEF and a figure report for each cell, the Liberty of both CI corners, the Verilog views and the hold bench |
 | `make test` | runs pytest, rebuilds every cell, characterises both CI corners, compares the hold bench with the typical Liberty's leakage, places and routes the block, runs the block's Icarus bench on the hand and the routed netlist, writes the Verilog views and runs `signoff run signoff/ufncl.toml`, with the time of each stage, then prints `signoff/pending` |
 
-The steps can also be run alone. `make cells` draws the cells, `make characterise` extracts them with `signoff extract` and characterises both corners in parallel, `make characterise CELL=ufncl_th22_1` characterises one cell at the typical corner into `build/char/tt_025C_3v30/partial.lib`, and `make verilog` writes each cell's Verilog model and blackbox into `build/verilog/`. `make block` places and routes `block/fa_stage.v` into `build/block/`, and `make block-tb` runs its Icarus bench on the hand netlist, or on the routed one with `NETLIST=build/block/6_final.v` (see the block section below). `make hold` writes the hold and quiescent bench into `build/hold/`, and `make hold-check` compares it with the typical Liberty's leakage. `make views` copies the built LEF, Liberty, Verilog models and blackboxes and the hold bench over the committed copies in `lef/`, `lib/`, `verilog/` and `benches/hold/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
+The steps can also be run alone. `make cells` draws the cells, `make characterise` extracts them with `signoff extract` and characterises both corners in parallel, `make characterise CELL=ufncl_th22_1` characterises one cell at the typical corner into `build/char/tt_025C_3v30/partial.lib`, and `make verilog` writes each cell's Verilog model and blackbox into `build/verilog/`. `make block` places and routes `block/fa_stage.v` into `build/block/`, and `make block-tb` runs its Icarus bench on the hand netlist, or on the routed one with `NETLIST=build/block/6_final.v` (see the block section below). `make hold` writes the hold and quiescent bench into `build/hold/`, and `make liberty-check` holds the typical Liberty's leakage to the hold bench and to a hand calculation of INV. `make views` copies the built LEF, Liberty, Verilog models and blackboxes and the hold bench over the committed copies in `lef/`, `lib/`, `verilog/` and `benches/hold/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
 
 `make cells` always draws. Every other step runs only when one of its inputs is newer than its output, so `make test` after `make` draws once and characterises nothing. The Liberty depends on the extracted netlists, the cell reports (for the area), every file in `cells/`, `rules/characterisation.toml`, the corner list and the characteriser's code, so `make views` after a change to any of them characterises again. The build writes a GDS, LEF or report only when its bytes change, and a GDS carries a fixed timestamp, so two builds of one source give the same bytes and an unchanged cell is not extracted again.
 
@@ -57,7 +57,7 @@ TH34w2 and TH24comp each need one diffusion break. TH34w2's set network is A und
 
 TH23 takes its set network as three series pairs (AB, AC and BC) and its hold0 network as their dual, so neither network has an internal node shared by three devices. Both rows then share diffusion from end to end with their gates in the same order.
 
-TH22n is TH22 with three more devices and the RST inverter. RSTB, the inverse of RST, gates a PMOS from VPWR to ZN and an NMOS footer between VGND and the common source node of the set and hold1 networks. While RST is asserted the footer is off, so no path pulls ZN low, and the PMOS holds ZN high, so Y is 0 in every state of A, B and Y and no network fights another. Each of its rows needs one diffusion break, because four nets of a row end an odd number of devices.
+TH22n is TH22 with two more devices and the RST inverter, 16 devices in all. RSTB, the inverse of RST, gates a PMOS from VPWR to ZN and an NMOS footer between VGND and the common source node of the set and hold1 networks. While RST is asserted the footer is off, so no path pulls ZN low, and the PMOS holds ZN high, so Y is 0 in every state of A, B and Y and no network fights another. Each of its rows needs one diffusion break, because four nets of a row end an odd number of devices.
 
 Each device is drawn at its row's W (0.84 um N, 1.26 um P) and at L = 0.5 um. The assembler refuses any other W or L with an error that names the device, since the gate pitch and the rows are drawn for those sizes only. An output pin carries ANTENNADIFFAREA (the S/D diffusion on its net) beside each input's ANTENNAGATEAREA. Every hand-written CDL carries a `*.PININFO` line and a named `.ENDS`, as the kit's CDL does, and `make cells` stops on one that does not.
 
@@ -76,9 +76,18 @@ Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gat
 | delay and slew | from a straight ramp, delays at 50 % of VDD and slews from 20 % to 80 % |
 | energy | supply charge over the window times VDD, less the cell's mean leakage and, on the edge where Y rises, the load's CV² |
 | pin capacitance | charge over swing of the pin's source, rising and falling alone with the other inputs low |
-| leakage | each input vector with each value of Y that it can hold, read after 1 ms. Y at 0 is reached from all inputs low, Y at 1 from every data input high with the reset pin low, and a combinational cell starts in the vector |
+| leakage | each input vector with each value of Y that it can hold, read after 1 ms at the gmin of `[leakage]` (1e-16 S). Y at 0 is reached from all inputs low, Y at 1 from every data input high with the reset pin low, and a combinational cell starts in the vector |
 
-A set arc runs from every data input with every side state that lets exactly that input complete the threshold. A combinational arc runs from every input with every side state in which that input moves Y, and its timing sense comes from the function, so NOR2's A is measured with B low and is negative unate. An input that moves Y up in one side state and down in another is refused as not unate, and so is a combinational cell with more than one output. At each grid point the timing group of a data pin holds the side state with the longest delay, so no `when` is written, except that the data pins of a gate with a reset pin carry `when` and `sdf_cond` `!RST` in their timing and internal power groups. The reset pin's groups are written one per held state, as described below. `results.json` also keeps the tables of each side state under `states`. A slow edge into an inverting cell can move Y past 50 % before the input gets there, so a delay may be negative (Y falling in INV and NOR2 at the two slowest slews and the smallest loads), and only the slews must be positive. The grid is six input slews (0.026 to 2.5 ns) by five loads (0.001 to 0.05 pF) at both corners. Each state-holding output is modelled by a `statetable` with the internal node `IQ`, whose inputs include the reset pin, a combinational output by its `function`, and the tap and the fill appear with their area and supply pins only. The tables come from states that have settled for 1 us, because the floating nodes of the networks keep charging for hundreds of ns and a 1 ns hold made TH34w2's reset 12 % faster at the slow corner (review row E1).
+A set arc runs from every data input with every side state that lets exactly that input complete the threshold. A combinational arc runs from every input with every side state in which that input moves Y, and its timing sense comes from the function, so NOR2's A is measured with B low and is negative unate. An input that moves Y up in one side state and down in another is refused as not unate, and so is a combinational cell with more than one output. At each grid point the timing group of a data pin holds the side state with the longest delay, so no `when` is written, except that the data pins of a gate with a reset pin carry `when` and `sdf_cond` `!RST` in their timing and internal power groups. The reset pin's groups are written one per held state, as described below. `results.json` also keeps the tables of each side state under `states`. A slow edge into an inverting cell can move Y past 50 % before the input gets there, so a delay may be negative (Y falling in INV and NOR2 at the two slowest slews and the smallest loads), and only the slews must be positive. The grid is six input slews (0.026 to 2.5 ns) by seven loads (0.001 to 0.2 pF) at both corners, so that the nets of a routed block lie inside the tables. Every output carries `max_transition` 2.5 ns, the library's one limit in `[limits]` of `rules/characterisation.toml`, and each corner's own `max_capacitance`, the largest load at which no arc's output slew passes that limit. Between two loads of the index the slew is taken as linear in the load, and input slews past the limit are left out. A hotter corner reaches the same slew at a smaller load, so no corner takes another's limit. Each state-holding output is modelled by a `statetable` with the internal node `IQ`, whose inputs include the reset pin, a combinational output by its `function`, and the tap and the fill appear with their area and supply pins only. The tables come from states that have settled for 1 us, because the floating nodes of the networks keep charging for hundreds of ns and a 1 ns hold made TH34w2's reset 12 % faster at the slow corner (review row E1).
+
+Leakage is read at the gmin of `[leakage]`, 1e-16 S. At ngspice's default of 1e-12 S the gmin current outweighed the devices (INV with A high read 10.9 pW, which is gmin times VDD squared), and even at 1e-15 S the off PMOS of that state leaked 6.5 fA at the typical corner against 3.3 fA of gmin. Signoff's leakage items compare the Liberty with its own runs at its configured gmin, so `signoff/ufncl.toml` gives them the same value under `[spice]`, and a test holds the two files to one number. `tests/flow/test_inv_leakage.py`, run by `make liberty-check`, works each state of INV from its extracted netlist. The device with the whole supply across its channel is simulated alone in an `.op`, its current from the supply must lie within 10 % of the Liberty's figure, and the gmin current of every junction with a voltage across it must stay under a tenth of that figure.
+
+| INV state at `tt_025C_3v30` | off device alone | Liberty | gmin current |
+|---|---|---|---|
+| A low (Y high) | 12.14 pW | 12.14 pW | 1.1 fW |
+| A high (Y low) | 22.9 fW | 23.1 fW | 1.1 fW (4.7 %) |
+
+The figures come from a run of these checks in the development checkout on the Liberty of this change.
 
 | cell | corner | set delay (ns) | reset delay (ns) | set energy (pJ) | reset energy (pJ) | pin capacitance (fF) |
 |---|---|---|---|---|---|---|
@@ -138,7 +147,7 @@ A stable state is an input vector with a value of Y that it can hold, reached as
 | ZN margin | one less ZN's distance from its rail as a share of VDD, before the pull and at its end, the worse of the two |
 | hold ratio | only where Y is kept by hysteresis. After 100 nA pulls ZN towards the wrong rail for 1 us, Y/VDD at Y = 1 and 1 − Y/VDD at Y = 0 |
 
-The currents are read at a gmin of 1e-15 S, because ngspice's default of 1e-12 S across every junction is larger than the thick-oxide devices' own leakage. At 1 ms the floating nodes of the networks are still settling, and most of an input's current is the charge that they pull through the extracted coupling capacitors. In a run made once with a 5 ms settle, the worst input current at the typical corner fell from 0.61 to 0.023 pA, while the worst supply current stayed at 0.0143 nA. The deck prints one `@hold` line per state, and signoff then runs `python3 -m ufncl.hold summary` on its printout. The summary fails, and prints no figure, when the printout is missing, garbled or cut short or when any state is missing or read twice. Otherwise it prints the worst of each figure with the cell, the input vector and Y where it lies, then the worst of each figure within each cell.
+The currents are read at the characteriser's leakage gmin (1e-16 S), because ngspice's default of 1e-12 S across every junction is larger than the thick-oxide devices' own leakage. At 1 ms the floating nodes of the networks are still settling, and most of an input's current is the charge that they pull through the extracted coupling capacitors. In a run made once with a 5 ms settle, the worst input current at the typical corner fell from 0.61 to 0.023 pA, while the worst supply current stayed at 0.0143 nA. The deck prints one `@hold` line per state, and signoff then runs `python3 -m ufncl.hold summary` on its printout. The summary fails, and prints no figure, when the printout is missing, garbled or cut short or when any state is missing or read twice. Otherwise it prints the worst of each figure with the cell, the input vector and Y where it lies, then the worst of each figure within each cell.
 
 | row of `signoff/ufncl.toml` | figure | bound |
 |---|---|---|
@@ -185,7 +194,7 @@ The twelve cases below survived two random draws of design bugs, each made in a 
 
 The diode-connected case is why the ZN margin is also read at the end of the pull. Before the pull its ZN lay at 0.96 of VDD at the typical corner and 0.876 at the slow one (review row I2).
 
-`tests/flow/test_hold_leakage.py` compares the bench with a second simulation. `make hold-check`, a stage of `make test` after characterisation, runs the bench's deck for TH22 on its extracted netlist at `tt_025C_3v30` with no gmin of its own, so at the characteriser's leakage options, and every state's supply power must lie within 5 % of the typical Liberty's `leakage_power` under the same `when`. In the development checkout the six states agreed within 0.004 %, while at 1e-15 S the same states read 57 to 88 % lower (4.5 pW against 38 pW with every input low).
+`tests/flow/test_hold_leakage.py` compares the bench with a second simulation. `make liberty-check`, a stage of `make test` after characterisation, runs the bench's deck for TH22 on its extracted netlist at `tt_025C_3v30`, and every state's supply power must lie within 5 % of the typical Liberty's `leakage_power` under the same `when`. In the development checkout, at the gmin of 1e-16 S, the six states agreed within 0.03 %. Before the characteriser took that gmin, the same comparison at ngspice's default gmin agreed within 0.004 %, and the bench's own readings at 1e-15 S were 57 to 88 % lower than the Liberty's (4.5 pW against 38 pW with every input low).
 
 TH23 also keeps its own bench, `benches/th23_hold.sp`, for the locked row `th23_hold`. It steps TH23 through every hold state at Y = 0 (one input asserted from NULL) and at Y = 1 (two inputs asserted, then one dropped), and in each it pulls ZN towards the wrong rail with 100 nA for 1 us. In the `.ci/run` of the change that added it, the clean cell read 1.000 at both CI corners, and the fault `th23_hold1_removed` read −1.3e-5 at the typical corner and −1.0e-5 at the slow one.
 
