@@ -27,7 +27,7 @@ HOLD_INPUTS = $(wildcard cells/ufncl_*.toml cells/ufncl_*.cdl) rules/characteris
   ufncl/characterise/arcs.py ufncl/characterise/setup.py
 BLOCK = build/block/6_final.odb
 BLOCK_INPUTS = block/fa_stage.v block/config.mk block/fa_stage.sdc $(wildcard platform/ufncl/*) lef/ufncl_site.lef rules/sky130_thick.toml \
-  $(wildcard ufncl/block/*.py)
+  $(wildcard ufncl/block/*.py) ufncl/libread.py
 
 .PHONY: all cells extract characterise corners verilog hold hold-check views block block-tb signoff pytest test clean
 .DELETE_ON_ERROR:
@@ -93,10 +93,10 @@ views: all
 	cp $(VERILOG) verilog/
 	cp $(HOLD_DECK) benches/hold/
 
-# The routed block, through OpenROAD-flow-scripts on platform/ufncl
+# The routed block, through OpenROAD-flow-scripts on platform/ufncl, with its loads checked at both CI corners
 block: $(BLOCK)
 
-$(BLOCK): $(BLOCK_INPUTS) $(GDS) $(LEF) $(TT_LIBERTY)
+$(BLOCK): $(BLOCK_INPUTS) $(GDS) $(LEF) $(LIBERTY)
 	$(PYTHON) -m ufncl.block
 
 signoff: all

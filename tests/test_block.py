@@ -10,6 +10,7 @@ import pytest
 
 from ufncl import rules
 from ufncl.block import flow as block
+from ufncl.block import loads
 
 ROOT = Path(__file__).resolve().parent.parent
 STUB = ROOT / "tests" / "cases" / "block"
@@ -17,17 +18,38 @@ PRODUCTS = ("6_final.odb", "6_final.gds", "6_final.v", "6_final.def")
 
 
 @pytest.fixture
-def project(tmp_path, monkeypatch):
-    """The cells' CDLs, LEFs and the block's sources, with stand-in build files beside them."""
+def sta(monkeypatch):
+    """Stand-in for OpenSTA in the load check: each corner's script gets the printout that the test sets.
+
+    It replaces loads.run_openroad, the one place that starts OpenSTA, and keeps each corner's script.
+    """
+    stand_in = {"printout": (STUB / "sta.txt").read_text(), "code": 0, "scripts": {}}
+
+    def run(command, log, cwd, timeout):
+        script = Path(command[-1])
+        corner = script.stem
+        stand_in["scripts"][corner] = script.read_text()
+        printout = stand_in["printout"]
+        log.write_text((printout(corner) if callable(printout) else printout).replace("CORNER", corner))
+        return stand_in["code"]
+
+    monkeypatch.setattr(loads, "run_openroad", run)
+    return stand_in
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch, sta):
+    """The cells' CDLs, LEFs, the block's sources and the platform, with stand-in build files and the committed Liberty."""
     root = tmp_path / "project"
-    for folder in ("cells", "block", "lef", "rules"):
+    for folder in ("cells", "block", "lef", "rules", "platform"):
         shutil.copytree(ROOT / folder, root / folder)
     for name in ("gds", "lef", "lib"):
         (root / "build" / name).mkdir(parents=True)
     for cdl in (root / "cells").glob("ufncl_*.cdl"):
         (root / "build" / "gds" / f"{cdl.stem}.gds").write_bytes(b"")
         shutil.copyfile(root / "lef" / f"{cdl.stem}.lef", root / "build" / "lef" / f"{cdl.stem}.lef")
-    (root / "build" / "lib" / "ufncl_thick__tt_025C_3v30.lib").write_text("")
+    for corner in loads.CORNERS:
+        shutil.copyfile(ROOT / "lib" / f"ufncl_thick__{corner}.lib", root / "build" / "lib" / f"ufncl_thick__{corner}.lib")
     monkeypatch.setenv("FLOW_HOME", str(STUB))
     monkeypatch.setenv("STUB_NETLIST", str(root / "block" / "fa_stage.v"))
     for name in ("STUB_FAIL", "STUB_VIOLATIONS", "STUB_METRICS", "STUB_NO_GDS"):
@@ -37,6 +59,11 @@ def project(tmp_path, monkeypatch):
 
 def run(root):
     return block.main(["--root", str(root)])
+
+
+def inverter_limit(root, corner):
+    """The max_capacitance of the inverter's output in the project's Liberty of that corner, in pF."""
+    return loads.read_limits(loads.liberty_path(root, corner)).capacitance["ufncl_inv_1", "Y"]
 
 
 def test_clean_run_publishes_products_and_figures(project, capsys):
@@ -49,6 +76,65 @@ def test_clean_run_publishes_products_and_figures(project, capsys):
     assert figures["route_violations"] == 0
     assert figures["wire_length_um"] == 380
     assert "utilisation 0.446" in capsys.readouterr().out
+    assert sorted(figures["loads"]) == sorted(loads.CORNERS)
+    for corner in loads.CORNERS:
+        assert figures["loads"][corner]["max_load_net"] == "reset"
+        assert figures["loads"][corner]["max_load_ratio"] == pytest.approx(0.039945 / inverter_limit(project, corner),
+                                                                           abs=1e-4)
+        assert figures["loads"][corner]["max_slew_pin"] == "reset_inverter/Y"
+        assert figures["loads"][corner]["max_slew_ns"] == 0.55
+
+
+def test_each_corner_reads_its_own_liberty_and_the_routed_database(project, sta, capsys):
+    assert run(project) == 0
+    results = project / "build" / "block" / "flow" / "results" / "ufncl" / "fa_stage" / "base"
+    assert sorted(sta["scripts"]) == sorted(loads.CORNERS)
+    for corner, script in sta["scripts"].items():
+        assert f"read_liberty {{{project / 'build' / 'lib' / f'ufncl_thick__{corner}.lib'}}}" in script
+        assert f"read_db {{{results / '6_final.odb'}}}" in script
+        assert script.count("read_liberty") == 1
+    limit = inverter_limit(project, "tt_025C_3v30")
+    out = capsys.readouterr().out
+    assert f"max_capacitance  reset  reset_inverter/Y  39.95 fF  {limit * 1e3:.2f} fF" in out
+
+
+def test_load_over_the_limit_at_one_corner_fails_and_publishes_nothing(project, sta, capsys):
+    limit = inverter_limit(project, "ss_100C_3v00")
+    load = limit + 0.00001
+    text = sta["printout"]
+    sta["printout"] = lambda corner: text.replace("0.038945-0.039945", f"0.038945-{load:.6f}") \
+        if corner == "ss_100C_3v00" else text
+    assert run(project) == 1
+    captured = capsys.readouterr()
+    assert f"ss_100C_3v00: net reset, driven by reset_inverter/Y (ufncl_inv_1), loads it with {load * 1e3:.6g} fF, " \
+        f"over its max_capacitance of {limit * 1e3:.6g} fF" in captured.err
+    assert "tt_025C_3v30: net reset" not in captured.err
+    out = project / "build" / "block"
+    assert not [product for product in PRODUCTS + ("figures.json",) if (out / product).exists()]
+
+
+def test_crashed_sta_fails_and_publishes_nothing(project, sta, capsys):
+    assert run(project) == 0
+    sta["code"] = 1
+    sta["printout"] = "Error: tt_025C_3v30.tcl, 3 cannot read\n"
+    assert run(project) == 1
+    assert "OpenSTA stopped with exit code 1 at tt_025C_3v30" in capsys.readouterr().err
+    out = project / "build" / "block"
+    assert not [product for product in PRODUCTS + ("figures.json",) if (out / product).exists()]
+
+
+def test_cut_printout_fails_and_publishes_nothing(project, sta, capsys):
+    sta["printout"] = sta["printout"].split("ufncl_loads net Co0")[0]
+    assert run(project) == 1
+    assert "the printout ends before its line 'ufncl_loads end'" in capsys.readouterr().err
+    assert not (project / "build" / "block" / "6_final.odb").exists()
+
+
+def test_missing_slow_liberty_stops_before_the_flow(project, capsys):
+    (project / "build" / "lib" / "ufncl_thick__ss_100C_3v00.lib").unlink()
+    assert run(project) == 1
+    assert "missing build/lib/ufncl_thick__ss_100C_3v00.lib" in capsys.readouterr().err
+    assert not (project / "build" / "block" / "flow").exists()
 
 
 @pytest.mark.parametrize("stage, target", [("floorplan", "do-floorplan"), ("route", "do-route"), ("gds", "do-gds")])

@@ -131,7 +131,8 @@ def test_current_block_is_not_routed_again(project):
 
 @pytest.mark.parametrize("changed", ["block/fa_stage.v", "block/config.mk", "platform/ufncl/pdn.tcl",
                                      "build/gds/ufncl_th22_1.gds", "build/lib/ufncl_thick__tt_025C_3v30.lib",
-                                     "ufncl/block/netcompare.py"])
+                                     "build/lib/ufncl_thick__ss_100C_3v00.lib", "ufncl/block/netcompare.py",
+                                     "ufncl/block/loads.py", "ufncl/libread.py"])
 def test_block_after_a_change_is_routed_again(project, changed):
     run(project, "all")
     run(project, "block")
@@ -139,7 +140,7 @@ def test_block_after_a_change_is_routed_again(project, changed):
     assert count(run(project, "block"), "-m ufncl.block") == 1
 
 
-@pytest.mark.parametrize("changed", ["ufncl/block/flow.py", "ufncl/block/netcompare.py"])
+@pytest.mark.parametrize("changed", ["ufncl/block/flow.py", "ufncl/block/netcompare.py", "ufncl/block/loads.py"])
 def test_block_code_does_not_redraw_the_cells(project, changed):
     run(project, "all")
     later(project, changed)

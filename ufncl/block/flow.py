@@ -12,7 +12,7 @@ import time
 from pathlib import Path
 
 from .. import build, files, rules
-from . import netcompare
+from . import loads, netcompare
 
 ROOT = Path(__file__).resolve().parents[2]
 TECH_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
@@ -56,7 +56,7 @@ def preflight(root, environ):
     names = [path.stem for path in build.sources(root)]
     if not names:
         raise BlockError(f"no cell in {root / 'cells'}")
-    needed = [root / "build" / "lib" / "ufncl_thick__tt_025C_3v30.lib", root / "lef" / "ufncl_site.lef"]
+    needed = [loads.liberty_path(root, corner) for corner in loads.CORNERS] + [root / "lef" / "ufncl_site.lef"]
     for name in names:
         needed += [root / "build" / "gds" / f"{name}.gds", root / "build" / "lef" / f"{name}.lef"]
     if missing := [str(path.relative_to(root)) for path in needed if not path.is_file()]:
@@ -169,9 +169,18 @@ def main(argv=None):
                              + "\n".join("  " + item.describe("the hand netlist", "6_final.v") for item in result.differences))
         if missing := [product for product in PRODUCTS if not (results / product).is_file()]:
             raise BlockError(f"the flow wrote no {', '.join(missing)} in {results}")
+        checked = loads.check(root, results / "6_final.odb", work / "loads")
+        violations = []
+        for item in checked:
+            print(f"block: loads at {item.corner}, {item.drivers} driving pins, OpenSTA {item.seconds:.1f} s",
+                  flush=True)
+            print("\n".join(loads.table(item)), flush=True)
+            violations += item.verdict.violations
+        if violations:
+            raise BlockError("the routed block breaks the Liberty's limits:\n" + "\n".join("  " + item for item in violations))
         for product in PRODUCTS:
             files.publish(out / product, (results / product).read_bytes())
-    except (BlockError, netcompare.NetlistError, rules.RuleError, OSError) as error:
+    except (BlockError, loads.LoadError, netcompare.NetlistError, rules.RuleError, OSError) as error:
         for product in PRODUCTS:
             (out / product).unlink(missing_ok=True)
             (out / (product + ".partial")).unlink(missing_ok=True)
@@ -179,8 +188,9 @@ def main(argv=None):
         return 1
     found["flow_seconds"] = round(wall, 1)
     found["compared_instances"] = result.instances
+    found["loads"] = {item.corner: loads.figures(item) for item in checked}
     files.publish(out / "figures.json", json.dumps(found, indent=1, sort_keys=True) + "\n")
-    print("block: " + ", ".join(f"{key} {value}" for key, value in sorted(found.items())))
+    print("block: " + ", ".join(f"{key} {value}" for key, value in sorted(found.items()) if key != "loads"))
     return 0
 
 
