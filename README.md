@@ -9,7 +9,7 @@ ufncl_thick is a library of thick-oxide NULL convention logic (NCL) threshold ga
 | `make` | builds the library under `build/`: GDS, Magic .mag, LEF and a figure report for each cell, the Liberty of both CI corners, the Verilog views and the hold bench |
 | `make test` | runs pytest, rebuilds every cell, characterises both CI corners, compares the hold bench with the typical Liberty's leakage, places and routes the block, runs the block's Icarus bench on the hand and the routed netlist, writes the Verilog views and runs `signoff run signoff/ufncl.toml`, with the time of each stage, then prints `signoff/pending` |
 
-The steps can also be run alone. `make cells` draws the cells, `make characterise` extracts them with `signoff extract` and characterises both corners in parallel, `make characterise CELL=ufncl_th22_1` characterises one cell at the typical corner into `build/char/tt_025C_3v30/partial.lib`, and `make verilog` writes each cell's Verilog model and blackbox into `build/verilog/`. `make block` places and routes `block/fa_stage.v` into `build/block/`, and `make block-tb` runs its Icarus bench on the hand netlist, or on the routed one with `NETLIST=build/block/6_final.v` (see the block section below). `make hold` writes the hold and quiescent bench into `build/hold/`, and `make hold-check` compares it with the typical Liberty's leakage. `make views` copies the built LEF, Liberty, Verilog models and blackboxes and the hold bench over the committed copies in `lef/`, `lib/`, `verilog/` and `benches/hold/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
+The steps can also be run alone. `make cells` draws the cells, `make characterise` extracts them with `signoff extract` and characterises both corners in parallel, `make characterise CELL=ufncl_th22_1` characterises one cell at the typical corner into `build/char/tt_025C_3v30/partial.lib`, and `make verilog` writes each cell's Verilog model and blackbox into `build/verilog/`. `make block` places and routes `block/fa_stage.v` into `build/block/` and checks its loads at both CI corners, and `make block-tb` runs its Icarus bench on the hand netlist, or on the routed one with `NETLIST=build/block/6_final.v` (see the block section below). `make hold` writes the hold and quiescent bench into `build/hold/`, and `make hold-check` compares it with the typical Liberty's leakage. `make views` copies the built LEF, Liberty, Verilog models and blackboxes and the hold bench over the committed copies in `lef/`, `lib/`, `verilog/` and `benches/hold/`. Signoff holds the committed views to the rebuilt ones, so a view that is not copied after a change fails CI.
 
 `make cells` always draws. Every other step runs only when one of its inputs is newer than its output, so `make test` after `make` draws once and characterises nothing. The Liberty depends on the extracted netlists, the cell reports (for the area), every file in `cells/`, `rules/characterisation.toml`, the corner list and the characteriser's code, so `make views` after a change to any of them characterises again. The build writes a GDS, LEF or report only when its bytes change, and a GDS carries a fixed timestamp, so two builds of one source give the same bytes and an unchanged cell is not extracted again.
 
@@ -28,6 +28,8 @@ A step that fails says why and leaves nothing that a later step could take as cu
 | a stage of the flow fails | the stage, its exit code and the last lines of its log under `build/block/flow/` | the same |
 | detailed routing leaves a violation, or the flow's metrics cannot be read | the count, or the metrics file and key | the same |
 | the routed netlist differs from the hand netlist | each port, instance or pin that differs | the same |
+| a routed net breaks a Liberty limit at either CI corner, or a driving pin has no limit or no finite slew | the corner, the net, the driving pin, its load or slew and the limit | the same |
+| the load check cannot run, because a Liberty or the routed database is missing, OpenSTA stops or takes more than 120 s, or a line of its printout cannot be read | the corner and the reason, with the last lines of OpenSTA's printout when it stopped | the same |
 
 Liberty, results and views are written through a temporary name, so an interrupted write never leaves a part under the real name. The rule table must hold exactly the rules that `ufncl/rules.py` lists, with a number for each value.
 
@@ -208,7 +210,7 @@ The fill cell `ufncl_fill_1` fills every gap after detailed routing. Without it 
 
 `global_connect` skips an instance or a net marked `dont_touch`, so the supplies are connected before the marks are set, and the supply nets are never marked. The floorplan moves a core corner that is off a whole row without stopping, so `make block` refuses a `DIE_AREA` or `CORE_AREA` corner off a whole site or row before the flow starts.
 
-After the flow `make block` checks that detailed routing left no violation and compares `6_final.v` with the hand netlist (`ufncl/block/netcompare.py`, taps and fill left out by their LEF class). Only then does it copy `6_final.odb`, `.gds`, `.v` and `.def` into `build/block/` with `figures.json`. Signoff's `routed` check then judges the merged GDS (`[routed]` in `signoff/ufncl.toml`).
+After the flow `make block` checks that detailed routing left no violation and compares `6_final.v` with the hand netlist (`ufncl/block/netcompare.py`, taps and fill left out by their LEF class). It then holds every routed net to the Liberty's limits at both CI corners (the load check below). Only then does it copy `6_final.odb`, `.gds`, `.v` and `.def` into `build/block/` with `figures.json`. Signoff's `routed` check then judges the merged GDS (`[routed]` in `signoff/ufncl.toml`).
 
 | figure | value |
 |---|---|
@@ -221,6 +223,35 @@ After the flow `make block` checks that detailed routing left no violation and c
 | flow time, netlist to merged GDS, one thread | 216.7 s |
 
 The figures come from `build/block/figures.json` and signoff's `report.json` of the `.ci/run` of commit 17d4f8c on a clean clone, run on two cores (`taskset -c 0,1`). In that run the `routed` check of signoff passed with 664 instances and 406 devices matched in LVS, and the `make block` stage took 218 s. The core area and utilisation agree with a hand calculation from the cells' areas (1142.86 um² of gates and taps in 48.0 by 48.84 um), and a sum of the routed segments in that run's `6_final.def`, made once by a short script, gave 874.5 um of wire (515.9 on met2, 224.4 on met1 and 134.2 on met3). Pin access takes most of the flow's time, and most of that goes to the large pins of TH34w2, TH24comp and TH23 (review row H5).
+
+### Load check
+
+The load check (`ufncl/block/loads.py`) runs `openroad -no_init -no_splash -threads 1 -exit <corner>.tcl` once for each CI corner, and each session reads only that corner's Liberty. The script reads `6_final.odb` of the flow's results, `block/fa_stage.sdc` for the port loads and `platform/ufncl/setRC.tcl`, then estimates the wire parasitics from the global routes with `estimate_parasitics -global_routing`, as the flow's own final report does. It prints `report_net` of every net and the rise and fall slews of each pin that drives it. The script and printout of each corner stay in `build/block/flow/loads/`.
+
+| driving pin | load held to | slew held to |
+|---|---|---|
+| cell output | the pin's `max_capacitance`, else the library's `default_max_capacitance` | the pin's `max_transition`, else the library's `default_max_transition` |
+| input port | nothing, as no Liberty pin drives it | the library's `default_max_transition` |
+
+The load is the net's total capacitance, pins and wire, and the slew is the worse of the pin's rise and fall slews. A value equal to its limit passes. A pin with no limit fails, and so does a driving pin without a finite slew. A cell output with a slew of 0 also fails, because OpenSTA gives that slew to an output that no timing arc reaches, for example behind a disabled arc. A missing Liberty or routed database, an OpenSTA run that stops or takes more than 120 s, and a printout line that the check cannot read each fail the step. Every run prints the worst net of each limit at each corner, as a ratio of value to limit, and a passing run writes them into `figures.json` under `loads`. `python3 -m ufncl.block.loads` runs the same check by hand on `build/block/6_final.odb`.
+
+With today's Liberty, which gives every output a `max_capacitance` of 0.05 pF and no `max_transition`, the check fails on the routed block. These figures come from `python3 -m ufncl.block.loads` on a routed block and Liberty files copied from a development run, and OpenSTA took 0.4 to 0.6 s per corner in three runs.
+
+| corner | limit | worst net | driving pin | value | limit |
+|---|---|---|---|---|---|
+| `tt_025C_3v30` | `max_capacitance` | `output_null` | `complete_output/Y` | 58.38 fF | 50 fF |
+| `tt_025C_3v30` | `max_transition` | `output_null` | `complete_output/Y` | 0.805 ns | 2.5 ns (library default) |
+| `ss_100C_3v00` | `max_capacitance` | `output_null` | `complete_output/Y` | 58.79 fF | 50 fF |
+| `ss_100C_3v00` | `max_transition` | `output_null` | `complete_output/Y` | 1.084 ns | 2.5 ns (library default) |
+
+| net | driving pin | load at `tt_025C_3v30` | load at `ss_100C_3v00` |
+|---|---|---|---|
+| `output_null` | `complete_output/Y` | 58.38 fF | 58.79 fF |
+| `reset` | `reset_inverter/Y` | 52.44 fF | 51.85 fF |
+| `input_X1` | `register_X1/Y` | 50.90 fF | 50.34 fF |
+| `input_Y1` | `register_Y1/Y` | 50.47 fF | 49.95 fF, within the limit |
+
+The loads differ between corners because each Liberty gives its own input capacitances. OpenSTA's own verbose check of each pin (`report_check_types -max_capacitance -verbose`) gives the same load for all 28 cell outputs at both corners. Its violation count is 2 at each corner, as in the flow's `6_finish.rpt`, so it leaves out the register outputs above 50 fF. The worst slew over every pin of the block, loads included, is the slew of `complete_output/Y` itself at both corners.
 
 ## Adding a cell
 
