@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp, rows E1 to E6 from the work on the characteriser, rows F1 to F10 from a trial of the build as a new user would make it, with bad input and broken tools, rows G1 to G6 from the work on the platform and the routed block, rows H1 to H5 from the work on the register cells and the registered stage, and rows I1 to I5 from the work on the hold and quiescent bench.
+This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp, rows E1 to E6 from the work on the characteriser, rows F1 to F10 from a trial of the build as a new user would make it, with bad input and broken tools, rows G1 to G6 from the work on the platform and the routed block, rows H1 to H5 from the work on the register cells and the registered stage, rows I1 to I5 from the work on the hold and quiescent bench, and rows J1 to J9 from the repair of the Liberty against the routed stage.
 
 .. list-table::
    :header-rows: 1
@@ -332,3 +332,48 @@ This table lists every finding of the design review and every case found after i
      - Low
      - None yet. The bench reaches each state by the route whose result the behaviour decides, and each state settles for 1 ms, which drains such charge through leakage at both corners. The twelve survivors need no other route.
      - None. It would need a case that only another route shows, and none is known.
+   * - J1\. The routed stage's nets lie past the load index
+     - Every output's load index stopped at 0.05 pF and its ``max_capacitance`` was that last load. In the routed stage ``complete_output/Y`` drives 58.4 fF at the typical corner and 58.8 fF at the slow one, ``reset_inverter/Y`` 52.4 fF, and two input-register outputs 50.3 to 50.9 fF, so STA extrapolated past the tables.
+     - High
+     - The load index reaches 0.2 pF in seven points. ``[limits]`` of ``rules/characterisation.toml`` gives one ``max_transition`` of 2.5 ns, written on every output, and each corner's Liberty gives each output its own ``max_capacitance``, the largest load at which no arc's slew passes that limit.
+     - ``tests/test_characterise.py`` (``test_max_capacitance_between_two_loads`` with a slew just inside and just past the limit, the worst pin, edge and side state in both orders, input slews past the limit left out, a cell whose least load already passes the limit). ``make block`` holds the routed stage to both limits at both CI corners (row J2). Signoff's arcs check compares the new table points with ngspice.
+   * - J2\. Nothing held the routed stage to the Liberty's limits
+     - Signoff's ``routed`` check of a cell library leaves loads and slews out, and the flow's own final report counted two ``max_capacitance`` violations at each corner where four cell outputs were over 50 fF.
+     - High
+     - ``ufncl/block/loads.py`` runs OpenSTA on ``6_final.odb`` with the platform's wire parasitics, once for each CI corner with that corner's Liberty and with no arc disabled. It holds every driving pin's load to its ``max_capacitance`` and its slew to its ``max_transition``, and ``make block`` publishes nothing on a violation.
+     - ``tests/test_loads.py`` (a net just past each limit and one just inside, the worst net in both orders, a missing Liberty and routed database, cut and unreadable printouts, a pin with no finite slew), run on a printout that OpenSTA wrote for the routed stage. ``tests/test_block.py`` checks that a violation leaves no ``6_final`` file.
+   * - J3\. A disabled arc hides its pin's slew
+     - Finding 23 of the design review. A loop cut by ``set_disable_timing`` leaves its output's slew unknown, and a slew report then drops that pin. The OpenROAD on this machine gives such an output a slew of 0 rather than ``INF``.
+     - High
+     - The load check runs in a session with no cut, and it fails on a cell output whose slew is 0, infinite, not a number or missing.
+     - ``tests/test_loads.py`` (the cases of a pin with an ``INF``, missing or zero slew).
+   * - J4\. The leakage was mostly gmin
+     - At ngspice's default gmin of 1e-12 S, TH22 with A, B and Y low read 38 pW against 4.5 pW at 1e-15 S, and INV with A high read 10.9 pW, which is gmin times VDD squared. Even at 1e-15 S the off PMOS of that INV state leaked 6.5 fA at the typical corner against 3.3 fA of gmin.
+     - Medium
+     - Leakage is read at the gmin of ``[leakage]``, 1e-16 S, which the hold bench shares. Signoff's leakage items compare the Liberty with its own runs at its configured gmin, so ``signoff/ufncl.toml`` gives them the same value under ``[spice]``, and a test holds the two files to one number.
+     - ``tests/flow/test_inv_leakage.py``, run by ``make liberty-check``. Each INV state's off device alone in an ``.op`` must lie within 10 % of the Liberty's figure, and the gmin current of every junction with a voltage across it must stay under a tenth of it. ``tests/test_characterise.py`` (``test_signoff_simulates_at_the_leakage_gmin``, and a gmin over 1e-15 S refused).
+   * - J5\. TH22n's reset pulse had no stated width
+     - Nothing stated how long RST must stay high to reset TH22n. In a scan made once on its extracted netlist at the typical corner, from A = 0, B = 1 and Y = 1, a pulse of 0.24 ns reset it with 0.4 % more delay than a long pulse, 0.22 ns with 2.3 % more, and 0.18 ns did not reset it at all.
+     - Medium
+     - The characteriser searches, from every held state with Y at 1, for the shortest RST pulse after which Y falls with at most 1 % more delay than after a long pulse and stays at 0, and writes the longest of them with a 5 % margin as a ``min_pulse_width`` timing group on RST. The Verilog model gives it as a ``$width`` check. Signoff runs the cell at that width and 30 % short of it. A state with A = B = 1 is left out, because the set network sets Y again as RST falls, so no pulse can leave Y at 0 there.
+     - ``tests/test_characterise.py`` (the held states of the search, a search that never fails or never works, a cut or garbled result, the written width in both orders of two held states), ``tests/test_libread.py`` and ``tests/test_verilog.py`` (the pulse group read back into ``$width``, garbled groups refused). Signoff's arcs check runs the width at both CI corners.
+   * - J6\. Input edges that leave Y as it is spend energy that no table held
+     - Energy was written only for edges where Y switches. Most input edges of a threshold gate leave Y as it is, and each still moves charge in the set, hold and reset networks, as does TH22n's RST while Y stays at 0, so a block's power report left them all out.
+     - Medium
+     - The characteriser runs every input with every side state in which both its edges leave Y as it is (103 side states in the library), at each input slew, and writes the supply energy of each edge, less the cell's mean leakage, as ``internal_power`` of the input pin under that side state's ``when``. One group stands for each side state, so no slowest or mean is taken.
+     - ``tests/test_characterise.py`` (the side states against a hand count of each cell, the route and the edges of a run, a run whose Y moved or is missing, the groups written under their ``when``). ``tests/flow/test_input_energy.py``, run by ``make liberty-check``, toggles TH22's A with B and Y low in a deck written in the test with a 5 ps step, and both edges must lie within 5 % of the typical Liberty.
+   * - J7\. ngspice's own steps misread the charge of a sharp input edge
+     - With ngspice's own step control, TH22's A edges with B and Y low read −38.4 and 42.8 fJ, where a run at a 5 ps step gave −43.6 and 46.8 fJ. The deck also wrote its times with six digits, which puts a run near 1 us on a 10 ps grid, so the fastest ramp of 0.043 ns was drawn as 0.040 ns.
+     - Medium
+     - An edge whose energy is read is drawn through 20 collinear points with breakpoints after it whose spacing grows by a quarter each, which gave −43.5 and 47.1 fJ at no cost in time, and the deck writes its times with ten digits. The energies of the output edges in the arcs are still read under ngspice's own steps and have not been compared with a fine-step run.
+     - ``tests/test_characterise.py`` (``test_dense_edge_is_the_straight_ramp_with_breakpoints_until_its_window_ends``, and distinct times along a run's edges). ``tests/flow/test_input_energy.py``.
+   * - J8\. The README miscounted TH22n's devices
+     - The README gave TH22n as TH22 with three more devices and the RST inverter, while its schematic holds 16 devices, two more than TH22's 12 and the inverter's two.
+     - Low
+     - The README says two more devices and the RST inverter, 16 in all.
+     - Signoff's lvs check holds the layout to the 16 devices of the schematic.
+   * - J9\. Signoff misreads the input energy of states whose edges nearly cancel
+     - Signoff's arcs check takes one ``when`` of each input's ``internal_power``. For TH34w2's A with B and C high, D low and Y at 1 at the typical corner, and three like states of A, B and D at the slow one, it read 25.7 to 34.2 fJ for rise plus fall, against 1.2 to 1.9 fJ in the Liberty. In those states each edge moves 19 to 30 fJ through the gate overlap and the two nearly cancel. Runs of the same states at a 5 ps step gave each edge within 1.5 % of the Liberty and sums of 1.0 to 2.1 fJ. Signoff's decks step at up to 0.27 ns over a 26 ps ramp, as ours did before row J7.
+     - Medium
+     - None in the library, since its figures are right. The four items stand in ``signoff/pending`` as ``tool:`` rows with what was seen.
+     - ``tests/flow/test_input_energy.py`` runs TH34w2's A in the first of those states at a 5 ps step and holds both edges of the typical Liberty to it within 5 %.

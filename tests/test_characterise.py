@@ -1,5 +1,6 @@
 """Tests of the characteriser: arcs, decks, the measurement reader and the Liberty writer."""
 
+import math
 import os
 import re
 import shutil
@@ -18,7 +19,7 @@ from ufncl.characterise.__main__ import main as characterise_main
 from ufncl.characterise.__main__ import run_ngspice
 from ufncl.characterise.setup import find_corner, load_settings
 from ufncl.files import publish
-from ufncl.liberty import function_text, library_text, max_capacitance, statetable_rows
+from ufncl.liberty import function_text, library_text, max_capacitance, min_pulse_width, statetable_rows
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -33,6 +34,11 @@ SIDE_STATES = {"ufncl_th22_1": 2, "ufncl_th23_1": 6, "ufncl_th34w2_1": 12, "ufnc
 # Input vectors, plus one more state for each vector that holds
 STABLE_STATES = {"ufncl_th22_1": 6, "ufncl_th23_1": 11, "ufncl_th34w2_1": 23, "ufncl_th24comp_1": 22,
                  "ufncl_th22n_1": 8 + 2, "ufncl_nor2_1": 4, "ufncl_inv_1": 2}
+# Searches for the shortest reset pulse, one from each held state with Y at 1, each a reference run and its steps
+PULSES = {"ufncl_th22n_1": 2}
+# Side states in which both edges of an input leave Y as it is, counted by hand from each truth table
+ENERGY_STATES = {"ufncl_th22_1": 4, "ufncl_th23_1": 12, "ufncl_th34w2_1": 38, "ufncl_th24comp_1": 36,
+                 "ufncl_th22n_1": 11, "ufncl_nor2_1": 2, "ufncl_inv_1": 0}
 INPUTS = {"ufncl_th22_1": 2, "ufncl_th23_1": 3, "ufncl_th34w2_1": 4, "ufncl_th24comp_1": 4,
           "ufncl_th22n_1": 3, "ufncl_nor2_1": 2, "ufncl_inv_1": 1}
 
@@ -54,7 +60,7 @@ def _level(edge, vdd, low):
     return f"{vdd}" if edge.output == "rise" else low
 
 
-def fake_output(session, skip=(), delays=None):
+def fake_output(session, skip=(), delays=None, pulse_widths=None, input_energies=None):
     """ngspice's printout for a session whose every run behaved.
 
     delays maps a run's side name to a factor on its delays.
@@ -79,7 +85,23 @@ def fake_output(session, skip=(), delays=None):
     for index, state in enumerate(session.leakages):
         if ("leakage", index) not in skip:
             lines.append(f"@leakage {index} -1.5E-11 {vdd * state.state}")
+    for index, timing in enumerate(session.energies):
+        if ("energy", index) not in skip:
+            level = f"{vdd}" if timing.run.state else "1e-06"
+            factor = (input_energies or {}).get((timing.run.pin, timing.run.when()), 1.0)
+            charge = -factor * 1e-14 * (1 + timing.slew_index)
+            lines.append(f"@energy {index} {level} {charge:.6E} {level} {charge / 2:.6E} {level}")
+    step = fake_pulse_step(session.settings)
+    for index, run in enumerate(session.pulses):
+        if ("pulse", index) not in skip:
+            failing = (pulse_widths or {}).get(run.side_name, 2.3e-10)
+            lines.append(f"@pulse {index} {failing:.9E} {failing + step:.9E} 3.4E-10 1e-06")
     return "\n".join(lines) + "\n"
+
+
+def fake_pulse_step(settings):
+    timing = deck.pulse_timing(settings)
+    return (settings.pulse_longest_ns - timing.ramp) * 1e-9 / 2 ** settings.pulse_steps
 
 
 # Arcs and states
@@ -112,7 +134,9 @@ def test_cell_without_logic_is_refused(cell):
 @pytest.mark.parametrize("cell", LOGIC)
 def test_transient_runs_per_cell(cell):
     session = session_for([cell])
-    assert session.transient_count == SIDE_STATES[cell] * 42 + INPUTS[cell] + STABLE_STATES[cell]
+    steps = 1 + session.settings.pulse_steps
+    assert session.transient_count == SIDE_STATES[cell] * 42 + INPUTS[cell] + STABLE_STATES[cell] + \
+        ENERGY_STATES[cell] * 6 + PULSES.get(cell, 0) * steps
 
 
 # Combinational cells
@@ -262,9 +286,13 @@ def test_transient_runs_per_corner(corner):
     session = session_for(LOGIC, corner)
     text = "\n".join(session.lines)
     grid = 6 * 7
-    expected = sum(SIDE_STATES.values()) * grid + sum(INPUTS.values()) + sum(STABLE_STATES.values())
-    assert expected == 1777
-    assert len(re.findall(r"^tran ", text, re.MULTILINE)) == expected
+    searches = sum(PULSES.values()) * (1 + 12)
+    energies = sum(ENERGY_STATES.values()) * 6
+    expected = sum(SIDE_STATES.values()) * grid + sum(INPUTS.values()) + sum(STABLE_STATES.values()) + energies + searches
+    assert expected == 2421
+    # A search writes its reference run and the run of its loop once each.
+    written = expected - sum(PULSES.values()) * (12 - 1)
+    assert len(re.findall(r"^\s*tran ", text, re.MULTILINE)) == written
     assert session.transient_count == expected
     assert text.count("source ") == len(LOGIC)
 
@@ -559,7 +587,7 @@ def test_liberty_of_a_combinational_cell():
     assert re.findall(r'\bpin \("(\w+)"\)', cell) == ["A", "B", "C", "D", "Y"]
     assert cell.count("\n      capacitance : ") == 4
     assert "max_capacitance : 0.2;" in cell and "max_transition : 2.5;" in cell
-    assert len(groups(cell, "internal_power")) == 4
+    assert len(groups(cell[cell.index('pin ("Y")'):], "internal_power")) == 4
     # A is slowest with B and C high, of its three side states
     assert table_value(timings[0], "cell_fall") == pytest.approx(0.6 * 3.0)
     assert table_value(timings[0], "cell_rise") == pytest.approx(1.2 * 3.0)
@@ -576,13 +604,14 @@ def test_liberty_of_a_reset_pin_cell_has_both_reset_pin_edges():
     cell = text[text.index('cell ("ufncl_th23r_1")'):]
     assert 'statetable ("A B C CLR", "IQ")' in cell
     assert "L L H H : - : L" in cell and "L H H L : - : H" in cell and "H L L L : - : N" in cell
-    timings = groups(cell, "timing")
+    output = cell[cell.index('pin ("Y")'):]
+    timings = groups(output, "timing")
     related = [re.search(r'related_pin : "(\w+)"', group).group(1) for group in timings]
     assert related == ["A", "B", "C"] + ["CLR"] * 7
     for group in timings[:3]:
         assert 'when : "!CLR";' in group and 'sdf_cond : "!CLR";' in group
         assert "timing_sense : positive_unate;" in group and "timing_type : combinational;" in group
-    for group in groups(cell, "internal_power")[:3]:
+    for group in groups(output, "internal_power")[:3]:
         assert 'when : "!CLR";' in group
     # One group per held state of A, B and C, each under its own when
     clears = {re.search(r'when : "([^"]*)";', group).group(1): group for group in timings[3:]}
@@ -599,7 +628,7 @@ def test_liberty_of_a_reset_pin_cell_has_both_reset_pin_edges():
     assert table_value(clears["A&B&!C"], "cell_fall") == pytest.approx(0.6 * 2.0)
     assert table_value(clears["A&B&!C"], "cell_rise") == pytest.approx(1.2 * 2.0)
     assert table_value(clears["A&B&C"], "cell_rise") == pytest.approx(1.2)
-    powers = groups(cell, "internal_power")[3:]
+    powers = groups(output, "internal_power")[3:]
     assert len(powers) == 7
     for group in powers:
         release = re.search(r'when : "([^"]*)";', group).group(1).count("!") <= 1
@@ -861,3 +890,197 @@ def test_signoff_simulates_at_the_leakage_gmin():
     options = tomllib.loads((ROOT / "signoff" / "ufncl.toml").read_text())["spice"]["options"]
     (gmin,) = re.findall(r"\bgmin=(\S+)", options)
     assert float(gmin) == load_settings().leakage_gmin
+
+
+# Reset pulse
+
+def test_pulse_runs_start_from_every_held_state_with_y_high():
+    assert [run.side for run in arcs.pulse_runs(behaviour("ufncl_th22n_1"))] == [("B",), ("A",)]
+    assert [run.side for run in arcs.pulse_runs(behaviour("ufncl_th23r_1"))] == [("C",), ("B",), ("A",)]
+    assert arcs.pulse_runs(behaviour("ufncl_th22_1")) == [] and arcs.pulse_runs(behaviour("ufncl_nor2_1")) == []
+
+
+def test_pulse_search_halves_between_one_ramp_and_the_longest_pulse():
+    session = session_for(["ufncl_th22n_1"])
+    text = "\n".join(session.lines)
+    settings = session.settings
+    timing = deck.pulse_timing(settings)
+    assert text.count(f"while p_step < {settings.pulse_steps}") == 2
+    assert f"let p_failing = {timing.ramp * 1e-9:.6g}" in text and f"let p_working = {settings.pulse_longest_ns * 1e-9:.6g}" in text
+    assert f"let p_limit = $p_reference * {1 + settings.pulse_push_out_pct / 100:.6g}" in text
+    # From B alone: A rises with B, then falls before the pulse, and RST stays low until the search moves it.
+    first = text[text.index("p_failing"):]
+    block = text[:text.index("p_failing")].rsplit("destroy all", 1)[-1]
+    assert "alter @v_rst[pwl] = [ 0 0 " in block
+    a_wave = re.search(r"alter @v_a\[pwl\] = \[ (.*) \]", block).group(1).split()
+    assert float(a_wave[-1]) == 0 and float(a_wave[5]) == pytest.approx(3.3)
+    assert timing.lower_start < timing.start < timing.stop
+    (pulse,) = {found for found in re.findall(r"alter @v_rst\[pwl\] = \[ (.*) \]", first) if "$&" in found}
+    words = pulse.split()
+    # Time and level in pairs: low until the start, high from the top of the ramp to the end, low a ramp later
+    assert list(zip(words[0::2], words[1::2])) == [("0", "0"), ("$&p_start", "0"), ("$&p_top", "$&p_vdd"),
+                                                   ("$&p_end", "$&p_vdd"), ("$&p_end_low", "0")]
+
+
+def pulse_results(pulse_widths=None, edit=None):
+    session = session_for(["ufncl_th23r_1"])
+    text = fake_output(session, pulse_widths=pulse_widths)
+    if edit:
+        text = edit(text)
+    return session, measure.collect(text, session)
+
+
+def test_pulse_widths_are_read_by_held_state():
+    step = fake_pulse_step(load_settings())
+    _, results = pulse_results({"A": 2.0e-10, "B": 2.6e-10, "C": 2.2e-10})
+    widths = results["ufncl_th23r_1"].pulses["CLR"]
+    assert widths == {"A": pytest.approx(2.0e-10 + step), "B": pytest.approx(2.6e-10 + step), "C": pytest.approx(2.2e-10 + step)}
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (" 3.4E-10 1e-06", " 3.4E-10 0.5", "even the longest pulse leaves Y at 0.5 V"),
+    (" 3.4E-10 1e-06", " -3.4E-10 1e-06", "the longest pulse gives a delay"),
+    (" 3.4E-10 1e-06", " 3.4E-10", "3 values where 4"),
+    (" 3.4E-10 1e-06", " 3.4E-10 nan", "reference_y is nan"),
+])
+def test_broken_pulse_line_fails(old, new, words):
+    with pytest.raises(measure.MeasurementError, match=words):
+        pulse_results(edit=lambda text: re.sub(r"^(@pulse 0 .*)$", lambda m: m.group(1).replace(old, new),
+                                               text, count=1, flags=re.MULTILINE))
+
+
+def test_pulse_search_that_never_fails_or_never_works_fails():
+    settings = load_settings()
+    ramp = deck.pulse_timing(settings).ramp * 1e-9
+    step = fake_pulse_step(settings)
+    longest = settings.pulse_longest_ns * 1e-9
+    with pytest.raises(measure.MeasurementError, match="even a pulse of one ramp works"):
+        pulse_results(edit=lambda text: re.sub(r"^@pulse 0 .*$", f"@pulse 0 {ramp:.9E} {ramp + step:.9E} 3.4E-10 1e-06",
+                                               text, flags=re.MULTILINE))
+    with pytest.raises(measure.MeasurementError, match="no pulse shorter than the longest works"):
+        pulse_results(edit=lambda text: re.sub(r"^@pulse 0 .*$", f"@pulse 0 {longest - step:.9E} {longest:.9E} 3.4E-10 1e-06",
+                                               text, flags=re.MULTILINE))
+    with pytest.raises(measure.MeasurementError, match="not one step apart"):
+        pulse_results(edit=lambda text: re.sub(r"^@pulse 0 .*$", f"@pulse 0 2.0E-10 {2.0e-10 + 3 * step:.9E} 3.4E-10 1e-06",
+                                               text, flags=re.MULTILINE))
+
+
+def test_missing_pulse_search_fails():
+    session = session_for(["ufncl_th23r_1"])
+    with pytest.raises(measure.MeasurementError, match="pulse of CLR from B: no result"):
+        measure.collect(fake_output(session, skip=[("pulse", 1)]), session)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_min_pulse_width_is_the_longest_held_state_with_its_margin_in_both_orders(order):
+    settings = replace(load_settings(), pulse_margin_pct=5.0)
+    widths = dict(list({"A": 2.2e-10, "B": 2.5e-10}.items())[::order])
+    # 0.25 ns with 5 % is 0.2625 ns, rounded up to 0.263 ns
+    assert min_pulse_width("ufncl_x_1", "CLR", widths, settings) == pytest.approx(0.263)
+    assert min_pulse_width("ufncl_x_1", "CLR", {"A": 2.4e-10}, settings) == pytest.approx(0.252)
+    with pytest.raises(ValueError, match="no pulse width of CLR"):
+        min_pulse_width("ufncl_x_1", "CLR", {}, settings)
+
+
+def test_liberty_writes_the_reset_pulse_on_the_reset_pin_only():
+    step = fake_pulse_step(load_settings())
+    text = case_liberty_with_pulses("ufncl_th23r_1", {"A": 2.0e-10, "B": 3.0e-10, "C": 2.2e-10})
+    cell = text[text.index('cell ("ufncl_th23r_1")'):]
+    reset_pin = cell[cell.index('pin ("CLR")'):cell.index('pin ("Y")')]
+    (group,) = groups(reset_pin, "timing")
+    assert 'related_pin : "CLR";' in group and "timing_type : min_pulse_width;" in group
+    expected = math.ceil((3.0e-10 + step) * 1e9 * 1.05 * 1000) / 1000
+    assert f'values ("{expected:.6g}");' in group
+    assert cell.count("min_pulse_width") == 1
+
+
+def case_liberty_with_pulses(cell, widths):
+    session = session_for([cell])
+    results = measure.collect(fake_output(session, pulse_widths=widths), session)
+    return library_text(session.corner, session.settings, [(behaviour(cell), 12.5, results[cell])], "test tables")
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("margin_pct", "40.0", "under 40 %"), ("steps", "3", "from 4 to 30"), ("push_out_pct", "0", "above 0"),
+    ("longest_ns", "0.1", "longer than the ramp"),
+])
+def test_bad_pulse_settings_fail(tmp_path, key, value, words):
+    path = tmp_path / "characterisation.toml"
+    path.write_text(re.sub(rf"^{key} = .*$", f"{key} = {value}", (ROOT / "rules" / "characterisation.toml").read_text(),
+                           count=1, flags=re.MULTILINE))
+    with pytest.raises(ValueError, match=words):
+        load_settings(path)
+
+
+# Energy of input edges that leave the output as it is
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_input_energy_states_match_hand_count(cell):
+    assert len(arcs.input_energy_runs(behaviour(cell))) == ENERGY_STATES[cell]
+
+
+def test_input_energy_states_of_th22():
+    found = [(run.pin, run.when()) for run in arcs.input_energy_runs(behaviour("ufncl_th22_1"))]
+    assert found == [("A", "!B&!Y"), ("A", "B&Y"), ("B", "!A&!Y"), ("B", "A&Y")]
+    assert [run.when() for run in arcs.input_energy_runs(behaviour("ufncl_nor2_1"))] == ["B", "A"]
+
+
+def test_input_energy_run_reaches_its_state_then_toggles_the_pin():
+    session = session_for(["ufncl_th22_1"])
+    timing = [item for item in session.energies if item.run.when() == "B&Y" and item.slew_index == 1][0]
+    gate = behaviour("ufncl_th22_1")
+    lines = deck.energy_lines(gate, timing, 0, session.corner, session.settings)
+    waves = {name: re.search(rf"alter @v_{name.lower()}\[pwl\] = \[ (.*) \]", "\n".join(lines)).group(1).split()
+             for name in gate.inputs}
+    # Y at 1 is reached from A and B high, then A falls, rises and falls again; B stays high.
+    assert [float(value) for value in waves["B"][1::2]] == [3.3, 3.3, 3.3]
+    levels = [float(value) for value in waves["A"][1::2]]
+    changes = [level for k, level in enumerate(levels) if k == 0 or level != levels[k - 1]]
+    assert changes[:3] == [3.3, 0.0, 0.165] and changes[-1] == 0.0
+    rising = changes[1:changes.index(3.3, 1) + 1]
+    assert rising == sorted(rising) and len(rising) == session.settings.edge_points + 1
+    times = [float(value) for value in waves["A"][0::2]]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    assert timing.rise_start < timing.rise_stop < timing.fall_start < timing.stop
+
+
+def test_dense_edge_is_the_straight_ramp_with_breakpoints_until_its_window_ends():
+    settings = replace(load_settings(), edge_points=4, settle_growth=2.0)
+    points = deck.dense_edge(10.0, 0.0, 3.0, 0.4, 12.0, settings)
+    assert points[:5] == [(10.0, 0.0), (10.1, 0.75), (10.2, 1.5), (pytest.approx(10.3), 2.25), (10.4, 3.0)]
+    held = points[5:]
+    assert [level for _, level in held] == [3.0] * len(held)
+    assert [moment for moment, _ in held] == pytest.approx([10.5, 10.7, 11.1, 11.9])
+
+
+def test_input_energy_is_written_under_its_when_on_the_input_pin():
+    session = session_for(["ufncl_th22_1"])
+    results = measure.collect(fake_output(session, input_energies={("A", "B&Y"): 2.0}), session)
+    tables = results["ufncl_th22_1"].input_energy["A"]
+    assert list(tables) == ["!B&!Y", "B&Y"]
+    vdd = session.corner.vdd
+    window = session.energies[0].rise_stop - session.energies[0].rise_start
+    leakage = results["ufncl_th22_1"].mean_leakage * window * 1e-9
+    # The fake supply charge of slew k is 1e-14 C times (k + 1) rising and half that falling, times the factor.
+    assert tables["B&Y"]["rise"][0] == pytest.approx(2.0e-14 * vdd - leakage)
+    assert tables["B&Y"]["fall"][5] == pytest.approx(2.0 * 0.5e-14 * 6 * vdd - leakage)
+    text = library_text(session.corner, session.settings, [(behaviour("ufncl_th22_1"), 12.5, results["ufncl_th22_1"])], "t")
+    pin_a = text[text.index('pin ("A")'):text.index('pin ("B")')]
+    powers = groups(pin_a, "internal_power")
+    assert [re.search(r'when : "([^"]*)";', group).group(1) for group in powers] == ["!B&!Y", "B&Y"]
+    assert 'rise_power ("input_energy_template")' in powers[1] and 'fall_power ("input_energy_template")' in powers[1]
+    assert "related_pin" not in pin_a
+    assert 'power_lut_template ("input_energy_template")' in text
+
+
+def test_input_energy_with_the_output_moved_fails():
+    session = session_for(["ufncl_th22_1"])
+    text = re.sub(r"^@energy 0 (\S+) (\S+) (\S+)", r"@energy 0 \1 \2 3.3", fake_output(session), count=1, flags=re.MULTILINE)
+    with pytest.raises(measure.MeasurementError, match="input energy of A when !B&!Y at slew 0.026 ns: Y is 3.3 V before the pin falls"):
+        measure.collect(text, session)
+
+
+def test_missing_input_energy_run_fails():
+    session = session_for(["ufncl_th22_1"])
+    with pytest.raises(measure.MeasurementError, match="input energy of A when !B&!Y at slew 0.072 ns: no result"):
+        measure.collect(fake_output(session, skip=[("energy", 1)]), session)

@@ -307,3 +307,45 @@ def test_garbled_when_fails(tmp_path, when, words):
     assert_fails(lambda: library.timing_groups(SIDES, "Y"),
                  f"edited.lib:{line}: when {when!r} of a timing group of {SIDES} pin Y",
                  words)
+
+
+# Reset pulse widths
+
+PULSE = '''      timing () {
+        related_pin : "RST";
+        timing_type : min_pulse_width;
+        rise_constraint ("scalar") {
+          values ("0.248");
+        }
+      }
+'''
+RST_END = '''      related_ground_pin : "VGND";
+    }
+    pin ("Y") {'''
+
+
+def with_pulse(text, pulse=PULSE):
+    start = text.index('cell ("ufncl_th22n_1")')
+    head, tail = text[:start], text[start:]
+    end = tail.index(RST_END) + len('      related_ground_pin : "VGND";\n')
+    return head + tail[:end] + pulse + tail[end:]
+
+
+def test_pulse_width_of_the_reset_pin(tmp_path):
+    assert load(FIXTURE).pulse_widths("ufncl_th22n_1") == {}
+    library = load(write(tmp_path, with_pulse(fixture_text())))
+    assert library.pulse_widths("ufncl_th22n_1") == {"RST": pytest.approx(0.248)}
+    assert library.pulse_widths("ufncl_th22_1") == {}
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('related_pin : "RST";', 'related_pin : "A";', "related to A, not to the pin itself"),
+    ('values ("0.248");', 'values ("0.248, 0.3");', "not one positive width"),
+    ('values ("0.248");', 'values ("-0.248");', "not one positive width"),
+    ('rise_constraint ("scalar")', 'fall_constraint ("scalar")', "needs one scalar rise_constraint"),
+    ('rise_constraint ("scalar")', 'rise_constraint ("constraint_template")', "needs one scalar rise_constraint"),
+])
+def test_garbled_pulse_width_fails(tmp_path, old, new, words):
+    library = load(write(tmp_path, with_pulse(fixture_text(), PULSE.replace(old, new))))
+    with pytest.raises(LibertyError, match=words):
+        library.pulse_widths("ufncl_th22n_1")

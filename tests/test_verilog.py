@@ -794,3 +794,14 @@ def test_th22n_data_paths_need_reset_released():
     assert [line.split(" =")[0] for line in lines[:2]] == [
         "if (~RST) (A +=> Y)", "if (~RST) (B +=> Y)"]
     assert lines[2:] and all("(RST -=> Y)" in line for line in lines[2:]), lines
+
+
+def test_reset_pulse_width_becomes_a_width_check(tmp_path):
+    from test_libread import PULSE, with_pulse
+
+    path = tmp_path / "pulse.lib"
+    path.write_text(with_pulse(FIXTURE.read_text()))
+    behaviour = load(CELLS / "ufncl_th22n_1.behaviour.toml")
+    lines = specify_lines(model_text(behaviour, read_delays(behaviour, libread.load(path))))
+    assert lines[-1] == "$width (posedge RST, 0.248);"
+    assert not [line for line in specify_lines(model_text(behaviour, fixture_delays("ufncl_th22n_1"))) if "$width" in line]

@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import math
+
 from ufncl.behaviour import Behaviour, Expression, expression_text
 from ufncl.characterise.arcs import FALL, RESET, RISE, THRESHOLD
 from ufncl.characterise.measure import CellResults, PinTables
@@ -102,6 +104,10 @@ def header(corner: Corner, settings: Settings, source: str) -> list[str]:
     ]
     body += _template("lu_table_template", "delay_template", "input_net_transition", settings)
     body += _template("power_lut_template", "energy_template", "input_transition_time", settings)
+    body += _group("power_lut_template", '"input_energy_template"', [
+        _attribute("variable_1", "input_transition_time", 2),
+        f'{INDENT * 2}index_1 ("{_list(settings.slews_ns)}");',
+    ], 1)
     return lines + body
 
 
@@ -245,6 +251,37 @@ def max_capacitance(cell: str, results: CellResults, settings: Settings) -> floa
     return loads[-1]
 
 
+def min_pulse_width(cell: str, pin: str, widths: dict[str, float], settings: Settings) -> float:
+    """The written width in ns: the longest of the held states' shortest working pulses, with the margin, rounded up to 1 ps."""
+    if not widths:
+        raise ValueError(f"{cell}: no pulse width of {pin}")
+    longest = max(widths.values()) * 1e9
+    return math.ceil(longest * (1 + settings.pulse_margin_pct / 100) * 1000 - 1e-6) / 1000
+
+
+def _input_power(tables: dict[str, dict[str, list[float]]], settings: Settings, depth: int) -> list[str]:
+    """One internal_power group of an input pin for each side state in which its edges leave the output as it is."""
+    lines = []
+    for when, by_edge in tables.items():
+        body = [_attribute("when", when, depth + 1, True)]
+        for edge in ("rise", "fall"):
+            values = [f'{INDENT * (depth + 2)}index_1 ("{_list(settings.slews_ns)}");',
+                      f'{INDENT * (depth + 2)}values ("{_list(value * 1e12 for value in by_edge[edge])}");']
+            body += _group(f"{edge}_power", '"input_energy_template"', values, depth + 1)
+        lines += _group("internal_power", "", body, depth)
+    return lines
+
+
+def _pulse_group(pin: str, width_ns: float, depth: int) -> list[str]:
+    body = [
+        _attribute("related_pin", pin, depth + 1, True),
+        _attribute("timing_type", "min_pulse_width", depth + 1),
+    ]
+    # Our reset pins are asserted high, so the constraint is on the high pulse.
+    body += _group("rise_constraint", '"scalar"', [f'{INDENT * (depth + 2)}values ("{_number(width_ns)}");'], depth + 1)
+    return _group("timing", "", body, depth)
+
+
 def cell_text(behaviour: Behaviour, area: float, results: CellResults | None, settings: Settings) -> list[str]:
     body = [_attribute("area", _number(area), 2)]
     body += _power_pins(2)
@@ -275,6 +312,9 @@ def cell_text(behaviour: Behaviour, area: float, results: CellResults | None, se
             _attribute("rise_capacitance", _number(rise), 3),
             _attribute("fall_capacitance", _number(fall), 3),
         ] + _supplies(3)
+        pin_body += _input_power(results.input_energy.get(pin, {}), settings, 3)
+        if pin in results.pulses:
+            pin_body += _pulse_group(pin, min_pulse_width(behaviour.cell, pin, results.pulses[pin], settings), 3)
         body += _group("pin", f'"{pin}"', pin_body, 2)
 
     (output,) = behaviour.outputs

@@ -341,6 +341,29 @@ class Library:
         """The names of a cell's pin groups, without its pg_pins."""
         return [name for group in self.cell(cell).children("pin") for name in group.names]
 
+    def pulse_widths(self, cell: str) -> dict[str, float]:
+        """Each input pin's min_pulse_width of a high pulse, in the library's time unit."""
+        found = {}
+        for group in self.cell(cell).children("pin"):
+            for timing in group.children("timing"):
+                if timing.attribute("timing_type") != "min_pulse_width":
+                    continue
+                (pin,) = group.names
+                where = f"{self.source}:{timing.line}: min_pulse_width of {cell} pin {pin}"
+                if timing.attribute("related_pin") != pin:
+                    raise LibertyError(f"{where} is related to {timing.attribute('related_pin')}, not to the pin itself")
+                constraints = timing.children("rise_constraint")
+                if len(constraints) != 1 or constraints[0].names != ("scalar",):
+                    raise LibertyError(f"{where} needs one scalar rise_constraint")
+                values = constraints[0].values("values")
+                numbers = _numbers(values[0], where) if values and len(values) == 1 else ()
+                if len(numbers) != 1 or not math.isfinite(numbers[0]) or numbers[0] <= 0:
+                    raise LibertyError(f"{where} gives {values}, not one positive width")
+                if pin in found:
+                    raise LibertyError(f"{where} is given twice")
+                found[pin] = numbers[0]
+        return found
+
     def timing_groups(self, cell: str, pin: str) -> list[Timing]:
         """Each timing group of a pin with each of its related pins, in file order.
 

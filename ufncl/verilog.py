@@ -61,6 +61,8 @@ class Delays:
     slew: float
     load: float
     arcs: tuple[Arc, ...]
+    # Shortest high pulse in ns of each pin that has one
+    widths: tuple[tuple[str, float], ...] = ()
 
 
 def model_text(behaviour: Behaviour, delays: Delays | None = None) -> str:
@@ -209,6 +211,7 @@ def _module(behaviour: Behaviour, delays: Delays | None) -> list[str]:
     if delays is not None and delays.arcs:
         lines += ["", f"{INDENT}specify"]
         lines += [f"{INDENT * 2}{arc.text()}" for arc in delays.arcs]
+        lines += [f"{INDENT * 2}$width (posedge {pin}, {width:.3f});" for pin, width in delays.widths]
         lines.append(f"{INDENT}endspecify")
     lines.append("endmodule")
     return lines
@@ -256,7 +259,12 @@ def read_delays(
             _check_overlap(library, behaviour, output, found)
             _check_edges(library, behaviour, output, name, found)
             arcs += [_arc(library, cell, output, timing, slew, load) for timing in found]
-    return Delays(_shown(library.source), slew, load, tuple(arcs))
+    widths = library.pulse_widths(cell)
+    for pin in widths:
+        if pin not in behaviour.inputs:
+            raise libread.LibertyError(f"{library.source}: cell {cell} has a min_pulse_width on {pin}, which is not an input")
+    widths = tuple((pin, widths[pin]) for pin in behaviour.inputs if pin in widths)
+    return Delays(_shown(library.source), slew, load, tuple(arcs), widths)
 
 
 def _arc(

@@ -83,6 +83,14 @@ def summary(results) -> dict:
             "leakage_nw": {when: power * 1e9 for when, power in result.leakage},
             "arcs": arcs,
         }
+        if result.input_energy:
+            data[cell]["input_energy_pj"] = {
+                pin: {when: {edge: [value * 1e12 for value in values] for edge, values in tables.items()}
+                      for when, tables in by_when.items()}
+                for pin, by_when in result.input_energy.items()}
+        if result.pulses:
+            data[cell]["pulse_ns"] = {pin: {side: width * 1e9 for side, width in widths.items()}
+                                      for pin, widths in result.pulses.items()}
     return data
 
 

@@ -66,6 +66,46 @@ class CapacitanceRun:
 
 
 @dataclass(frozen=True)
+class InputEnergyRun:
+    """The pin rises and falls in one side state of the other inputs, and the output keeps its value.
+
+    side holds the other inputs' values. state is the output's value, which
+    a threshold gate's when names and a combinational cell's follows from
+    the inputs.
+    """
+
+    cell: str
+    pin: str
+    output: str
+    side: tuple[tuple[str, int], ...]
+    state: int
+    output_in_when: bool = True
+
+    def vector(self, level: int) -> dict[str, int]:
+        return dict(self.side) | {self.pin: level}
+
+    def when(self) -> str:
+        terms = [name if value else f"!{name}" for name, value in self.side]
+        if self.output_in_when:
+            terms.append(self.output if self.state else f"!{self.output}")
+        return "&".join(terms)
+
+
+@dataclass(frozen=True)
+class PulseRun:
+    """Pulses of the reset pin from one held state in which the output is 1, which the reset must leave at 0."""
+
+    cell: str
+    pin: str
+    output: str
+    side: tuple[str, ...]
+
+    @property
+    def side_name(self) -> str:
+        return "+".join(self.side) if self.side else "none"
+
+
+@dataclass(frozen=True)
 class StableState:
     """Inputs and the held output of one leakage state."""
 
@@ -151,6 +191,42 @@ def _reset_runs(behaviour: Behaviour, output: str) -> list[ArcRun]:
         if behaviour.sets(vector):
             edges += (Edge(FALL, RISE),)
         runs.append(ArcRun(behaviour.cell, pin, output, side, RESET, NEGATIVE, edges))
+    return runs
+
+
+def input_energy_runs(behaviour: Behaviour) -> list[InputEnergyRun]:
+    """Every input with every side state in which both its edges leave the output as it is."""
+    output = _output(behaviour)
+    combinational = behaviour.function == "combinational"
+    runs = []
+    for pin in behaviour.inputs:
+        others = [name for name in behaviour.inputs if name != pin]
+        for values in itertools.product((0, 1), repeat=len(others)):
+            side = tuple(zip(others, values))
+            low, high = dict(side) | {pin: 0}, dict(side) | {pin: 1}
+            if combinational:
+                level = behaviour.evaluate(low)[output]
+                if behaviour.evaluate(high)[output] == level:
+                    runs.append(InputEnergyRun(behaviour.cell, pin, output, side, level, False))
+                continue
+            for state in (0, 1):
+                # Both ends must hold the output, so neither edge moves it.
+                if behaviour.next_state(low, state) == state and behaviour.next_state(high, state) == state:
+                    runs.append(InputEnergyRun(behaviour.cell, pin, output, side, state))
+    return runs
+
+
+def pulse_runs(behaviour: Behaviour) -> list[PulseRun]:
+    """The reset pin's pulses from every held state of the data inputs in which the output is 1."""
+    if behaviour.function != "threshold" or behaviour.reset_pin is None:
+        return []
+    output, pin = _output(behaviour), behaviour.reset_pin
+    runs = []
+    for vector in behaviour.vectors():
+        if vector[pin] or behaviour.next_or_hold(vector) is not None:
+            continue
+        side = tuple(name for name in behaviour.data_inputs if vector[name])
+        runs.append(PulseRun(behaviour.cell, pin, output, side))
     return runs
 
 

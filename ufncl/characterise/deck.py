@@ -8,8 +8,8 @@ from pathlib import Path
 
 from ufncl.behaviour import SUPPLY_PORTS, Behaviour
 from ufncl.characterise.arcs import (
-    COMBINATIONAL, RESET, RISE, THRESHOLD, ArcRun, CapacitanceRun, Edge, StableState,
-    arc_runs, capacitance_runs, route_to_state, stable_states,
+    COMBINATIONAL, RESET, RISE, THRESHOLD, ArcRun, CapacitanceRun, Edge, InputEnergyRun, PulseRun, StableState,
+    arc_runs, capacitance_runs, input_energy_runs, pulse_runs, route_to_state, stable_states,
 )
 from ufncl.characterise.setup import Corner, Settings, kit_model_lines
 
@@ -21,6 +21,8 @@ FIRST_EDGE = ("y_before", "d_first", "t_first", "q_first")
 SECOND_EDGE = ("y_hold", "d_second", "t_second", "q_second")
 CAPACITANCE_FIELDS = ("q_rise", "q_fall", "y_end")
 LEAKAGE_FIELDS = ("i_supply", "y_end")
+PULSE_FIELDS = ("longest_failing", "shortest_working", "reference_delay", "reference_y")
+ENERGY_FIELDS = ("y_before", "q_rise", "y_hold", "q_fall", "y_after")
 
 
 @dataclass(frozen=True)
@@ -61,12 +63,15 @@ class Session:
     timings: list[Timing] = field(default_factory=list)
     capacitances: list[CapacitanceRun] = field(default_factory=list)
     leakages: list[StableState] = field(default_factory=list)
+    pulses: list[PulseRun] = field(default_factory=list)
+    energies: list["EnergyTiming"] = field(default_factory=list)
     lines: list[str] = field(default_factory=list)
     circuits: dict[str, str] = field(default_factory=dict)
 
     @property
     def transient_count(self) -> int:
-        return len(self.timings) + len(self.capacitances) + len(self.leakages)
+        searches = len(self.pulses) * (1 + self.settings.pulse_steps)
+        return len(self.timings) + len(self.capacitances) + len(self.leakages) + len(self.energies) + searches
 
 
 def subcircuit_ports(netlist: Path, cell: str) -> list[str]:
@@ -82,7 +87,8 @@ def subcircuit_ports(netlist: Path, cell: str) -> list[str]:
 
 
 def _number(value: float) -> str:
-    return f"{value:.6g}"
+    # Six digits would put the times of a run near 1 us on a 10 ps grid, coarser than the fastest ramp.
+    return f"{value:.10g}"
 
 
 def _pwl(points: list[tuple[float, float]]) -> str:
@@ -144,7 +150,16 @@ def arc_timing(run: ArcRun, point: Point, settings: Settings) -> Timing:
     return Timing(run, point, slew, load, first_start, first_stop, second_start, stop, lower_start)
 
 
+# ngspice's alter refuses a vector of some 450 points with no more than a message, and the
+# source keeps its old waveform, so a longer wave is refused here.
+MOST_POINTS = 200
+
+
 def _alter_inputs(behaviour: Behaviour, waves: dict[str, list[tuple[float, float]]]) -> list[str]:
+    for pin in behaviour.inputs:
+        if len(waves[pin]) > MOST_POINTS:
+            raise ValueError(f"{behaviour.cell}: the wave of {pin} has {len(waves[pin])} points, "
+                             f"more than the {MOST_POINTS} that one alter takes")
     return [f"alter @v_{pin.lower()}[pwl] = [ {_pwl(waves[pin])} ]" for pin in behaviour.inputs]
 
 
@@ -269,6 +284,183 @@ def leakage_lines(behaviour: Behaviour, state: StableState, index: int, corner: 
     return lines
 
 
+@dataclass(frozen=True)
+class EnergyTiming:
+    """One InputEnergyRun at one input slew, with its windows in ns.
+
+    The inputs reach the side state at lead_ns, the pin rises at rise_start
+    and falls at fall_start, and each window runs until the ramp and the
+    settle time are over.
+    """
+
+    run: InputEnergyRun
+    slew_index: int
+    slew_ns: float
+    rise_start: float
+    rise_stop: float
+    fall_start: float
+    stop: float
+
+
+def energy_timing(run: InputEnergyRun, slew_index: int, settings: Settings) -> EnergyTiming:
+    slew = settings.slews_ns[slew_index]
+    ramp = settings.ramp_ns(slew)
+    settle = settings.settle_ns + ramp + settings.settle_ns_per_pf * settings.loads_pf[0]
+    rise_start = 2 * settings.lead_ns + settings.side_ramp_ns
+    rise_stop = rise_start + ramp + settle
+    fall_start = rise_stop + settings.lead_ns
+    return EnergyTiming(run, slew_index, slew, rise_start, rise_stop, fall_start, fall_start + ramp + settle)
+
+
+def dense_edge(start: float, first: float, last: float, ramp: float, stop: float, settings: Settings) -> list[tuple[float, float]]:
+    """A straight edge from start over ramp ns, drawn through collinear points, then held with breakpoints until stop."""
+    points = [(start + ramp * k / settings.edge_points, first + (last - first) * k / settings.edge_points)
+              for k in range(settings.edge_points + 1)]
+    moment, spacing = start + ramp, ramp / settings.edge_points
+    while moment + spacing < stop:
+        moment += spacing
+        points.append((moment, last))
+        spacing *= settings.settle_growth
+    return points
+
+
+def energy_lines(behaviour: Behaviour, timing: EnergyTiming, index: int, corner: Corner, settings: Settings) -> list[str]:
+    run, vdd = timing.run, corner.vdd
+    state = StableState(run.cell, tuple((pin, run.vector(0)[pin]) for pin in behaviour.inputs), run.output, run.state,
+                        run.output_in_when)
+    start, moving = route_to_state(behaviour, state)
+    ramp = settings.ramp_ns(timing.slew_ns)
+    end = timing.stop + settings.tail_ns
+    waves = {}
+    for pin in behaviour.inputs:
+        first = vdd * start[pin]
+        settled = vdd * (start[pin] + moving.get(pin, 0))
+        wave = [(0, first), (settings.lead_ns, first), (settings.lead_ns + settings.side_ramp_ns, settled)]
+        if pin == run.pin:
+            wave += dense_edge(timing.rise_start, 0, vdd, ramp, timing.rise_stop, settings)
+            wave += dense_edge(timing.fall_start, vdd, 0, ramp, timing.stop, settings)
+        waves[pin] = wave
+    ns = lambda value: _number(value * 1e-9)
+    out = f"v(out_{run.output.lower()})"
+    lines = _alter_inputs(behaviour, waves)
+    lines += [
+        f"alter c_{run.output.lower()} = {_number(settings.loads_pf[0] * 1e-12)}",
+        f"tran {ns(end / settings.points_per_run)} {ns(end)}",
+        f"meas tran y_before find {out} at={ns(timing.rise_start)}",
+        f"meas tran q_rise integ i(v{SUPPLY_NODE}) from={ns(timing.rise_start)} to={ns(timing.rise_stop)}",
+        f"meas tran y_hold find {out} at={ns(timing.fall_start)}",
+        f"meas tran q_fall integ i(v{SUPPLY_NODE}) from={ns(timing.fall_start)} to={ns(timing.stop)}",
+        f"meas tran y_after find {out} at={ns(timing.stop)}",
+        _echo("energy", index, ENERGY_FIELDS),
+        "destroy all",
+    ]
+    return lines
+
+
+@dataclass(frozen=True)
+class PulseTiming:
+    """Times in ns of one reset pulse search: the data inputs settle, the pulse rises at start."""
+
+    lower_start: float
+    start: float
+    ramp: float
+    stop: float
+
+    @property
+    def middle(self) -> float:
+        """Where the pulse's rising edge crosses half supply."""
+        return self.start + self.ramp / 2
+
+
+def pulse_timing(settings: Settings) -> PulseTiming:
+    ready = settings.side_start_ns + settings.side_ramp_ns
+    lower_start = ready + settings.settle_ns + settings.settle_ns_per_pf * settings.loads_pf[0]
+    start = lower_start + settings.side_ramp_ns + settings.lead_ns
+    ramp = settings.ramp_ns(settings.pulse_slew_ns)
+    stop = start + settings.pulse_longest_ns + 2 * ramp + 10 * settings.settle_ns
+    return PulseTiming(lower_start, start, ramp, stop)
+
+
+def pulse_lines(behaviour: Behaviour, run: PulseRun, index: int, corner: Corner, settings: Settings) -> list[str]:
+    """A reference run with the longest pulse, then a search that halves the widths between one ramp and it.
+
+    The search keeps its bounds in the const plot, which outlives each run's
+    `destroy all`. A width works when the output falls with no more than the
+    stated push-out beyond the reference delay and stays at its low rail.
+    """
+    vdd, timing = corner.vdd, pulse_timing(settings)
+    ns = lambda value: _number(value * 1e-9)
+    waves = {}
+    for pin in behaviour.inputs:
+        if pin == run.pin:
+            waves[pin] = [(0, 0), (timing.stop, 0)]
+        elif pin in run.side:
+            waves[pin] = [(0, 0), (settings.side_start_ns, 0), (settings.side_start_ns + settings.side_ramp_ns, vdd)]
+        else:
+            waves[pin] = [(0, 0), (settings.side_start_ns, 0), (settings.side_start_ns + settings.side_ramp_ns, vdd),
+                          (timing.lower_start, vdd), (timing.lower_start + settings.side_ramp_ns, 0)]
+    # The output's crossing decides each verdict to a fraction of a percent, so a held data input carries
+    # breakpoints through the settle time after the pulse rises, which keeps ngspice's steps short there.
+    guide = behaviour.data_inputs[0]
+    level = waves[guide][-1][1]
+    spacing = timing.ramp / settings.edge_points
+    steps = min(int(settings.settle_ns / spacing), MOST_POINTS - len(waves[guide]) - 1)
+    waves[guide] = waves[guide] + [(timing.start + spacing * k, level) for k in range(steps + 1)]
+    source, out = f"@v_{run.pin.lower()}[pwl]", f"v(out_{run.output.lower()})"
+    middle, low = _number(vdd * settings.delay_pct / 100), _number(vdd * settings.settled_pct / 100)
+    pulse = f"alter {source} = [ 0 0 $&p_start 0 $&p_top $&p_vdd $&p_end $&p_vdd $&p_end_low 0 ]"
+    run_lines = [f"tran {ns(timing.stop / settings.points_per_run)} {ns(timing.stop)}",
+                 f"meas tran p_y find {out} at={ns(timing.stop)}"]
+    lines = _alter_inputs(behaviour, waves)
+    lines += [
+        f"alter c_{run.output.lower()} = {_number(settings.loads_pf[0] * 1e-12)}",
+        "setplot const",
+        f"let p_start = {ns(timing.start)}",
+        f"let p_top = {ns(timing.start + timing.ramp)}",
+        f"let p_ramp = {ns(timing.ramp)}",
+        f"let p_vdd = {_number(vdd)}",
+        f"let p_failing = {ns(timing.ramp)}",
+        f"let p_working = {ns(settings.pulse_longest_ns)}",
+        "let p_end = p_start + p_working",
+        "let p_end_low = p_end + p_ramp",
+        pulse,
+        *run_lines,
+        f"meas tran p_fall when {out}={middle} fall=1 td={ns(timing.start)}",
+        f"let p_delay = p_fall - {ns(timing.middle)}",
+        'set p_reference = "$&p_delay"',
+        'set p_reference_y = "$&p_y"',
+        "destroy all",
+        "setplot const",
+        f"let p_limit = $p_reference * {_number(1 + settings.pulse_push_out_pct / 100)}",
+        "let p_step = 0",
+        f"while p_step < {settings.pulse_steps}",
+        "  let p_width = (p_failing + p_working) / 2",
+        "  let p_end = p_start + p_width",
+        "  let p_end_low = p_end + p_ramp",
+        "  " + pulse,
+        *("  " + line for line in run_lines),
+        "  let p_works = 0",
+        f"  if p_y < {low}",
+        f"    meas tran p_fall when {out}={middle} fall=1 td={ns(timing.start)}",
+        f"    if p_fall - {ns(timing.middle)} <= p_limit",
+        "      let p_works = 1",
+        "    end",
+        "  end",
+        '  set p_verdict = "$&p_works"',
+        "  destroy all",
+        "  setplot const",
+        "  if $p_verdict = 1",
+        "    let p_working = p_width",
+        "  else",
+        "    let p_failing = p_width",
+        "  end",
+        "  let p_step = p_step + 1",
+        "end",
+        f'echo "@pulse {index} $&p_failing $&p_working $p_reference $p_reference_y"',
+    ]
+    return lines
+
+
 def _echo(kind: str, index: int, fields: tuple[str, ...]) -> str:
     return f"echo \"@{kind} {index} " + " ".join(f"$&{name}" for name in fields) + "\""
 
@@ -297,6 +489,14 @@ def build_session(
         for run in capacitance_runs(behaviour):
             lines += capacitance_lines(behaviour, run, len(session.capacitances), corner, settings)
             session.capacitances.append(run)
+        for run in input_energy_runs(behaviour):
+            for slew_index in range(len(settings.slews_ns)):
+                timing = energy_timing(run, slew_index, settings)
+                lines += energy_lines(behaviour, timing, len(session.energies), corner, settings)
+                session.energies.append(timing)
+        for run in pulse_runs(behaviour):
+            lines += pulse_lines(behaviour, run, len(session.pulses), corner, settings)
+            session.pulses.append(run)
         lines.append(f"option {settings.leakage_option_text}")
         for state in stable_states(behaviour):
             lines += leakage_lines(behaviour, state, len(session.leakages), corner, settings)

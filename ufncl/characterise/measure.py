@@ -7,10 +7,12 @@ import re
 from dataclasses import dataclass, field
 
 from ufncl.characterise.arcs import FALL, RISE
-from ufncl.characterise.deck import CAPACITANCE_FIELDS, LEAKAGE_FIELDS, Session, Timing
+from ufncl.characterise.deck import (
+    CAPACITANCE_FIELDS, ENERGY_FIELDS, LEAKAGE_FIELDS, PULSE_FIELDS, Session, Timing, pulse_timing,
+)
 
-RESULT = re.compile(r"^@(arc|capacitance|leakage)\s+(\d+)(.*)$")
-KINDS = ("arc", "capacitance", "leakage")
+RESULT = re.compile(r"^@(arc|capacitance|leakage|pulse|energy)\s+(\d+)(.*)$")
+KINDS = ("arc", "capacitance", "leakage", "pulse", "energy")
 
 
 class MeasurementError(ValueError):
@@ -50,6 +52,10 @@ class CellResults:
     pins: dict[str, PinTables] = field(default_factory=dict)
     capacitance: dict[str, tuple[float, float]] = field(default_factory=dict)
     leakage: list[tuple[str, float]] = field(default_factory=list)
+    # Shortest working reset pulse in s, by pin and held state
+    pulses: dict[str, dict[str, float]] = field(default_factory=dict)
+    # Energy in J of input edges that leave the output as it is, by pin, when and edge, one value per input slew
+    input_energy: dict[str, dict[str, dict[str, list[float]]]] = field(default_factory=dict)
 
     @property
     def mean_leakage(self) -> float:
@@ -66,6 +72,12 @@ def _describe(session: Session, kind: str, index: int) -> str:
     if kind == "capacitance":
         run = session.capacitances[index]
         return f"{run.cell} capacitance of {run.pin}"
+    if kind == "pulse":
+        run = session.pulses[index]
+        return f"{run.cell} pulse of {run.pin} from {run.side_name}"
+    if kind == "energy":
+        timing = session.energies[index]
+        return f"{timing.run.cell} input energy of {timing.run.pin} when {timing.run.when()} at slew {timing.slew_ns} ns"
     state = session.leakages[index]
     return f"{state.cell} leakage state {state.when()}"
 
@@ -73,13 +85,15 @@ def _describe(session: Session, kind: str, index: int) -> str:
 def _fields(session: Session, kind: str, index: int) -> tuple[str, ...]:
     if kind == "arc":
         return session.timings[index].fields
-    return CAPACITANCE_FIELDS if kind == "capacitance" else LEAKAGE_FIELDS
+    return {"capacitance": CAPACITANCE_FIELDS, "leakage": LEAKAGE_FIELDS, "pulse": PULSE_FIELDS,
+            "energy": ENERGY_FIELDS}[kind]
 
 
 def parse_values(text: str, session: Session) -> dict[str, dict[int, dict[str, float]]]:
     """Every run's values by kind and index; any missing or garbled value fails."""
     found: dict[str, dict[int, dict[str, float]]] = {kind: {} for kind in KINDS}
-    counts = {"arc": len(session.timings), "capacitance": len(session.capacitances), "leakage": len(session.leakages)}
+    counts = {"arc": len(session.timings), "capacitance": len(session.capacitances), "leakage": len(session.leakages),
+              "pulse": len(session.pulses), "energy": len(session.energies)}
     for line in text.splitlines():
         match = RESULT.match(line.strip())
         if match is None:
@@ -150,6 +164,48 @@ def collect(text: str, session: Session) -> dict[str, CellResults]:
         if rise <= 0 or fall <= 0:
             raise MeasurementError(f"{where}: charge over swing is {rise:.3g} F rising, {fall:.3g} F falling")
         results.setdefault(run.cell, CellResults(run.cell)).capacitance[run.pin] = (rise, fall)
+
+    for index, timing in enumerate(session.energies):
+        value = values["energy"][index]
+        where = _describe(session, "energy", index)
+        run = timing.run
+        for moment, name in (("before the pin rises", "y_before"), ("before the pin falls", "y_hold"),
+                             ("at the end", "y_after")):
+            _held_level(where, value[name], run.state, vdd, settled, moment)
+        cell = results.get(run.cell)
+        if cell is None or not cell.leakage:
+            raise MeasurementError(f"{where}: no leakage of {run.cell} to subtract")
+        window = (timing.rise_stop - timing.rise_start) * 1e-9
+        energies = {"rise": -value["q_rise"] * vdd - cell.mean_leakage * window,
+                    "fall": -value["q_fall"] * vdd - cell.mean_leakage * (timing.stop - timing.fall_start) * 1e-9}
+        slews = len(session.settings.slews_ns)
+        tables = cell.input_energy.setdefault(run.pin, {}).setdefault(run.when(), {"rise": [None] * slews, "fall": [None] * slews})
+        for edge, energy in energies.items():
+            tables[edge][timing.slew_index] = energy
+    for cell in results.values():
+        for pin, by_when in cell.input_energy.items():
+            for when, tables in by_when.items():
+                if any(value is None for values in tables.values() for value in values):
+                    raise MeasurementError(f"{cell.cell} input energy of {pin} when {when}: a slew of the index has no run")
+
+    timing = pulse_timing(session.settings)
+    resolution = (session.settings.pulse_longest_ns - timing.ramp) * 1e-9 / 2 ** session.settings.pulse_steps
+    for index, run in enumerate(session.pulses):
+        value = values["pulse"][index]
+        where = _describe(session, "pulse", index)
+        if abs(value["reference_y"]) > settled:
+            raise MeasurementError(f"{where}: even the longest pulse leaves {run.output} at {value['reference_y']:.4g} V")
+        if value["reference_delay"] <= 0:
+            raise MeasurementError(f"{where}: the longest pulse gives a delay of {value['reference_delay']:.4g} s")
+        if value["shortest_working"] >= session.settings.pulse_longest_ns * 1e-9:
+            raise MeasurementError(f"{where}: no pulse shorter than the longest works")
+        if value["longest_failing"] <= timing.ramp * 1e-9 * (1 + 1e-6):
+            raise MeasurementError(f"{where}: even a pulse of one ramp works, so the search found no width that fails")
+        if not 0 < value["shortest_working"] - value["longest_failing"] <= resolution * 1.01:
+            raise MeasurementError(f"{where}: the search ends with {value['longest_failing']:.4g} s failing and "
+                                   f"{value['shortest_working']:.4g} s working, which is not one step apart")
+        pulses = results.setdefault(run.cell, CellResults(run.cell)).pulses.setdefault(run.pin, {})
+        pulses[run.side_name] = value["shortest_working"]
 
     # Points by cell and pin, then by grid point and output edge
     grouped: dict[tuple[str, str], dict[tuple[int, int], dict[str, list[EdgePoint]]]] = {}

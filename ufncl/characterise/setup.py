@@ -33,6 +33,8 @@ class Settings:
     options: str
     leakage_options: str
     points_per_run: int
+    edge_points: int
+    settle_growth: float
     side_start_ns: float
     side_ramp_ns: float
     lead_ns: float
@@ -44,6 +46,11 @@ class Settings:
     leakage_settle_ns: float
     leakage_gmin: float
     max_transition_ns: float
+    pulse_slew_ns: float
+    pulse_longest_ns: float
+    pulse_steps: int
+    pulse_push_out_pct: float
+    pulse_margin_pct: float
 
     def ramp_ns(self, slew_ns: float) -> float:
         """Full straight ramp whose lower-to-upper threshold time is the slew."""
@@ -69,7 +76,7 @@ def load_settings(path: Path = SETTINGS) -> Settings:
     try:
         grid, thresholds = data["grid"], data["thresholds"]
         simulator, timeline = data["simulator"], data["timeline"]
-        capacitance, leakage, limits = data["capacitance"], data["leakage"], data["limits"]
+        capacitance, leakage, limits, pulse = data["capacitance"], data["leakage"], data["limits"], data["pulse"]
         settings = Settings(
             slews_ns=tuple(float(value) for value in grid["slews_ns"]),
             loads_pf=tuple(float(value) for value in grid["loads_pf"]),
@@ -80,6 +87,8 @@ def load_settings(path: Path = SETTINGS) -> Settings:
             options=str(simulator["options"]),
             leakage_options=str(simulator["leakage_options"]),
             points_per_run=int(simulator["points_per_run"]),
+            edge_points=int(simulator["edge_points"]),
+            settle_growth=float(simulator["settle_growth"]),
             side_start_ns=float(timeline["side_start_ns"]),
             side_ramp_ns=float(timeline["side_ramp_ns"]),
             lead_ns=float(timeline["lead_ns"]),
@@ -91,6 +100,11 @@ def load_settings(path: Path = SETTINGS) -> Settings:
             leakage_settle_ns=float(leakage["settle_ns"]),
             leakage_gmin=float(leakage["gmin"]),
             max_transition_ns=float(limits["max_transition_ns"]),
+            pulse_slew_ns=float(pulse["slew_ns"]),
+            pulse_longest_ns=float(pulse["longest_ns"]),
+            pulse_steps=int(pulse["steps"]),
+            pulse_push_out_pct=float(pulse["push_out_pct"]),
+            pulse_margin_pct=float(pulse["margin_pct"]),
         )
     except KeyError as error:
         raise ValueError(f"{path}: missing {error.args[0]!r}") from None
@@ -103,6 +117,17 @@ def load_settings(path: Path = SETTINGS) -> Settings:
         raise ValueError(f"{path}: thresholds must lie in the order lower, delay, upper")
     if not 0 < settings.leakage_gmin <= 1e-15:
         raise ValueError(f"{path}: leakage gmin must be positive and at most 1e-15 S, not {settings.leakage_gmin:g}")
+    if not settings.ramp_ns(settings.pulse_slew_ns) < settings.pulse_longest_ns:
+        raise ValueError(f"{path}: the longest reset pulse must be longer than the ramp of its slew")
+    if not 1 <= settings.edge_points <= 100 or not 1 < settings.settle_growth <= 4:
+        raise ValueError(f"{path}: edge_points must lie from 1 to 100 and settle_growth above 1 and at most 4")
+    if not 4 <= settings.pulse_steps <= 30:
+        raise ValueError(f"{path}: pulse steps must lie from 4 to 30, not {settings.pulse_steps}")
+    if not 0 < settings.pulse_push_out_pct <= 10:
+        raise ValueError(f"{path}: push_out_pct must lie above 0 and at most 10, not {settings.pulse_push_out_pct:g}")
+    # Signoff expects the cell to fail 30 % short of the written width.
+    if not 0 <= settings.pulse_margin_pct < 40:
+        raise ValueError(f"{path}: the pulse margin must lie from 0 to under 40 %, not {settings.pulse_margin_pct:g}")
     if not 0 < settings.max_transition_ns <= settings.slews_ns[-1]:
         raise ValueError(f"{path}: max_transition_ns must be positive and at most the slowest slew "
                          f"{settings.slews_ns[-1]:g} ns, not {settings.max_transition_ns:g}")

@@ -79,6 +79,8 @@ Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gat
 | energy | supply charge over the window times VDD, less the cell's mean leakage and, on the edge where Y rises, the load's CV² |
 | pin capacitance | charge over swing of the pin's source, rising and falling alone with the other inputs low |
 | leakage | each input vector with each value of Y that it can hold, read after 1 ms at the gmin of `[leakage]` (1e-16 S). Y at 0 is reached from all inputs low, Y at 1 from every data input high with the reset pin low, and a combinational cell starts in the vector |
+| input energy | every input with every side state in which both its edges leave Y as it is, rising and then falling 1 us apart at each input slew. The supply charge of each edge times VDD, less the cell's mean leakage, is written as `internal_power` of the input pin under that side state's `when`, one group a side state |
+| reset pulse | from every held state with Y at 1, a long RST pulse gives Y's delay, then 12 halvings between one ramp and 5 ns find the shortest pulse after which Y falls with at most 1 % more delay and stays at 0 |
 
 A set arc runs from every data input with every side state that lets exactly that input complete the threshold. A combinational arc runs from every input with every side state in which that input moves Y, and its timing sense comes from the function, so NOR2's A is measured with B low and is negative unate. An input that moves Y up in one side state and down in another is refused as not unate, and so is a combinational cell with more than one output. At each grid point the timing group of a data pin holds the side state with the longest delay, so no `when` is written, except that the data pins of a gate with a reset pin carry `when` and `sdf_cond` `!RST` in their timing and internal power groups. The reset pin's groups are written one per held state, as described below. `results.json` also keeps the tables of each side state under `states`. A slow edge into an inverting cell can move Y past 50 % before the input gets there, so a delay may be negative (Y falling in INV and NOR2 at the two slowest slews and the smallest loads), and only the slews must be positive. The grid is six input slews (0.026 to 2.5 ns) by seven loads (0.001 to 0.2 pF) at both corners, so that the nets of a routed block lie inside the tables. Every output carries `max_transition` 2.5 ns, the library's one limit in `[limits]` of `rules/characterisation.toml`, and each corner's own `max_capacitance`, the largest load at which no arc's output slew passes that limit. Between two loads of the index the slew is taken as linear in the load, and input slews past the limit are left out. A hotter corner reaches the same slew at a smaller load, so no corner takes another's limit. Each state-holding output is modelled by a `statetable` with the internal node `IQ`, whose inputs include the reset pin, a combinational output by its `function`, and the tap and the fill appear with their area and supply pins only. The tables come from states that have settled for 1 us, because the floating nodes of the networks keep charging for hundreds of ns and a 1 ns hold made TH34w2's reset 12 % faster at the slow corner (review row E1).
 
@@ -106,6 +108,10 @@ Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range
 
 The reset pin has one timing group for each held state of the data inputs in which Y is 1, under a `when` that names that state (`A&B`, `!A&B` and `A&!B` for TH22n), with `timing_type : combinational` and `timing_sense : negative_unate`, because our RST is active high. Each holds RST rising to Y falling, and the group of a state that sets Y (`A&B`) also holds the release, RST falling to Y rising. The kit writes RESET_B of `sky130_fd_sc_hd__dlrtp_1` as one `clear` group with both edges, but OpenSTA builds only the arc of RST rising from such a group, so the timing of a block would not see the release (review row E6).
 
+RST also carries a `min_pulse_width` timing group, and TH22n's Verilog model the matching `$width` check. The width written is the longest of the shortest pulses over the held states, with a 5 % margin, rounded up to 1 ps. Signoff's arcs check runs the cell at that width and 30 % short of it, so the margin must stay well under 43 %. A state with A = B = 1 is left out, because the set network sets Y again as RST falls, so no pulse there can leave Y at 0.
+
+An input edge that leaves Y as it is moves little charge, and most of it flows through the gate overlap of the devices that the input drives. The rising edge of a PMOS gate pushes charge back into VPWR, so a rising figure can be negative, and the sum of both edges is the energy spent. With ngspice's own steps, TH22's A edges with B and Y low read −38.4 and 42.8 fJ, against −43.6 and 46.8 fJ at a 5 ps step (runs made once in the development checkout). The characteriser therefore draws each such edge through 20 collinear points with breakpoints after it, which gave −43.5 and 47.1 fJ, and `tests/flow/test_input_energy.py` toggles that input in a deck written by hand with a 5 ps step and holds both edges of the typical Liberty to it within 5 %. The energies of the output edges in the arcs are still read under ngspice's own steps and have not been compared with a fine-step run (review row J7).
+
 | cell | corner | arc | Y rise (ns) | Y fall (ns) | pin capacitance (fF) |
 |---|---|---|---|---|---|
 | `ufncl_th22n_1` | `tt_025C_3v30` | A and B, `when !RST` | 0.474 to 0.481 | 0.472 to 0.473 | A 7.1, B 7.9, RST 4.3 |
@@ -126,7 +132,7 @@ These figures, at the same grid point, come from `build/char/<corner>/results.js
 | `verilog/<cell>.v` | the model, with a sequential UDP for a threshold gate and a specify block for a logic cell |
 | `verilog/<cell>.blackbox.v` | the module with its ports and directions and no body, marked `(* blackbox *)` |
 
-`python3 -m ufncl.verilog` writes both from `cells/<cell>.behaviour.toml`. The UDP holds Y wherever an unknown input cannot change it, and gives x where it could. Where the inputs decide Y whatever its state, an unknown Y takes that value too, so a reset pin clears a model that starts unknown. Each timing group of Y in the typical Liberty gives one specify path, with the `cell_rise` and `cell_fall` values at input slew 0.072 ns and load 0.010 pF. A group with a `when` gives a conditional path whose condition is the `when` written in Verilog, for example `if (~RST) (A +=> Y)`. A group with only one of the two tables gives a path with that one delay, which Verilog applies to both edges, as the kit's models do for their one-edge reset paths. A group may be `combinational` or, on the reset pin only, `clear` as the kit writes it.
+`python3 -m ufncl.verilog` writes both from `cells/<cell>.behaviour.toml`. The UDP holds Y wherever an unknown input cannot change it, and gives x where it could. Where the inputs decide Y whatever its state, an unknown Y takes that value too, so a reset pin clears a model that starts unknown. Each timing group of Y in the typical Liberty gives one specify path, with the `cell_rise` and `cell_fall` values at input slew 0.072 ns and load 0.010 pF. A group with a `when` gives a conditional path whose condition is the `when` written in Verilog, for example `if (~RST) (A +=> Y)`. A group with only one of the two tables gives a path with that one delay, which Verilog applies to both edges, as the kit's models do for their one-edge reset paths. A group may be `combinational` or, on the reset pin only, `clear` as the kit writes it. A `min_pulse_width` group of an input gives a `$width (posedge RST, W)` check in the same block. Icarus reads it and warns that it does not apply timing checks.
 
 `make verilog` stops when that Liberty is missing, lacks a logic cell or lacks that grid point. It also stops when a `when` cannot be parsed or names anything but the other inputs, when two groups of one input share a `when` or can hold together, and when an input can move Y in a state where no group of that input holds or the group that holds lacks the table of that edge. Icarus would otherwise give such an edge no delay, or the shortest of the enabled paths. `ufncl/libread.py` reads the Liberty.
 
@@ -244,14 +250,16 @@ The load check (`ufncl/block/loads.py`) runs `openroad -no_init -no_splash -thre
 
 The load is the net's total capacitance, pins and wire, and the slew is the worse of the pin's rise and fall slews. A value equal to its limit passes. A pin with no limit fails, and so does a driving pin without a finite slew. A cell output with a slew of 0 also fails, because OpenSTA gives that slew to an output that no timing arc reaches, for example behind a disabled arc. A missing Liberty or routed database, an OpenSTA run that stops or takes more than 120 s, and a printout line that the check cannot read each fail the step. Every run prints the worst net of each limit at each corner, as a ratio of value to limit, and a passing run writes them into `figures.json` under `loads`. `python3 -m ufncl.block.loads` runs the same check by hand on `build/block/6_final.odb`.
 
-With today's Liberty, which gives every output a `max_capacitance` of 0.05 pF and no `max_transition`, the check fails on the routed block. These figures come from `python3 -m ufncl.block.loads` on a routed block and Liberty files copied from a development run, and OpenSTA took 0.4 to 0.6 s per corner in three runs.
+The routed stage passes at both corners. The worst nets come from `build/block/figures.json` of the `make block` run in the development checkout on the Liberty of this change, where OpenSTA took 0.4 and 0.5 s.
 
 | corner | limit | worst net | driving pin | value | limit |
 |---|---|---|---|---|---|
-| `tt_025C_3v30` | `max_capacitance` | `output_null` | `complete_output/Y` | 58.38 fF | 50 fF |
-| `tt_025C_3v30` | `max_transition` | `output_null` | `complete_output/Y` | 0.805 ns | 2.5 ns (library default) |
-| `ss_100C_3v00` | `max_capacitance` | `output_null` | `complete_output/Y` | 58.79 fF | 50 fF |
-| `ss_100C_3v00` | `max_transition` | `output_null` | `complete_output/Y` | 1.084 ns | 2.5 ns (library default) |
+| `tt_025C_3v30` | `max_capacitance` | `output_null` | `complete_output/Y` | 58.38 fF | 189.16 fF |
+| `tt_025C_3v30` | `max_transition` | `output_null` | `complete_output/Y` | 0.803 ns | 2.5 ns |
+| `ss_100C_3v00` | `max_capacitance` | `output_null` | `complete_output/Y` | 58.79 fF | 136.95 fF |
+| `ss_100C_3v00` | `max_transition` | `output_null` | `complete_output/Y` | 1.083 ns | 2.5 ns |
+
+Before the load index reached 0.2 pF, every output's `max_capacitance` was 0.05 pF and the check failed on four nets. These figures come from `python3 -m ufncl.block.loads` on a routed block and Liberty files copied from an earlier development run.
 
 | net | driving pin | load at `tt_025C_3v30` | load at `ss_100C_3v00` |
 |---|---|---|---|
