@@ -915,11 +915,13 @@ def test_pulse_search_halves_between_one_ramp_and_the_longest_pulse():
     a_wave = re.search(r"alter @v_a\[pwl\] = \[ (.*) \]", block).group(1).split()
     assert float(a_wave[-1]) == 0 and float(a_wave[5]) == pytest.approx(3.3)
     assert timing.lower_start < timing.start < timing.stop
-    (pulse,) = {found for found in re.findall(r"alter @v_rst\[pwl\] = \[ (.*) \]", first) if "$&" in found}
-    words = pulse.split()
-    # Time and level in pairs: low until the start, high from the top of the ramp to the end, low a ramp later
-    assert list(zip(words[0::2], words[1::2])) == [("0", "0"), ("$&p_start", "0"), ("$&p_top", "$&p_vdd"),
-                                                   ("$&p_end", "$&p_vdd"), ("$&p_end_low", "0")]
+    (pulse,) = set(re.findall(r"alter @v_rst\[pulse\] = \[ (.*) \]", first))
+    # Low, high, delay, rise, fall, flat top and period: the width at half supply is the flat top and one ramp.
+    low, high, delay, rise, fall, flat, period = pulse.split()
+    assert (low, high, flat) == ("0", "$&p_vdd", "$&p_flat")
+    assert float(delay) == pytest.approx(timing.start * 1e-9) and float(rise) == float(fall) == pytest.approx(timing.ramp * 1e-9)
+    assert float(period) > timing.stop * 1e-9
+    assert text.count("let p_flat = p_width - p_ramp") == 2 and "let p_flat = p_working - p_ramp" in text
 
 
 def pulse_results(pulse_widths=None, edit=None):

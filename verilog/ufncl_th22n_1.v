@@ -62,6 +62,6 @@ module ufncl_th22n_1 (A, B, RST, Y);
         if (~A & B) (RST -=> Y) = (0.420);
         if (A & ~B) (RST -=> Y) = (0.414);
         if (A & B) (RST -=> Y) = (0.617, 0.435);
-        $width (posedge RST, 0.248);
+        $width (posedge RST, 0.244);
     endspecify
 endmodule

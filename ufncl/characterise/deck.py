@@ -406,23 +406,22 @@ def pulse_lines(behaviour: Behaviour, run: PulseRun, index: int, corner: Corner,
     spacing = timing.ramp / settings.edge_points
     steps = min(int(settings.settle_ns / spacing), MOST_POINTS - len(waves[guide]) - 1)
     waves[guide] = waves[guide] + [(timing.start + spacing * k, level) for k in range(steps + 1)]
-    source, out = f"@v_{run.pin.lower()}[pwl]", f"v(out_{run.output.lower()})"
+    out = f"v(out_{run.output.lower()})"
     middle, low = _number(vdd * settings.delay_pct / 100), _number(vdd * settings.settled_pct / 100)
-    pulse = f"alter {source} = [ 0 0 $&p_start 0 $&p_top $&p_vdd $&p_end $&p_vdd $&p_end_low 0 ]"
+    # Only the flat top is substituted, because $& gives six digits, a 10 ps grid on a time near 1 us.
+    pulse = (f"alter @v_{run.pin.lower()}[pulse] = [ 0 $&p_vdd {ns(timing.start)} {ns(timing.ramp)} "
+             f"{ns(timing.ramp)} $&p_flat {ns(timing.stop * 10)} ]")
     run_lines = [f"tran {ns(timing.stop / settings.points_per_run)} {ns(timing.stop)}",
                  f"meas tran p_y find {out} at={ns(timing.stop)}"]
     lines = _alter_inputs(behaviour, waves)
     lines += [
         f"alter c_{run.output.lower()} = {_number(settings.loads_pf[0] * 1e-12)}",
         "setplot const",
-        f"let p_start = {ns(timing.start)}",
-        f"let p_top = {ns(timing.start + timing.ramp)}",
         f"let p_ramp = {ns(timing.ramp)}",
         f"let p_vdd = {_number(vdd)}",
         f"let p_failing = {ns(timing.ramp)}",
         f"let p_working = {ns(settings.pulse_longest_ns)}",
-        "let p_end = p_start + p_working",
-        "let p_end_low = p_end + p_ramp",
+        "let p_flat = p_working - p_ramp",
         pulse,
         *run_lines,
         f"meas tran p_fall when {out}={middle} fall=1 td={ns(timing.start)}",
@@ -435,8 +434,7 @@ def pulse_lines(behaviour: Behaviour, run: PulseRun, index: int, corner: Corner,
         "let p_step = 0",
         f"while p_step < {settings.pulse_steps}",
         "  let p_width = (p_failing + p_working) / 2",
-        "  let p_end = p_start + p_width",
-        "  let p_end_low = p_end + p_ramp",
+        "  let p_flat = p_width - p_ramp",
         "  " + pulse,
         *("  " + line for line in run_lines),
         "  let p_works = 0",
