@@ -1,18 +1,14 @@
 """The hold bench's supply current against the typical Liberty's leakage, on the netlists that make characterise used."""
 
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
 from ufncl import hold, libread
 from ufncl.characterise.arcs import stable_states
 from ufncl.characterise.setup import find_corner, kit_model_lines, load_settings
 
-ROOT = Path(__file__).resolve().parents[2]
+from conftest import CORNER, ROOT, built, run_ngspice
+
 CELL = "ufncl_th22_1"
-CORNER = "tt_025C_3v30"
 
 
 def liberty_leakage_nw(path, cell):
@@ -29,21 +25,12 @@ def liberty_leakage_nw(path, cell):
 
 
 def test_supply_current_equals_liberty_leakage(tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    netlist = ROOT / "build" / "extracted" / f"{CELL}.spice"
-    liberty = ROOT / "build" / "lib" / f"ufncl_thick__{CORNER}.lib"
-    for path in (netlist, liberty):
-        assert path.is_file(), f"{path} is missing (run make characterise first)"
+    netlist, liberty = built(CELL)
     corner = find_corner(CORNER)
     (gate,) = [gate for gate in hold.load_gates(ROOT) if gate.cell == CELL]
     header = kit_model_lines(corner.process) + [f".include {netlist}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
     deck = hold.deck_text([gate], load_settings(), hold.load_hold_settings(), header=header)
-    (tmp_path / "deck.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    vdd, readings = hold.parse(done.stdout, [gate])
+    vdd, readings = hold.parse(run_ngspice(tmp_path, deck.splitlines()), [gate])
     leakage = liberty_leakage_nw(liberty, CELL)
     states = stable_states(gate.behaviour)
     assert len(readings) == len(states) == len(leakage)

@@ -1,18 +1,14 @@
 """Input energy with Y held, against a deck that toggles one input by itself at a 5 ps step."""
 
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
 from ufncl import libread
 from ufncl.characterise.setup import find_corner, kit_model_lines, load_settings
 
-ROOT = Path(__file__).resolve().parents[2]
-CELL = "ufncl_th22_1"
-CORNER = "tt_025C_3v30"
+from conftest import CORNER, built, run_ngspice
+
 SLEW_NS = 0.072
 
 
@@ -40,11 +36,7 @@ CASES = [
 
 @pytest.mark.parametrize("cell, pin, when, side, state", CASES)
 def test_input_toggled_alone_spends_what_the_liberty_says(tmp_path, cell, pin, when, side, state):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-    liberty = ROOT / "build" / "lib" / f"ufncl_thick__{CORNER}.lib"
-    for path in (netlist, liberty):
-        assert path.is_file(), f"{path} is missing (run make characterise first)"
+    netlist, liberty = built(cell)
     corner, settings = find_corner(CORNER), load_settings()
     vdd = corner.vdd
     ramp = SLEW_NS / 0.6
@@ -75,13 +67,9 @@ def test_input_toggled_alone_spends_what_the_liberty_says(tmp_path, cell, pin, w
         ".endc",
         ".end",
     ]
-    (tmp_path / "hand.sp").write_text("\n".join(deck) + "\n")
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    match = re.search(r"^@hand (\S+) (\S+) (\S+)$", done.stdout, re.MULTILINE)
-    assert match, done.stdout[-2000:]
+    printout = run_ngspice(tmp_path, deck)
+    match = re.search(r"^@hand (\S+) (\S+) (\S+)$", printout, re.MULTILINE)
+    assert match, printout[-2000:]
     q_rise, q_fall, y_end = (float(value) for value in match.groups())
     assert abs(y_end - vdd * state) < 0.02 * vdd
     # Leakage over a 5 ns window is under 1e-19 J here, far below the edges' energy.

@@ -1,19 +1,15 @@
 """INV's leakage in each state against its off device alone, worked from the extracted netlist."""
 
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
 from ufncl.characterise.setup import find_corner, kit_model_lines, load_settings
 
+from conftest import CORNER, built, run_ngspice
 from test_hold_leakage import liberty_leakage_nw
 
-ROOT = Path(__file__).resolve().parents[2]
 CELL = "ufncl_inv_1"
-CORNER = "tt_025C_3v30"
 
 
 def devices(netlist):
@@ -37,13 +33,9 @@ def off_device_nw(tmp_path, found, level, corner, settings):
     lines += [f"v_{pin} n_{pin} 0 {level[net]}" for pin, net in pins.items()]
     lines += [f"{name} n_d n_g n_s n_b {model}", ".control", "op",
               'echo "@off $&i(v_d) $&i(v_s) $&i(v_b)"', ".endc", ".end"]
-    (tmp_path / "off.sp").write_text("\n".join(lines) + "\n")
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "off.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    match = re.search(r"^@off (\S+) (\S+) (\S+)$", done.stdout, re.MULTILINE)
-    assert match, done.stdout[-2000:]
+    printout = run_ngspice(tmp_path, lines)
+    match = re.search(r"^@off (\S+) (\S+) (\S+)$", printout, re.MULTILINE)
+    assert match, printout[-2000:]
     # What the supply gives is the current into every terminal that sits at VDD.
     currents = dict(zip(("d", "s", "b"), (float(value) for value in match.groups())))
     return -sum(current for pin, current in currents.items() if level[pins[pin]] == vdd) * vdd * 1e9
@@ -51,11 +43,7 @@ def off_device_nw(tmp_path, found, level, corner, settings):
 
 @pytest.mark.parametrize("a", [0, 1])
 def test_inv_leakage_is_its_off_device(tmp_path, a):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    netlist = ROOT / "build" / "extracted" / f"{CELL}.spice"
-    liberty = ROOT / "build" / "lib" / f"ufncl_thick__{CORNER}.lib"
-    for path in (netlist, liberty):
-        assert path.is_file(), f"{path} is missing (run make characterise first)"
+    netlist, liberty = built(CELL)
     corner, settings = find_corner(CORNER), load_settings()
     vdd = corner.vdd
     level = {"A": vdd * a, "Y": vdd * (1 - a), "VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
