@@ -91,7 +91,7 @@ Leakage is read at the gmin of `[leakage]`, 1e-16 S. At ngspice's default of 1e-
 | A low (Y high) | 12.14 pW | 12.14 pW | 1.1 fW |
 | A high (Y low) | 22.9 fW | 23.1 fW | 1.1 fW (4.7 %) |
 
-The figures come from a run of these checks in the development checkout on the Liberty of this change.
+The figures come from these checks, run once in the development checkout on the build of the `.ci/run` of commit 7d37ed7.
 
 | cell | corner | set delay (ns) | reset delay (ns) | set energy (pJ) | reset energy (pJ) | pin capacitance (fF) |
 |---|---|---|---|---|---|---|
@@ -108,9 +108,9 @@ Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range
 
 The reset pin has one timing group for each held state of the data inputs in which Y is 1, under a `when` that names that state (`A&B`, `!A&B` and `A&!B` for TH22n), with `timing_type : combinational` and `timing_sense : negative_unate`, because our RST is active high. Each holds RST rising to Y falling, and the group of a state that sets Y (`A&B`) also holds the release, RST falling to Y rising. The kit writes RESET_B of `sky130_fd_sc_hd__dlrtp_1` as one `clear` group with both edges, but OpenSTA builds only the arc of RST rising from such a group, so the timing of a block would not see the release (review row E6).
 
-RST also carries a `min_pulse_width` timing group, and TH22n's Verilog model the matching `$width` check. The width written is the longest of the shortest pulses over the held states, with a 5 % margin, rounded up to 1 ps. Signoff's arcs check runs the cell at that width and 30 % short of it, so the margin must stay well under 43 %. A state with A = B = 1 is left out, because the set network sets Y again as RST falls, so no pulse there can leave Y at 0.
+RST also carries a `min_pulse_width` timing group, and TH22n's Verilog model the matching `$width` check. The width written is the longest of the shortest pulses over the held states, with a 5 % margin, rounded up to 1 ps. Signoff's arcs check runs the cell at that width and 30 % short of it, so the margin must stay well under 43 %. A state with A = B = 1 is left out, because the set network sets Y again as RST falls, so no pulse there can leave Y at 0. In the `.ci/run` of commit 7d37ed7 the shortest working pulses were 0.230 ns (A held) and 0.232 ns (B held) at the typical corner and 0.318 and 0.323 ns at the slow one, so the Liberty gives 0.244 and 0.339 ns. Signoff's arcs check found the cell working at 259 ps and disturbed at 171 ps at the typical corner, and working at 361 ps and disturbed at 237 ps at the slow one.
 
-An input edge that leaves Y as it is moves little charge, and most of it flows through the gate overlap of the devices that the input drives. The rising edge of a PMOS gate pushes charge back into VPWR, so a rising figure can be negative, and the sum of both edges is the energy spent. With ngspice's own steps, TH22's A edges with B and Y low read −38.4 and 42.8 fJ, against −43.6 and 46.8 fJ at a 5 ps step (runs made once in the development checkout). The characteriser therefore draws each such edge through 20 collinear points with breakpoints after it, which gave −43.5 and 47.1 fJ, and `tests/flow/test_input_energy.py` toggles that input in a deck written by hand with a 5 ps step and holds both edges of the typical Liberty to it within 5 %. The energies of the output edges in the arcs are still read under ngspice's own steps and have not been compared with a fine-step run (review row J7).
+An input edge that leaves Y as it is moves little charge, and most of it flows through the gate overlap of the devices that the input drives. The rising edge of a PMOS gate pushes charge back into VPWR, so a rising figure can be negative, and the sum of both edges is the energy spent. With ngspice's own steps, TH22's A edges with B and Y low read −38.4 and 42.8 fJ, against −43.6 and 46.8 fJ at a 5 ps step (runs made once in the development checkout). The characteriser therefore draws each such edge through 20 collinear points with breakpoints after it, which gave −43.5 and 47.1 fJ, as the typical Liberty of the `.ci/run` of commit 7d37ed7 does. `tests/flow/test_input_energy.py` toggles that input, and TH34w2's A with B and C high, D low and Y at 1, in decks written in the test with a 5 ps step, and holds both edges of the typical Liberty to them within 5 %. The energies of the output edges in the arcs are still read under ngspice's own steps and have not been compared with a fine-step run (review row J7).
 
 | cell | corner | arc | Y rise (ns) | Y fall (ns) | pin capacitance (fF) |
 |---|---|---|---|---|---|
@@ -123,7 +123,19 @@ An input edge that leaves Y as it is moves little charge, and most of it flows t
 | `ufncl_inv_1` | `tt_025C_3v30` | A | 0.145 | 0.101 | A 4.2 |
 | `ufncl_inv_1` | `ss_100C_3v00` | A | 0.190 | 0.133 | A 4.1 |
 
-These figures, at the same grid point, come from `build/char/<corner>/results.json` of the `make characterise` stage of the `.ci/run` of commit 17d4f8c on a clean clone, run on two cores (`taskset -c 0,1`), and a run in the development checkout gave the same files. Each deck now holds 1,297 transient runs, 78 of them for leakage states, and in that run the two corners took 132 s (typical) and 134 s (slow) in parallel, within a stage of 138 s. The Liberty of the four older cells came out byte for byte as committed before, and the liberty, arcs and logic checks of signoff passed every item for every logic cell at both corners in the same run.
+These figures, at the same grid point, come from `build/char/<corner>/results.json` of the `make characterise` stage of the `.ci/run` of commit 17d4f8c on a clean clone, run on two cores (`taskset -c 0,1`), and a run in the development checkout gave the same files. Each deck now holds 1,297 transient runs, 78 of them for leakage states, and in that run the two corners took 132 s (typical) and 134 s (slow) in parallel, within a stage of 138 s. The Liberty of the four older cells came out byte for byte as committed before, and the liberty, arcs and logic checks of signoff passed every item for every logic cell at both corners in the same run. With the loads to 0.2 pF, the input energies and the reset pulse, each deck holds 2,421 transient runs: 1,680 for the arcs, 19 for pin capacitance, 78 for leakage states, 618 for input energies and two pulse searches of 13 runs each. In the `.ci/run` of commit 7d37ed7 on a clean clone, on two cores, the corners took 188 s (typical) and 187 s (slow) in parallel, within a stage of 192 s, against 138 s before. The delays, slews, energies and capacitances at the grid point of the tables above came out the same, and the liberty and logic checks passed every item. The arcs check passed 309 of 313 items, and the four open items are the input energies of row J9.
+
+| output `max_capacitance` (pF) | `tt_025C_3v30` | `ss_100C_3v00` |
+|---|---|---|
+| `ufncl_th22_1` | 0.189 | 0.137 |
+| `ufncl_th23_1` | 0.188 | 0.136 |
+| `ufncl_th34w2_1` | 0.186 | 0.133 |
+| `ufncl_th24comp_1` | 0.189 | 0.137 |
+| `ufncl_th22n_1` | 0.189 | 0.136 |
+| `ufncl_nor2_1` | 0.095 | 0.066 |
+| `ufncl_inv_1` | 0.186 | 0.135 |
+
+These limits come from the Liberty files of that run. NOR2's pull-up is two PMOS in series, so its output reaches 2.5 ns at about half the load of the other cells.
 
 ## Verilog views
 
@@ -164,24 +176,24 @@ The currents are read at the characteriser's leakage gmin (1e-16 S), because ngs
 | `hold_supply_current` | `hold.supply_current_share`, the largest supply current over `supply_limit_na` | at most 1 |
 | `hold_input_current` | `hold.input_current_share`, the largest input current over `input_limit_na` | at most 1 |
 
-Every built threshold gate meets every row at both CI corners. The worst of each figure within each cell, from the summary's printout (`build/signoff/ufncl/spec/hold/<corner>/post.log`) of the `.ci/run` of commit 68f663c on a clean clone, run on two cores (`taskset -c 0,1`), is given below. The hold ratio rounds to 1.0000 in every held state, because the hold networks keep Y at its rail under the pull.
+Every built threshold gate meets every row at both CI corners. The worst of each figure within each cell, from the summary's printout (`build/signoff/ufncl/spec/hold/<corner>/post.log`) of the `.ci/run` of commit 7d37ed7 on a clean clone, run on two cores (`taskset -c 0,1`), is given below. The hold ratio rounds to 1.0000 in every held state, because the hold networks keep Y at its rail under the pull.
 
 | cell | corner | hold ratio | smallest ZN margin | largest supply current (nA) | largest input current (pA) |
 |---|---|---|---|---|---|
-| `ufncl_th22_1` | `tt_025C_3v30` | 1.0000 | 0.9997 | 0.0074 | 0.007 |
+| `ufncl_th22_1` | `tt_025C_3v30` | 1.0000 | 0.9997 | 0.0074 | 0.008 |
 | `ufncl_th22_1` | `ss_100C_3v00` | 1.0000 | 0.9995 | 0.112 | 0.000 |
 | `ufncl_th22n_1` | `tt_025C_3v30` | 1.0000 | 0.9997 | 0.0111 | 0.032 |
 | `ufncl_th22n_1` | `ss_100C_3v00` | 1.0000 | 0.9995 | 0.168 | 0.000 |
-| `ufncl_th23_1` | `tt_025C_3v30` | 1.0000 | 0.9995 | 0.0116 | 0.014 |
-| `ufncl_th23_1` | `ss_100C_3v00` | 1.0000 | 0.9992 | 0.179 | 0.350 |
+| `ufncl_th23_1` | `tt_025C_3v30` | 1.0000 | 0.9995 | 0.0115 | 0.015 |
+| `ufncl_th23_1` | `ss_100C_3v00` | 1.0000 | 0.9992 | 0.179 | 0.348 |
 | `ufncl_th24comp_1` | `tt_025C_3v30` | 1.0000 | 0.9995 | 0.0104 | 0.018 |
-| `ufncl_th24comp_1` | `ss_100C_3v00` | 1.0000 | 0.9992 | 0.162 | 0.313 |
+| `ufncl_th24comp_1` | `ss_100C_3v00` | 1.0000 | 0.9992 | 0.162 | 0.310 |
 | `ufncl_th34w2_1` | `tt_025C_3v30` | 1.0000 | 0.9993 | 0.0143 | 0.612 |
-| `ufncl_th34w2_1` | `ss_100C_3v00` | 1.0000 | 0.9989 | 0.224 | 0.250 |
+| `ufncl_th34w2_1` | `ss_100C_3v00` | 1.0000 | 0.9989 | 0.224 | 0.246 |
 
-In that run the deck held 72 states, 40 of them held by hysteresis, and the spec check of signoff took 56.5 s for both benches at both corners. ngspice alone took 6.0 s on the typical deck and 6.6 s on the slow one, in runs made once on one thread in the development checkout. With the twelve cases below as faults, the faults check took 200 s of a signoff stage of 281 s in the same `.ci/run`, where the four faults of the specification alone had taken 24 and 25 s before.
+In that run the deck held 72 states, 40 of them held by hysteresis, and the spec check of signoff took 57.1 s for both benches at both corners. ngspice alone took 6.0 s on the typical deck and 6.6 s on the slow one, in runs made once on one thread in the development checkout. With the twelve cases below as faults, the faults check took 273 s of a signoff stage of 355 s in the same run, where the four faults of the specification alone had taken 24 and 25 s before.
 
-The two current limits are stated once, in the `[hold]` table of `rules/characterisation.toml`, and two stretch rows print the currents themselves in nA. The supply limit of 10 nA lies 45 times above the clean cells' worst state (0.224 nA, TH34w2 at `ss_100C_3v00`) and 1.9 times below the smallest current that a defect drew (18.8 nA, TH24comp with its hold0 network cut from ZN, at `tt_025C_3v30`), while networks that fight drew 44 to 100 uA. The input limit of 1 nA lies 1,600 times above the clean cells' worst pin (0.61 pA) and more than five decades below the 160 to 246 uA of an input wired into a network. These figures come from `signoff run signoff/ufncl.toml --only spec`, made once in the development checkout on the clean library and on a copy of the project with each case below applied.
+The two current limits are stated once, in the `[hold]` table of `rules/characterisation.toml`, and two stretch rows print the currents themselves in nA. The supply limit of 10 nA lies 45 times above the clean cells' worst state (0.224 nA, TH34w2 at `ss_100C_3v00`) and 1.9 times below the smallest current that a defect drew (18.8 nA, TH24comp with its hold0 network cut from ZN, at `tt_025C_3v30`), while networks that fight drew 44 to 100 uA. The input limit of 1 nA lies 1,600 times above the clean cells' worst pin (0.61 pA) and more than five decades below the 160 to 246 uA of an input wired into a network. These figures come from `signoff run signoff/ufncl.toml --only spec`, made once in the development checkout on the clean library and on a copy of the project with each case below applied, while the bench still read its currents at 1e-15 S. At 1e-16 S the clean worst states read the same to three digits.
 
 The twelve cases below survived two random draws of design bugs, each made in a cell source and its CDL alike so that LVS still matches. Each is a `[[fault]]` of `signoff/ufncl.toml` with its patch in `tests/fixtures/survivors/`, and each names the row with the widest margin.
 
@@ -250,13 +262,13 @@ The load check (`ufncl/block/loads.py`) runs `openroad -no_init -no_splash -thre
 
 The load is the net's total capacitance, pins and wire, and the slew is the worse of the pin's rise and fall slews. A value equal to its limit passes. A pin with no limit fails, and so does a driving pin without a finite slew. A cell output with a slew of 0 also fails, because OpenSTA gives that slew to an output that no timing arc reaches, for example behind a disabled arc. A missing Liberty or routed database, an OpenSTA run that stops or takes more than 120 s, and a printout line that the check cannot read each fail the step. Every run prints the worst net of each limit at each corner, as a ratio of value to limit, and a passing run writes them into `figures.json` under `loads`. `python3 -m ufncl.block.loads` runs the same check by hand on `build/block/6_final.odb`.
 
-The routed stage passes at both corners. The worst nets come from `build/block/figures.json` of the `make block` run in the development checkout on the Liberty of this change, where OpenSTA took 0.4 and 0.5 s.
+The routed stage passes at both corners. The worst nets come from `build/block/figures.json` of the `.ci/run` of commit 7d37ed7 on a clean clone, where OpenSTA took 0.5 s at each corner.
 
 | corner | limit | worst net | driving pin | value | limit |
 |---|---|---|---|---|---|
-| `tt_025C_3v30` | `max_capacitance` | `output_null` | `complete_output/Y` | 58.38 fF | 189.16 fF |
+| `tt_025C_3v30` | `max_capacitance` | `output_null` | `complete_output/Y` | 58.38 fF | 189.14 fF |
 | `tt_025C_3v30` | `max_transition` | `output_null` | `complete_output/Y` | 0.803 ns | 2.5 ns |
-| `ss_100C_3v00` | `max_capacitance` | `output_null` | `complete_output/Y` | 58.79 fF | 136.95 fF |
+| `ss_100C_3v00` | `max_capacitance` | `output_null` | `complete_output/Y` | 58.79 fF | 136.94 fF |
 | `ss_100C_3v00` | `max_transition` | `output_null` | `complete_output/Y` | 1.083 ns | 2.5 ns |
 
 Before the load index reached 0.2 pF, every output's `max_capacitance` was 0.05 pF and the check failed on four nets. These figures come from `python3 -m ufncl.block.loads` on a routed block and Liberty files copied from an earlier development run.
@@ -319,9 +331,11 @@ A `set` that is not a weighted count (TH24comp's) stands without `threshold` and
 | `ufncl/mag.py` | the kit's Magic start-up file, the read-back of each GDS into a .mag and the check of that .mag |
 | `ufncl/characterise/` | arcs and states from the behaviour tables, the ngspice session of a corner and the reader of its printout |
 | `ufncl/liberty.py` | the Liberty writer |
-| `rules/characterisation.toml` | the characterisation grid, thresholds, tolerances and timeline |
+| `rules/characterisation.toml` | the characterisation grid, thresholds, tolerances, timeline, leakage gmin, output limit, reset pulse search and the hold bench's bounds |
 | `benches/` | the TH23 hold bench, and in `hold/` the generated hold and quiescent bench of every threshold gate |
 | `ufncl/hold.py` | the hold bench's deck from the behaviour files and cell sources, and the summary that signoff runs on its printout |
+| `ufncl/block/loads.py` | the load check of the routed block at both CI corners |
+| `tests/flow/` | the checks of the built Liberty against the hold bench, hand decks and INV's off devices, run by `make liberty-check` |
 | `block/` | the block's hand netlist, its flow settings and its README |
 | `tb/` | the Icarus handshake bench of the block |
 | `cells/` | cell sources, hand-written CDL schematics and behaviour tables |
