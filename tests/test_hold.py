@@ -474,3 +474,13 @@ def test_th22_schematic_without_hold0_loses_the_pull(tmp_path):
     found, _ = simulate_th22(tmp_path, lambda line: line.replace("XMP3 zn Y hp1", "XMP3 zn Y zn"))
     assert found["hold_ratio"].value < 0.5
     assert found["hold_ratio"].reading.state == 0
+
+
+def test_every_wave_of_the_deck_has_rising_times():
+    # Six digits put the pull's 0.1 ns ramps at 1 ms on one time, which a pwl source takes as a step.
+    deck = deck_of()
+    waves = re.findall(r"^alter @\S+\[pwl\] = \[ (.*) \]$", deck, re.MULTILINE)
+    assert waves
+    for wave in waves:
+        times = [float(value) for value in wave.split()[0::2]]
+        assert times == sorted(set(times)), wave

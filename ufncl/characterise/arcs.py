@@ -16,6 +16,14 @@ COMBINATIONAL = "combinational"
 RESET = "reset"
 
 
+def when_text(vector: tuple[tuple[str, int], ...], output: str, state: int, output_in_when: bool) -> str:
+    """A Liberty when of the inputs' values, and of the output's where it is not decided by them."""
+    terms = [name if value else f"!{name}" for name, value in vector]
+    if output_in_when:
+        terms.append(output if state else f"!{output}")
+    return "&".join(terms)
+
+
 @dataclass(frozen=True)
 class Edge:
     """One measured edge, as the related pin and the output move."""
@@ -85,10 +93,7 @@ class InputEnergyRun:
         return dict(self.side) | {self.pin: level}
 
     def when(self) -> str:
-        terms = [name if value else f"!{name}" for name, value in self.side]
-        if self.output_in_when:
-            terms.append(self.output if self.state else f"!{self.output}")
-        return "&".join(terms)
+        return when_text(self.side, self.output, self.state, self.output_in_when)
 
 
 @dataclass(frozen=True)
@@ -120,10 +125,7 @@ class StableState:
         return tuple(name for name, value in self.vector if value)
 
     def when(self) -> str:
-        terms = [name if value else f"!{name}" for name, value in self.vector]
-        if self.output_in_when:
-            terms.append(self.output if self.state else f"!{self.output}")
-        return "&".join(terms)
+        return when_text(self.vector, self.output, self.state, self.output_in_when)
 
 
 def _output(behaviour: Behaviour) -> str:

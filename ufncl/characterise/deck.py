@@ -86,14 +86,14 @@ def subcircuit_ports(netlist: Path, cell: str) -> list[str]:
     return match.group(1).split()
 
 
-def _number(value: float) -> str:
+def spice_number(value: float) -> str:
     # Six digits would put the times of a run near 1 us on a 10 ps grid, coarser than the fastest ramp.
     return f"{value:.10g}"
 
 
 def _pwl(points: list[tuple[float, float]]) -> str:
     """A PWL vector in seconds and volts, from points in ns."""
-    return " ".join(f"{_number(time * 1e-9)} {_number(volts)}" for time, volts in points)
+    return " ".join(f"{spice_number(time * 1e-9)} {spice_number(volts)}" for time, volts in points)
 
 
 def fixture(behaviour: Behaviour, netlist: Path, corner: Corner, settings: Settings) -> str:
@@ -116,15 +116,15 @@ def fixture(behaviour: Behaviour, netlist: Path, corner: Corner, settings: Setti
     lines += kit_model_lines(corner.process)
     lines += [
         f".include {netlist.resolve()}",
-        f".temp {_number(corner.temp)}",
+        f".temp {spice_number(corner.temp)}",
         f".options {settings.options}",
-        f"v{SUPPLY_NODE} {SUPPLY_NODE} 0 {_number(corner.vdd)}",
+        f"v{SUPPLY_NODE} {SUPPLY_NODE} 0 {spice_number(corner.vdd)}",
     ]
     for pin in behaviour.inputs:
         name = pin.lower()
         lines.append(f"v_{name} in_{name} 0 pwl(0 0 1 0)")
     for output in behaviour.outputs:
-        lines.append(f"c_{output.lower()} out_{output.lower()} 0 {_number(settings.loads_pf[0] * 1e-12)}")
+        lines.append(f"c_{output.lower()} out_{output.lower()} 0 {spice_number(settings.loads_pf[0] * 1e-12)}")
     lines.append(f"xdut {' '.join(nodes)} {behaviour.cell}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -166,9 +166,9 @@ def _alter_inputs(behaviour: Behaviour, waves: dict[str, list[tuple[float, float
 def _levels(corner: Corner, settings: Settings) -> tuple[str, str, str]:
     vdd = corner.vdd
     return (
-        _number(vdd * settings.delay_pct / 100),
-        _number(vdd * settings.slew_lower_pct / 100),
-        _number(vdd * settings.slew_upper_pct / 100),
+        spice_number(vdd * settings.delay_pct / 100),
+        spice_number(vdd * settings.slew_lower_pct / 100),
+        spice_number(vdd * settings.slew_upper_pct / 100),
     )
 
 
@@ -203,7 +203,7 @@ def arc_waves(behaviour: Behaviour, timing: Timing, vdd: float, settings: Settin
 def _edge_lines(suffix: str, edge: Edge, pin: str, out: str, start: float, stop: float,
                 levels: tuple[str, str, str]) -> list[str]:
     middle, lower, upper = levels
-    ns = lambda value: _number(value * 1e-9)
+    ns = lambda value: spice_number(value * 1e-9)
     first, second = (lower, upper) if edge.output == RISE else (upper, lower)
     at = f"td={ns(start)}"
     return [
@@ -218,11 +218,11 @@ def arc_lines(behaviour: Behaviour, timing: Timing, index: int, corner: Corner, 
     waves = arc_waves(behaviour, timing, corner.vdd, settings)
     pin, out = f"in_{run.pin.lower()}", f"out_{run.output.lower()}"
     levels = _levels(corner, settings)
-    ns = lambda value: _number(value * 1e-9)
+    ns = lambda value: spice_number(value * 1e-9)
     end = timing.stop + settings.tail_ns
     lines = _alter_inputs(behaviour, waves)
     lines += [
-        f"alter c_{run.output.lower()} = {_number(timing.load_pf * 1e-12)}",
+        f"alter c_{run.output.lower()} = {spice_number(timing.load_pf * 1e-12)}",
         f"tran {ns(end / settings.points_per_run)} {ns(end)}",
         f"meas tran y_before find v({out}) at={ns(timing.first_start)}",
     ]
@@ -248,11 +248,11 @@ def capacitance_lines(behaviour: Behaviour, run: CapacitanceRun, index: int, cor
     end = stop + settings.tail_ns
     waves = {pin: [(0, 0), (end, 0)] for pin in behaviour.inputs}
     waves[run.pin] = [(0, 0), (rise, 0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0)]
-    ns = lambda value: _number(value * 1e-9)
+    ns = lambda value: spice_number(value * 1e-9)
     source = f"v_{run.pin.lower()}"
     lines = _alter_inputs(behaviour, waves)
     lines += [
-        f"alter c_{run.output.lower()} = {_number(settings.loads_pf[0] * 1e-12)}",
+        f"alter c_{run.output.lower()} = {spice_number(settings.loads_pf[0] * 1e-12)}",
         f"tran {ns(end / settings.points_per_run)} {ns(end)}",
         f"meas tran q_rise integ i({source}) from={ns(rise)} to={ns(fall)}",
         f"meas tran q_fall integ i({source}) from={ns(fall)} to={ns(stop)}",
@@ -271,7 +271,7 @@ def leakage_lines(behaviour: Behaviour, state: StableState, index: int, corner: 
         first = vdd * start[pin]
         last = vdd * (start[pin] + moving.get(pin, 0))
         waves[pin] = [(0, first), (edge, first), (edge + settings.side_ramp_ns, last)]
-    ns = lambda value: _number(value * 1e-9)
+    ns = lambda value: spice_number(value * 1e-9)
     stop = settings.leakage_settle_ns
     lines = _alter_inputs(behaviour, waves)
     lines += [
@@ -340,11 +340,11 @@ def energy_lines(behaviour: Behaviour, timing: EnergyTiming, index: int, corner:
             wave += dense_edge(timing.rise_start, 0, vdd, ramp, timing.rise_stop, settings)
             wave += dense_edge(timing.fall_start, vdd, 0, ramp, timing.stop, settings)
         waves[pin] = wave
-    ns = lambda value: _number(value * 1e-9)
+    ns = lambda value: spice_number(value * 1e-9)
     out = f"v(out_{run.output.lower()})"
     lines = _alter_inputs(behaviour, waves)
     lines += [
-        f"alter c_{run.output.lower()} = {_number(settings.loads_pf[0] * 1e-12)}",
+        f"alter c_{run.output.lower()} = {spice_number(settings.loads_pf[0] * 1e-12)}",
         f"tran {ns(end / settings.points_per_run)} {ns(end)}",
         f"meas tran y_before find {out} at={ns(timing.rise_start)}",
         f"meas tran q_rise integ i(v{SUPPLY_NODE}) from={ns(timing.rise_start)} to={ns(timing.rise_stop)}",
@@ -389,7 +389,7 @@ def pulse_lines(behaviour: Behaviour, run: PulseRun, index: int, corner: Corner,
     stated push-out beyond the reference delay and stays at its low rail.
     """
     vdd, timing = corner.vdd, pulse_timing(settings)
-    ns = lambda value: _number(value * 1e-9)
+    ns = lambda value: spice_number(value * 1e-9)
     waves = {}
     for pin in behaviour.inputs:
         if pin == run.pin:
@@ -407,7 +407,7 @@ def pulse_lines(behaviour: Behaviour, run: PulseRun, index: int, corner: Corner,
     steps = min(int(settings.settle_ns / spacing), MOST_POINTS - len(waves[guide]) - 1)
     waves[guide] = waves[guide] + [(timing.start + spacing * k, level) for k in range(steps + 1)]
     out = f"v(out_{run.output.lower()})"
-    middle, low = _number(vdd * settings.delay_pct / 100), _number(vdd * settings.settled_pct / 100)
+    middle, low = spice_number(vdd * settings.delay_pct / 100), spice_number(vdd * settings.settled_pct / 100)
     # Only the flat top is substituted, because $& gives six digits, a 10 ps grid on a time near 1 us.
     pulse = (f"alter @v_{run.pin.lower()}[pulse] = [ 0 $&p_vdd {ns(timing.start)} {ns(timing.ramp)} "
              f"{ns(timing.ramp)} $&p_flat {ns(timing.stop * 10)} ]")
@@ -415,10 +415,10 @@ def pulse_lines(behaviour: Behaviour, run: PulseRun, index: int, corner: Corner,
                  f"meas tran p_y find {out} at={ns(timing.stop)}"]
     lines = _alter_inputs(behaviour, waves)
     lines += [
-        f"alter c_{run.output.lower()} = {_number(settings.loads_pf[0] * 1e-12)}",
+        f"alter c_{run.output.lower()} = {spice_number(settings.loads_pf[0] * 1e-12)}",
         "setplot const",
         f"let p_ramp = {ns(timing.ramp)}",
-        f"let p_vdd = {_number(vdd)}",
+        f"let p_vdd = {spice_number(vdd)}",
         f"let p_failing = {ns(timing.ramp)}",
         f"let p_working = {ns(settings.pulse_longest_ns)}",
         "let p_flat = p_working - p_ramp",
@@ -430,7 +430,7 @@ def pulse_lines(behaviour: Behaviour, run: PulseRun, index: int, corner: Corner,
         'set p_reference_y = "$&p_y"',
         "destroy all",
         "setplot const",
-        f"let p_limit = $p_reference * {_number(1 + settings.pulse_push_out_pct / 100)}",
+        f"let p_limit = $p_reference * {spice_number(1 + settings.pulse_push_out_pct / 100)}",
         "let p_step = 0",
         f"while p_step < {settings.pulse_steps}",
         "  let p_width = (p_failing + p_working) / 2",
