@@ -98,6 +98,16 @@ def _pwl(points: list[tuple[float, float]]) -> str:
 
 def fixture(behaviour: Behaviour, netlist: Path, corner: Corner, settings: Settings) -> str:
     """The circuit of one cell: kit models, extracted cell, sources and load."""
+    lines = [f"* {behaviour.cell} characterisation fixture at {corner.name}"]
+    lines += kit_model_lines(corner.process)
+    lines += [f".include {netlist.resolve()}", f".temp {spice_number(corner.temp)}"]
+    lines += circuit_lines(behaviour, netlist, corner.vdd, settings)
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def circuit_lines(behaviour: Behaviour, netlist: Path, vdd: float, settings: Settings) -> list[str]:
+    """The options, supply, input sources, output loads and instance of one cell."""
     ports = subcircuit_ports(netlist, behaviour.cell)
     expected = set(behaviour.inputs) | set(behaviour.outputs) | set(SUPPLY_PORTS)
     if set(ports) != expected:
@@ -112,22 +122,14 @@ def fixture(behaviour: Behaviour, netlist: Path, corner: Corner, settings: Setti
             nodes.append(f"in_{port.lower()}")
         else:
             nodes.append(f"out_{port.lower()}")
-    lines = [f"* {behaviour.cell} characterisation fixture at {corner.name}"]
-    lines += kit_model_lines(corner.process)
-    lines += [
-        f".include {netlist.resolve()}",
-        f".temp {spice_number(corner.temp)}",
-        f".options {settings.options}",
-        f"v{SUPPLY_NODE} {SUPPLY_NODE} 0 {spice_number(corner.vdd)}",
-    ]
+    lines = [f".options {settings.options}", f"v{SUPPLY_NODE} {SUPPLY_NODE} 0 {spice_number(vdd)}"]
     for pin in behaviour.inputs:
         name = pin.lower()
         lines.append(f"v_{name} in_{name} 0 pwl(0 0 1 0)")
     for output in behaviour.outputs:
         lines.append(f"c_{output.lower()} out_{output.lower()} 0 {spice_number(settings.loads_pf[0] * 1e-12)}")
     lines.append(f"xdut {' '.join(nodes)} {behaviour.cell}")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def arc_timing(run: ArcRun, point: Point, settings: Settings) -> Timing:
@@ -155,7 +157,7 @@ def arc_timing(run: ArcRun, point: Point, settings: Settings) -> Timing:
 MOST_POINTS = 200
 
 
-def _alter_inputs(behaviour: Behaviour, waves: dict[str, list[tuple[float, float]]]) -> list[str]:
+def alter_inputs(behaviour: Behaviour, waves: dict[str, list[tuple[float, float]]]) -> list[str]:
     for pin in behaviour.inputs:
         if len(waves[pin]) > MOST_POINTS:
             raise ValueError(f"{behaviour.cell}: the wave of {pin} has {len(waves[pin])} points, "
@@ -220,7 +222,7 @@ def arc_lines(behaviour: Behaviour, timing: Timing, index: int, corner: Corner, 
     levels = _levels(corner, settings)
     ns = lambda value: spice_number(value * 1e-9)
     end = timing.stop + settings.tail_ns
-    lines = _alter_inputs(behaviour, waves)
+    lines = alter_inputs(behaviour, waves)
     lines += [
         f"alter c_{run.output.lower()} = {spice_number(timing.load_pf * 1e-12)}",
         f"tran {ns(end / settings.points_per_run)} {ns(end)}",
@@ -250,7 +252,7 @@ def capacitance_lines(behaviour: Behaviour, run: CapacitanceRun, index: int, cor
     waves[run.pin] = [(0, 0), (rise, 0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0)]
     ns = lambda value: spice_number(value * 1e-9)
     source = f"v_{run.pin.lower()}"
-    lines = _alter_inputs(behaviour, waves)
+    lines = alter_inputs(behaviour, waves)
     lines += [
         f"alter c_{run.output.lower()} = {spice_number(settings.loads_pf[0] * 1e-12)}",
         f"tran {ns(end / settings.points_per_run)} {ns(end)}",
@@ -273,7 +275,7 @@ def leakage_lines(behaviour: Behaviour, state: StableState, index: int, corner: 
         waves[pin] = [(0, first), (edge, first), (edge + settings.side_ramp_ns, last)]
     ns = lambda value: spice_number(value * 1e-9)
     stop = settings.leakage_settle_ns
-    lines = _alter_inputs(behaviour, waves)
+    lines = alter_inputs(behaviour, waves)
     lines += [
         f"tran {ns(stop / settings.points_per_run)} {ns(stop)}",
         f"meas tran i_supply find i(v{SUPPLY_NODE}) at={ns(stop * 0.999)}",
@@ -342,7 +344,7 @@ def energy_lines(behaviour: Behaviour, timing: EnergyTiming, index: int, corner:
         waves[pin] = wave
     ns = lambda value: spice_number(value * 1e-9)
     out = f"v(out_{run.output.lower()})"
-    lines = _alter_inputs(behaviour, waves)
+    lines = alter_inputs(behaviour, waves)
     lines += [
         f"alter c_{run.output.lower()} = {spice_number(settings.loads_pf[0] * 1e-12)}",
         f"tran {ns(end / settings.points_per_run)} {ns(end)}",
@@ -381,15 +383,9 @@ def pulse_timing(settings: Settings) -> PulseTiming:
     return PulseTiming(lower_start, start, ramp, stop)
 
 
-def pulse_lines(behaviour: Behaviour, run: PulseRun, index: int, corner: Corner, settings: Settings) -> list[str]:
-    """A reference run with the longest pulse, then a search that halves the widths between one ramp and it.
-
-    The search keeps its bounds in the const plot, which outlives each run's
-    `destroy all`. A width works when the output falls with no more than the
-    stated push-out beyond the reference delay and stays at its low rail.
-    """
-    vdd, timing = corner.vdd, pulse_timing(settings)
-    ns = lambda value: spice_number(value * 1e-9)
+def pulse_waves(behaviour: Behaviour, run: PulseRun, vdd: float, settings: Settings) -> dict[str, list[tuple[float, float]]]:
+    """The data inputs' PWL points that reach the held state before the pulse, and a flat reset pin."""
+    timing = pulse_timing(settings)
     waves = {}
     for pin in behaviour.inputs:
         if pin == run.pin:
@@ -406,6 +402,19 @@ def pulse_lines(behaviour: Behaviour, run: PulseRun, index: int, corner: Corner,
     spacing = timing.ramp / settings.edge_points
     steps = min(int(settings.settle_ns / spacing), MOST_POINTS - len(waves[guide]) - 1)
     waves[guide] = waves[guide] + [(timing.start + spacing * k, level) for k in range(steps + 1)]
+    return waves
+
+
+def pulse_lines(behaviour: Behaviour, run: PulseRun, index: int, corner: Corner, settings: Settings) -> list[str]:
+    """A reference run with the longest pulse, then a search that halves the widths between one ramp and it.
+
+    The search keeps its bounds in the const plot, which outlives each run's
+    `destroy all`. A width works when the output falls with no more than the
+    stated push-out beyond the reference delay and stays at its low rail.
+    """
+    vdd, timing = corner.vdd, pulse_timing(settings)
+    ns = lambda value: spice_number(value * 1e-9)
+    waves = pulse_waves(behaviour, run, vdd, settings)
     out = f"v(out_{run.output.lower()})"
     middle, low = spice_number(vdd * settings.delay_pct / 100), spice_number(vdd * settings.settled_pct / 100)
     # Only the flat top is substituted, because $& gives six digits, a 10 ps grid on a time near 1 us.
@@ -413,7 +422,7 @@ def pulse_lines(behaviour: Behaviour, run: PulseRun, index: int, corner: Corner,
              f"{ns(timing.ramp)} $&p_flat {ns(timing.stop * 10)} ]")
     run_lines = [f"tran {ns(timing.stop / settings.points_per_run)} {ns(timing.stop)}",
                  f"meas tran p_y find {out} at={ns(timing.stop)}"]
-    lines = _alter_inputs(behaviour, waves)
+    lines = alter_inputs(behaviour, waves)
     lines += [
         f"alter c_{run.output.lower()} = {spice_number(settings.loads_pf[0] * 1e-12)}",
         "setplot const",
