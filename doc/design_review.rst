@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp, rows E1 to E6 from the work on the characteriser, rows F1 to F10 from a trial of the build as a new user would make it, with bad input and broken tools, rows G1 to G6 from the work on the platform and the routed block, rows H1 to H5 from the work on the register cells and the registered stage, rows I1 to I5 from the work on the hold and quiescent bench, and rows J1 to J9 from the repair of the Liberty against the routed stage.
+This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp, rows E1 to E6 from the work on the characteriser, rows F1 to F10 from a trial of the build as a new user would make it, with bad input and broken tools, rows G1 to G6 from the work on the platform and the routed block, rows H1 to H5 from the work on the register cells and the registered stage, rows I1 to I5 from the work on the hold and quiescent bench, rows J1 to J9 from the repair of the Liberty against the routed stage, and row K1 from TH22n's reset under load.
 
 .. list-table::
    :header-rows: 1
@@ -370,10 +370,15 @@ This table lists every finding of the design review and every case found after i
    * - J8\. The README miscounted TH22n's devices
      - The README gave TH22n as TH22 with three more devices and the RST inverter, while its schematic holds 16 devices, two more than TH22's 12 and the inverter's two.
      - Low
-     - The README says two more devices and the RST inverter, 16 in all.
-     - Signoff's lvs check holds the layout to the 16 devices of the schematic.
+     - The README counts the devices of TH22n's schematic.
+     - Signoff's lvs check holds the layout to the devices of the schematic.
    * - J9\. Signoff misreads the input energy of states whose edges nearly cancel
      - Signoff's arcs check takes one ``when`` of each input's ``internal_power``. For TH34w2's A with B and C high, D low and Y at 1 at the typical corner, and three like states of A, B and D at the slow one, it read 25.7 to 34.2 fJ for rise plus fall, against 1.2 to 1.9 fJ in the Liberty. In those states each edge moves 19 to 30 fJ through the gate overlap and the two nearly cancel. Runs of the same states at a 5 ps step gave each edge within 1.5 % of the Liberty and sums of 1.0 to 2.1 fJ. Signoff's decks step at up to 0.27 ns over a 26 ps ramp, as ours did before row J7.
      - Medium
      - None in the library, since its figures are right. The four items stand in ``signoff/pending`` as ``tool:`` rows with what was seen.
      - ``tests/flow/test_input_energy.py`` runs TH34w2's A in the first of those states at a 5 ps step and holds both edges of the typical Liberty to it within 5 %.
+   * - K1\. TH22n's reset failed under load
+     - With 20 fF or more on Y, a pulse of the written width left Y at VDD.
+     - High
+     - The hold networks take their gate from a feedback inverter on ZN.
+     - Row ``reset_pulse_loaded`` at both CI corners.

@@ -57,11 +57,11 @@ module ufncl_th22n_1 (A, B, RST, Y);
     ufncl_th22n_1_state gate (Y, A, B, RST);
 
     specify
-        if (~RST) (A +=> Y) = (0.481, 0.472);
-        if (~RST) (B +=> Y) = (0.474, 0.473);
-        if (~A & B) (RST -=> Y) = (0.420);
-        if (A & ~B) (RST -=> Y) = (0.414);
-        if (A & B) (RST -=> Y) = (0.617, 0.435);
-        $width (posedge RST, 0.244);
+        if (~RST) (A +=> Y) = (0.522, 0.535);
+        if (~RST) (B +=> Y) = (0.505, 0.527);
+        if (~A & B) (RST -=> Y) = (0.429);
+        if (A & ~B) (RST -=> Y) = (0.426);
+        if (A & B) (RST -=> Y) = (0.642, 0.450);
+        $width (posedge RST, 0.248);
     endspecify
 endmodule

@@ -45,7 +45,7 @@ The project needs the `signoff` command of this machine's image. Its last line i
 | `ufncl_th23_1` | Y asserts when two of A, B and C are asserted and deasserts when all three are deasserted | 25 sites (12.0 um) | 8, at column 8 | 1, 2, 3, 5, 6, 7, 9 | 22 |
 | `ufncl_th34w2_1` | Y asserts when 2A + B + C + D reaches 3 (A weighs 2) and deasserts when all four are deasserted | 31 sites (14.88 um) | 8, at column 14 | 1, 3, 4, 6, 7, 9 | 26 |
 | `ufncl_th24comp_1` | Y asserts on AC + BC + AD + BD and deasserts when all four are deasserted | 25 sites (12.0 um) | 7, at column 7 | 1, 2, 3, 5, 6, 7, 8, 9 | 20 |
-| `ufncl_th22n_1` | TH22 whose RST, when asserted, forces Y to NULL (0) whatever A and B are | 21 sites (10.08 um) | 7, at column 14 | 1, 3, 4, 6, 7, 9 | 16 |
+| `ufncl_th22n_1` | TH22 whose RST, when asserted, forces Y to NULL (0) whatever A and B are | 25 sites (12.0 um) | 6, at column 7 | 1, 3, 5, 7, 9 | 18 |
 | `ufncl_nor2_1` | Y = !(A + B), the acknowledge of a dual-rail bit | 7 sites (3.36 um) | 2, at column 2 | 9 | 4 |
 | `ufncl_inv_1` | Y = !A | 5 sites (2.4 um) | 0 | none | 2 |
 | `ufncl_tap_1` | n-well and substrate taps for the tapless row cells (LEF class CORE WELLTAP) | 3 sites (1.44 um) | | | 0 |
@@ -59,7 +59,7 @@ TH34w2 and TH24comp each need one diffusion break. TH34w2's set network is A und
 
 TH23 takes its set network as three series pairs (AB, AC and BC) and its hold0 network as their dual, so neither network has an internal node shared by three devices. Both rows then share diffusion from end to end with their gates in the same order.
 
-TH22n is TH22 with two more devices and the RST inverter, 16 devices in all. RSTB, the inverse of RST, gates a PMOS from VPWR to ZN and an NMOS footer between VGND and the common source node of the set and hold1 networks. While RST is asserted the footer is off, so no path pulls ZN low, and the PMOS holds ZN high, so Y is 0 in every state of A, B and Y and no network fights another. Each of its rows needs one diffusion break, because four nets of a row end an odd number of devices.
+TH22n is TH22 with two more devices, the RST inverter and a feedback inverter, 18 devices in all. RSTB, the inverse of RST, gates a PMOS from VPWR to ZN and an NMOS footer between VGND and the common source node of the set and hold1 networks. While RST is asserted the footer is off, so no path pulls ZN low, and the PMOS holds ZN high, so Y is 0 in every state of A, B and Y and no network fights another. The hold networks take their gate from FB, the output of the feedback inverter on ZN, and not from Y. When RST falls the footer turns on again at once, and a hold1 network gated by Y would pull ZN low again while a loaded Y is still falling, so the pulse that resets the cell would grow with the load on Y. FB carries only the hold gates, so the reset is over once FB has fallen, whatever Y drives (review row K1). Each of its rows needs two diffusion breaks, and no order of the 18 devices with one break lines up the gate columns of both rows.
 
 Each device is drawn at its row's W (0.84 um N, 1.26 um P) and at L = 0.5 um. The assembler refuses any other W or L with an error that names the device, since the gate pitch and the rows are drawn for those sizes only. An output pin carries ANTENNADIFFAREA (the S/D diffusion on its net) beside each input's ANTENNAGATEAREA. Every hand-written CDL carries a `*.PININFO` line and a named `.ENDS`, as the kit's CDL does, and `make cells` stops on one that does not.
 
@@ -108,22 +108,24 @@ Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range
 
 The reset pin has one timing group for each held state of the data inputs in which Y is 1, under a `when` that names that state (`A&B`, `!A&B` and `A&!B` for TH22n), with `timing_type : combinational` and `timing_sense : negative_unate`, because our RST is active high. Each holds RST rising to Y falling, and the group of a state that sets Y (`A&B`) also holds the release, RST falling to Y rising. The kit writes RESET_B of `sky130_fd_sc_hd__dlrtp_1` as one `clear` group with both edges, but OpenSTA builds only the arc of RST rising from such a group, so the timing of a block would not see the release (review row E6).
 
-RST also carries a `min_pulse_width` timing group, and TH22n's Verilog model the matching `$width` check. The width written is the longest of the shortest pulses over the held states, with a 5 % margin, rounded up to 1 ps. Signoff's arcs check runs the cell at that width and 30 % short of it, so the margin must stay well under 43 %. A state with A = B = 1 is left out, because the set network sets Y again as RST falls, so no pulse there can leave Y at 0. In the `.ci/run` of commit 7d37ed7 the shortest working pulses were 0.230 ns (A held) and 0.232 ns (B held) at the typical corner and 0.318 and 0.323 ns at the slow one, so the Liberty gives 0.244 and 0.339 ns. Signoff's arcs check found the cell working at 259 ps and disturbed at 171 ps at the typical corner, and working at 361 ps and disturbed at 237 ps at the slow one.
+RST also carries a `min_pulse_width` timing group, and TH22n's Verilog model the matching `$width` check. The width written is the longest of the shortest pulses over the held states, with a 5 % margin, rounded up to 1 ps. Signoff's arcs check runs the cell at that width and 30 % short of it, so the margin must stay well under 43 %. A state with A = B = 1 is left out, because the set network sets Y again as RST falls, so no pulse there can leave Y at 0. In the `make characterise` run of the change that gave TH22n its feedback inverter, made in the development checkout, the shortest working pulses were 0.236 ns (A held) and 0.234 ns (B held) at the typical corner and 0.330 and 0.326 ns at the slow one, so the Liberty gives 0.248 and 0.347 ns. In the signoff run that followed, the arcs check found the cell working at 263.1 ps and disturbed at 173.6 ps at the typical corner, and working at 369.2 ps and disturbed at 242.9 ps at the slow one.
+
+The reset pulse bench (`python3 -m ufncl.reset_pulse`, a command bench of `signoff/ufncl.toml`) applies the Liberty's width of each corner from every held state with Y at 1, at every load of the index below the output's `max_capacitance` and at `max_capacitance` itself. The row `reset_pulse_loaded` requires Y to end within the settled band (2 % of VDD) of 0 V after every such pulse. The bench reads the width and the limit from the committed Liberty and takes the held states, edges and timeline from the characteriser. In a scan of widths in 10 ps steps on the extracted netlist, made once in the development checkout, the shortest pulse that left Y at 0 was 0.24 ns at 1 fF and 0.23 ns at 10 fF, 50 fF and `max_capacitance` at the typical corner, and 0.33 and 0.32 ns at the slow one, so the lightest load needs the longest pulse.
 
 An input edge that leaves Y as it is moves little charge, and most of it flows through the gate overlap of the devices that the input drives. The rising edge of a PMOS gate pushes charge back into VPWR, so a rising figure can be negative, and the sum of both edges is the energy spent. With ngspice's own steps, TH22's A edges with B and Y low read −38.4 and 42.8 fJ, against −43.6 and 46.8 fJ at a 5 ps step (runs made once in the development checkout). The characteriser therefore draws each such edge through 20 collinear points with breakpoints after it, which gave −43.5 and 47.1 fJ, as the typical Liberty of the `.ci/run` of commit 7d37ed7 does. `tests/flow/test_input_energy.py` toggles that input, and TH34w2's A with B and C high, D low and Y at 1, in decks written in the test with a 5 ps step, and holds both edges of the typical Liberty to them within 5 %. The energies of the output edges in the arcs are still read under ngspice's own steps and have not been compared with a fine-step run (review row J7).
 
 | cell | corner | arc | Y rise (ns) | Y fall (ns) | pin capacitance (fF) |
 |---|---|---|---|---|---|
-| `ufncl_th22n_1` | `tt_025C_3v30` | A and B, `when !RST` | 0.474 to 0.481 | 0.472 to 0.473 | A 7.1, B 7.9, RST 4.3 |
-| `ufncl_th22n_1` | `tt_025C_3v30` | RST | 0.617 (release) | 0.414, 0.420, 0.435 (A B = 10, 01, 11) | |
-| `ufncl_th22n_1` | `ss_100C_3v00` | A and B, `when !RST` | 0.693 to 0.698 | 0.662 to 0.665 | A 6.9, B 7.9, RST 4.2 |
-| `ufncl_th22n_1` | `ss_100C_3v00` | RST | 0.889 (release) | 0.569, 0.579, 0.597 (A B = 10, 01, 11) | |
+| `ufncl_th22n_1` | `tt_025C_3v30` | A and B, `when !RST` | 0.505 to 0.522 | 0.527 to 0.535 | A 7.3, B 7.6, RST 4.4 |
+| `ufncl_th22n_1` | `tt_025C_3v30` | RST | 0.642 (release) | 0.426, 0.429, 0.450 (A B = 10, 01, 11) | |
+| `ufncl_th22n_1` | `ss_100C_3v00` | A and B, `when !RST` | 0.743 to 0.764 | 0.742 to 0.753 | A 7.1, B 7.5, RST 4.3 |
+| `ufncl_th22n_1` | `ss_100C_3v00` | RST | 0.931 (release) | 0.588, 0.593, 0.621 (A B = 10, 01, 11) | |
 | `ufncl_nor2_1` | `tt_025C_3v30` | A and B | 0.266 to 0.287 | 0.108 to 0.118 | A 4.2, B 4.3 |
 | `ufncl_nor2_1` | `ss_100C_3v00` | A and B | 0.366 to 0.396 | 0.143 to 0.157 | A 4.1, B 4.2 |
 | `ufncl_inv_1` | `tt_025C_3v30` | A | 0.145 | 0.101 | A 4.2 |
 | `ufncl_inv_1` | `ss_100C_3v00` | A | 0.190 | 0.133 | A 4.1 |
 
-These figures, at the same grid point, come from `build/char/<corner>/results.json` of the `make characterise` stage of the `.ci/run` of commit 17d4f8c on a clean clone, run on two cores (`taskset -c 0,1`), and a run in the development checkout gave the same files. Each deck now holds 1,297 transient runs, 78 of them for leakage states, and in that run the two corners took 132 s (typical) and 134 s (slow) in parallel, within a stage of 138 s. The Liberty of the four older cells came out byte for byte as committed before, and the liberty, arcs and logic checks of signoff passed every item for every logic cell at both corners in the same run. With the loads to 0.2 pF, the input energies and the reset pulse, each deck holds 2,421 transient runs: 1,680 for the arcs, 19 for pin capacitance, 78 for leakage states, 618 for input energies and two pulse searches of 13 runs each. In the `.ci/run` of commit 7d37ed7 on a clean clone, on two cores, the corners took 188 s (typical) and 187 s (slow) in parallel, within a stage of 192 s, against 138 s before. The delays, slews, energies and capacitances at the grid point of the tables above came out the same, and the liberty and logic checks passed every item. The arcs check passed 309 of 313 items, and the four open items are the input energies of row J9.
+These figures, at the same grid point, come from `build/char/<corner>/results.json` of the `make characterise` stage of the `.ci/run` of commit 17d4f8c on a clean clone, run on two cores (`taskset -c 0,1`), and a run in the development checkout gave the same files. The TH22n rows come from the development checkout's run of the change that gave it its feedback inverter. The inverter loads ZN, so A and B now set and reset Y 6 to 13 % later than before. Each deck now holds 1,297 transient runs, 78 of them for leakage states, and in that run the two corners took 132 s (typical) and 134 s (slow) in parallel, within a stage of 138 s. The Liberty of the four older cells came out byte for byte as committed before, and the liberty, arcs and logic checks of signoff passed every item for every logic cell at both corners in the same run. With the loads to 0.2 pF, the input energies and the reset pulse, each deck holds 2,421 transient runs: 1,680 for the arcs, 19 for pin capacitance, 78 for leakage states, 618 for input energies and two pulse searches of 13 runs each. In the `.ci/run` of commit 7d37ed7 on a clean clone, on two cores, the corners took 188 s (typical) and 187 s (slow) in parallel, within a stage of 192 s, against 138 s before. The delays, slews, energies and capacitances at the grid point of the tables above came out the same, and the liberty and logic checks passed every item. The arcs check passed 309 of 313 items, and the four open items are the input energies of row J9.
 
 | output `max_capacitance` (pF) | `tt_025C_3v30` | `ss_100C_3v00` |
 |---|---|---|
@@ -131,11 +133,11 @@ These figures, at the same grid point, come from `build/char/<corner>/results.js
 | `ufncl_th23_1` | 0.188 | 0.136 |
 | `ufncl_th34w2_1` | 0.186 | 0.133 |
 | `ufncl_th24comp_1` | 0.189 | 0.137 |
-| `ufncl_th22n_1` | 0.189 | 0.136 |
+| `ufncl_th22n_1` | 0.193 | 0.141 |
 | `ufncl_nor2_1` | 0.095 | 0.066 |
 | `ufncl_inv_1` | 0.186 | 0.135 |
 
-These limits come from the Liberty files of that run. NOR2's pull-up is two PMOS in series, so its output reaches 2.5 ns at about half the load of the other cells.
+These limits come from the Liberty files of that run, and TH22n's from the development checkout's run of its feedback inverter. NOR2's pull-up is two PMOS in series, so its output reaches 2.5 ns at about half the load of the other cells.
 
 ## Verilog views
 
@@ -176,14 +178,14 @@ The currents are read at the characteriser's leakage gmin (1e-16 S), because ngs
 | `hold_supply_current` | `hold.supply_current_share`, the largest supply current over `supply_limit_na` | at most 1 |
 | `hold_input_current` | `hold.input_current_share`, the largest input current over `input_limit_na` | at most 1 |
 
-Every built threshold gate meets every row at both CI corners. The worst of each figure within each cell, from the summary's printout (`build/signoff/ufncl/spec/hold/<corner>/post.log`) of the `.ci/run` of commit 7d37ed7 on a clean clone, run on two cores (`taskset -c 0,1`), is given below. The hold ratio rounds to 1.0000 in every held state, because the hold networks keep Y at its rail under the pull.
+Every built threshold gate meets every row at both CI corners. The worst of each figure within each cell, from the summary's printout (`build/signoff/ufncl/spec/hold/<corner>/post.log`) of the `.ci/run` of commit 7d37ed7 on a clean clone, run on two cores (`taskset -c 0,1`), is given below. The TH22n rows come from the signoff run of the change that gave it its feedback inverter, in the development checkout. The hold ratio rounds to 1.0000 in every held state, because the hold networks keep Y at its rail under the pull.
 
 | cell | corner | hold ratio | smallest ZN margin | largest supply current (nA) | largest input current (pA) |
 |---|---|---|---|---|---|
 | `ufncl_th22_1` | `tt_025C_3v30` | 1.0000 | 0.9997 | 0.0074 | 0.008 |
 | `ufncl_th22_1` | `ss_100C_3v00` | 1.0000 | 0.9995 | 0.112 | 0.000 |
-| `ufncl_th22n_1` | `tt_025C_3v30` | 1.0000 | 0.9997 | 0.0111 | 0.032 |
-| `ufncl_th22n_1` | `ss_100C_3v00` | 1.0000 | 0.9995 | 0.168 | 0.000 |
+| `ufncl_th22n_1` | `tt_025C_3v30` | 1.0000 | 0.9997 | 0.0111 | 0.021 |
+| `ufncl_th22n_1` | `ss_100C_3v00` | 1.0000 | 0.9995 | 0.170 | 0.000 |
 | `ufncl_th23_1` | `tt_025C_3v30` | 1.0000 | 0.9995 | 0.0115 | 0.015 |
 | `ufncl_th23_1` | `ss_100C_3v00` | 1.0000 | 0.9992 | 0.179 | 0.348 |
 | `ufncl_th24comp_1` | `tt_025C_3v30` | 1.0000 | 0.9995 | 0.0104 | 0.018 |
@@ -242,14 +244,14 @@ After the flow `make block` checks that detailed routing left no violation and c
 | figure | value |
 |---|---|
 | gates from the netlist | 28 |
-| taps and fills placed by the flow | 21 and 615 |
+| taps and fills placed by the flow | 21 and 575 |
 | core | 48.0 by 48.84 um (12 rows), 2344.32 um² |
-| utilisation | 48.75 % |
+| utilisation | 52.08 % |
 | detailed-routing violations | 0 |
-| routed wire length | 874 um |
-| flow time, netlist to merged GDS, one thread | 216.7 s |
+| routed wire length | 800 um |
+| flow time, netlist to merged GDS, one thread | 252.3 s |
 
-The figures come from `build/block/figures.json` and signoff's `report.json` of the `.ci/run` of commit 17d4f8c on a clean clone, run on two cores (`taskset -c 0,1`). In that run the `routed` check of signoff passed with 664 instances and 406 devices matched in LVS, and the `make block` stage took 218 s. The core area and utilisation agree with a hand calculation from the cells' areas (1142.86 um² of gates and taps in 48.0 by 48.84 um), and a sum of the routed segments in that run's `6_final.def`, made once by a short script, gave 874.5 um of wire (515.9 on met2, 224.4 on met1 and 134.2 on met3). Pin access takes most of the flow's time, and most of that goes to the large pins of TH34w2, TH24comp and TH23 (review row H5).
+The figures come from `build/block/figures.json` and signoff's `report.json` of the `make block` and signoff runs of the change that gave TH22n its feedback inverter, made in the development checkout. In that run the `routed` check of signoff passed with 426 devices matched in LVS. The core area and utilisation agree with a hand calculation from the cells' areas (1221.0 um² of gates and taps in 48.0 by 48.84 um), and a sum of the routed segments in that run's `6_final.def`, made once by a short script, gave 800.6 um of wire (451.3 on met2, 230.7 on met1 and 118.6 on met3). Pin access takes most of the flow's time, and most of that goes to the large pins of TH34w2, TH24comp and TH23 (review row H5).
 
 ### Load check
 
@@ -262,14 +264,14 @@ The load check (`ufncl/block/loads.py`) runs `openroad -no_init -no_splash -thre
 
 The load is the net's total capacitance, pins and wire, and the slew is the worse of the pin's rise and fall slews. A value equal to its limit passes. A pin with no limit fails, and so does a driving pin without a finite slew. A cell output with a slew of 0 also fails, because OpenSTA gives that slew to an output that no timing arc reaches, for example behind a disabled arc. A missing Liberty or routed database, an OpenSTA run that stops or takes more than 120 s, and a printout line that the check cannot read each fail the step. Every run prints the worst net of each limit at each corner, as a ratio of value to limit, and a passing run writes them into `figures.json` under `loads`. `python3 -m ufncl.block.loads` runs the same check by hand on `build/block/6_final.odb`.
 
-The routed stage passes at both corners. The worst nets come from `build/block/figures.json` of the `.ci/run` of commit 7d37ed7 on a clean clone, where OpenSTA took 0.5 s at each corner.
+The routed stage passes at both corners. The worst nets come from `build/block/figures.json` of the same `make block` run, where OpenSTA took 0.3 s at the typical corner and 0.5 s at the slow one.
 
 | corner | limit | worst net | driving pin | value | limit |
 |---|---|---|---|---|---|
-| `tt_025C_3v30` | `max_capacitance` | `output_null` | `complete_output/Y` | 58.38 fF | 189.14 fF |
-| `tt_025C_3v30` | `max_transition` | `output_null` | `complete_output/Y` | 0.803 ns | 2.5 ns |
-| `ss_100C_3v00` | `max_capacitance` | `output_null` | `complete_output/Y` | 58.79 fF | 136.94 fF |
-| `ss_100C_3v00` | `max_transition` | `output_null` | `complete_output/Y` | 1.083 ns | 2.5 ns |
+| `tt_025C_3v30` | `max_capacitance` | `reset` | `reset_inverter/Y` | 54.99 fF | 185.79 fF |
+| `tt_025C_3v30` | `max_transition` | `output_null` | `complete_output/Y` | 0.723 ns | 2.5 ns |
+| `ss_100C_3v00` | `max_capacitance` | `reset` | `reset_inverter/Y` | 54.19 fF | 134.69 fF |
+| `ss_100C_3v00` | `max_transition` | `output_null` | `complete_output/Y` | 0.973 ns | 2.5 ns |
 
 Before the load index reached 0.2 pF, every output's `max_capacitance` was 0.05 pF and the check failed on four nets. These figures come from `python3 -m ufncl.block.loads` on a routed block and Liberty files copied from an earlier development run.
 
@@ -334,6 +336,7 @@ A `set` that is not a weighted count (TH24comp's) stands without `threshold` and
 | `rules/characterisation.toml` | the characterisation grid, thresholds, tolerances, timeline, leakage gmin, output limit, reset pulse search and the hold bench's bounds |
 | `benches/` | the TH23 hold bench, and in `hold/` the generated hold and quiescent bench of every threshold gate |
 | `ufncl/hold.py` | the hold bench's deck from the behaviour files and cell sources, and the summary that signoff runs on its printout |
+| `ufncl/reset_pulse.py` | the reset pulse bench, which signoff runs as a command at each CI corner |
 | `ufncl/block/loads.py` | the load check of the routed block at both CI corners |
 | `tests/flow/` | the checks of the built Liberty against the hold bench, hand decks and INV's off devices, run by `make liberty-check` |
 | `block/` | the block's hand netlist, its flow settings and its README |

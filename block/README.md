@@ -119,7 +119,7 @@ The bench prints its settings, the reset values, one line per vector with the ra
 
 `make block` routes this netlist on our own platform in `platform/ufncl/` with the settings of `config.mk` and `fa_stage.sdc`. The SDC holds only a virtual clock and input and output delays, because the block has no clock, and its STA reports are information only. The project's README describes the platform and gives the block's figures.
 
-The core is 100 sites by 12 rows (48.0 by 48.84 um, 1200 sites), inside a margin of 10 sites and one row. The 28 gates take 522 sites, counting the new cells at the widths of their first drawing (`ufncl_th22n_1` 21 sites, `ufncl_nor2_1` 7 and `ufncl_inv_1` 5). With one tap every 28.8 um of a row, staggered, we expect about 24 taps of 3 sites, so the core is about half full.
+The core is 100 sites by 12 rows (48.0 by 48.84 um, 1200 sites), inside a margin of 10 sites and one row. The 28 gates take 562 sites (`ufncl_th22n_1` 25 sites, `ufncl_nor2_1` 7 and `ufncl_inv_1` 5). With one tap every 28.8 um of a row, staggered, we expect about 24 taps of 3 sites, so the core is about half full.
 
 ## Comparing with the routed netlist
 
