@@ -378,7 +378,7 @@ This table lists every finding of the design review and every case found after i
      - None in the library, since its figures are right. The four items stand in ``signoff/pending`` as ``tool:`` rows with what was seen.
      - ``tests/flow/test_input_energy.py`` runs TH34w2's A in the first of those states at a 5 ps step and holds both edges of the typical Liberty to it within 5 %.
    * - K1\. TH22n's reset failed under load
-     - With 20 fF or more on Y, a pulse of the written width left Y at VDD.
+     - With 20 fF or more on Y, the written width left Y at VDD.
      - High
-     - The hold networks take their gate from a feedback inverter on ZN.
+     - The hold networks are gated by a feedback inverter on ZN.
      - Row ``reset_pulse_loaded`` at both CI corners.
