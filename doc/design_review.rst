@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp, rows E1 to E6 from the work on the characteriser, rows F1 to F10 from a trial of the build as a new user would make it, with bad input and broken tools, rows G1 to G6 from the work on the platform and the routed block, rows H1 to H5 from the work on the register cells and the registered stage, rows I1 to I5 from the work on the hold and quiescent bench, rows J1 to J9 from the repair of the Liberty against the routed stage, and row K1 from TH22n's reset under load.
+This table lists every finding of the design review and every case found after it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or signoff run that covers it. Findings 1 to 17 keep the numbers of the design review, rows R2.1 and R2.2 come from a second reading of the plan, rows B1 to B3 from the work on the first cell, rows C1 to C6 from the work on the whole-cell channel, rows D1 to D4 from the work on TH34w2 and TH24comp, rows E1 to E6 from the work on the characteriser, rows F1 to F10 from a trial of the build as a new user would make it, with bad input and broken tools, rows G1 to G6 from the work on the platform and the routed block, rows H1 to H5 from the work on the register cells and the registered stage, rows I1 to I5 from the work on the hold and quiescent bench, rows J1 to J9 from the repair of the Liberty against the routed stage, row K1 from TH22n's reset under load, and row K2 from the step control of the arcs.
 
 .. list-table::
    :header-rows: 1
@@ -365,7 +365,7 @@ This table lists every finding of the design review and every case found after i
    * - J7\. ngspice's own steps misread the charge of a sharp input edge
      - With ngspice's own step control, TH22's A edges with B and Y low read −38.4 and 42.8 fJ, where a run at a 5 ps step gave −43.6 and 46.8 fJ. The deck also wrote its times with six digits, which puts a run near 1 us on a 10 ps grid, so the fastest ramp of 0.043 ns was drawn as 0.040 ns.
      - Medium
-     - An edge whose energy is read is drawn through 20 collinear points with breakpoints after it whose spacing grows by a quarter each, which gave −43.5 and 47.1 fJ at no cost in time, and the deck writes its times with ten digits. The energies of the output edges in the arcs are still read under ngspice's own steps and have not been compared with a fine-step run.
+     - An edge whose energy is read is drawn through 20 collinear points with breakpoints after it whose spacing grows by a quarter each, which gave −43.5 and 47.1 fJ at no cost in time, and the deck writes its times with ten digits. The arcs draw their edges the same way since row K2.
      - ``tests/test_characterise.py`` (``test_dense_edge_is_the_straight_ramp_with_breakpoints_until_its_window_ends``, and distinct times along a run's edges). ``tests/flow/test_input_energy.py``.
    * - J8\. The README miscounted TH22n's devices
      - The README gave TH22n as TH22 with three more devices and the RST inverter, while its schematic holds 16 devices, two more than TH22's 12 and the inverter's two.
@@ -382,3 +382,8 @@ This table lists every finding of the design review and every case found after i
      - High
      - The hold networks are gated by a feedback inverter on ZN.
      - Row ``reset_pulse_loaded`` at both CI corners.
+   * - K2\. Slow-edge delays missed a 1 ps run
+     - INV's fall at 2.5 ns and 0.001 pF read 5.28 ps, not 9.00 ps.
+     - High
+     - Measured edges drawn through points, and ``chgtol`` lowered to 1e-15.
+     - Rows ``fine_step_inv`` and ``fine_step_nor2``.

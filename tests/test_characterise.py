@@ -180,7 +180,11 @@ def test_combinational_side_inputs_are_held_and_the_pin_rises_then_falls():
     waves = deck.arc_waves(behaviour("ufncl_aoi22_1"), timing, 3.3, session.settings)
     assert {level for _, level in waves["B"]} == {3.3} and {level for _, level in waves["D"]} == {3.3}
     assert {level for _, level in waves["C"]} == {0}
-    assert [level for _, level in waves["A"]] == [0, 0, 3.3, 3.3, 0]
+    ramp = session.settings.ramp_ns(timing.slew_ns)
+    rising = deck.dense_edge(timing.first_start, 0, 3.3, ramp, timing.first_stop, session.settings)
+    falling = deck.dense_edge(timing.second_start, 3.3, 0, ramp, timing.stop, session.settings)
+    assert waves["A"] == [(0, 0)] + rising + falling
+    assert (rising[0][1], rising[-1][1], falling[0][1], falling[-1][1]) == (0, 3.3, 3.3, 0)
     index = session.timings.index(timing)
     text = "\n".join(deck.arc_lines(behaviour("ufncl_aoi22_1"), timing, index, session.corner, session.settings))
     assert re.search(r"d_first trig v\(in_a\) val=1.65 rise=1 \S+ targ v\(out_y\) val=1.65 fall=1", text)
@@ -246,12 +250,14 @@ def test_reset_pin_waveforms():
     for pin in ("B", "C"):
         assert [level for _, level in waves[pin]] == [0, 0, 3.3, 3.3, 0]
         assert waves[pin][3][0] == held.lower_start < held.first_start - session.settings.lead_ns + 1e-9
-    assert waves["CLR"] == [(0, 0), (held.first_start, 0), (pytest.approx(held.first_start + ramp), 3.3)]
+    assert waves["CLR"] == [(0, 0)] + deck.dense_edge(held.first_start, 0, 3.3, ramp, held.first_stop, session.settings)
     assert held.second_start is None and held.fields == ("y_before", "d_first", "t_first", "q_first", "y_after")
 
     waves = deck.arc_waves(gate, released, 3.3, session.settings)
-    assert [level for _, level in waves["CLR"]] == [0, 0, 3.3, 3.3, 0]
-    assert waves["CLR"][3][0] == released.second_start
+    falling = deck.dense_edge(released.second_start, 3.3, 0, ramp, released.stop, session.settings)
+    assert waves["CLR"][-len(falling):] == falling
+    assert waves["CLR"] == [(0, 0)] + deck.dense_edge(released.first_start, 0, 3.3, ramp, released.first_stop,
+                                                      session.settings) + falling
     assert [level for _, level in waves["C"]] == [0, 0, 3.3, 3.3, 0]
     index = session.timings.index(released)
     text = "\n".join(deck.arc_lines(gate, released, index, session.corner, session.settings))

@@ -24,7 +24,7 @@ module ufncl_nor2_1 (A, B, Y);
     assign Y = ~(A | B);
 
     specify
-        (A -=> Y) = (0.287, 0.118);
-        (B -=> Y) = (0.266, 0.108);
+        (A -=> Y) = (0.287, 0.119);
+        (B -=> Y) = (0.266, 0.109);
     endspecify
 endmodule

@@ -42,7 +42,7 @@ module ufncl_th22_1 (A, B, Y);
     ufncl_th22_1_state gate (Y, A, B);
 
     specify
-        (A +=> Y) = (0.376, 0.430);
-        (B +=> Y) = (0.365, 0.428);
+        (A +=> Y) = (0.375, 0.431);
+        (B +=> Y) = (0.364, 0.428);
     endspecify
 endmodule

@@ -57,11 +57,11 @@ module ufncl_th22n_1 (A, B, RST, Y);
     ufncl_th22n_1_state gate (Y, A, B, RST);
 
     specify
-        if (~RST) (A +=> Y) = (0.522, 0.535);
-        if (~RST) (B +=> Y) = (0.505, 0.527);
+        if (~RST) (A +=> Y) = (0.522, 0.537);
+        if (~RST) (B +=> Y) = (0.505, 0.528);
         if (~A & B) (RST -=> Y) = (0.429);
         if (A & ~B) (RST -=> Y) = (0.426);
-        if (A & B) (RST -=> Y) = (0.642, 0.450);
+        if (A & B) (RST -=> Y) = (0.641, 0.450);
         $width (posedge RST, 0.248);
     endspecify
 endmodule

@@ -58,8 +58,8 @@ module ufncl_th23_1 (A, B, C, Y);
     ufncl_th23_1_state gate (Y, A, B, C);
 
     specify
-        (A +=> Y) = (0.481, 0.698);
-        (B +=> Y) = (0.507, 0.707);
+        (A +=> Y) = (0.481, 0.699);
+        (B +=> Y) = (0.507, 0.708);
         (C +=> Y) = (0.469, 0.667);
     endspecify
 endmodule

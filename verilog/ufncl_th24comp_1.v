@@ -112,9 +112,9 @@ module ufncl_th24comp_1 (A, B, C, D, Y);
     ufncl_th24comp_1_state gate (Y, A, B, C, D);
 
     specify
-        (A +=> Y) = (0.519, 0.736);
-        (B +=> Y) = (0.563, 0.816);
+        (A +=> Y) = (0.519, 0.738);
+        (B +=> Y) = (0.563, 0.817);
         (C +=> Y) = (0.567, 0.839);
-        (D +=> Y) = (0.585, 0.868);
+        (D +=> Y) = (0.586, 0.869);
     endspecify
 endmodule

@@ -180,9 +180,9 @@ def arc_waves(behaviour: Behaviour, timing: Timing, vdd: float, settings: Settin
     ramp = settings.ramp_ns(timing.slew_ns)
     side_ramp, side_start = settings.side_ramp_ns, settings.side_start_ns
     end = timing.stop + settings.tail_ns
-    pin_wave = [(0, 0), (timing.first_start, 0), (timing.first_start + ramp, vdd)]
+    pin_wave = [(0, 0)] + dense_edge(timing.first_start, 0, vdd, ramp, timing.first_stop, settings)
     if timing.second_start is not None:
-        pin_wave += [(timing.second_start, vdd), (timing.second_start + ramp, 0)]
+        pin_wave += dense_edge(timing.second_start, vdd, 0, ramp, timing.stop, settings)
     waves = {}
     for pin in behaviour.inputs:
         if pin == run.pin:

@@ -75,7 +75,7 @@ Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gat
 | reset arc | in the same run the side inputs fall, Y holds for 1 us, then that input falls last |
 | combinational arc | the other inputs are held in a side state in which the pin moves Y, and the pin rises and then falls, each edge after 1 us |
 | reset-pin arc | every data input rises, those outside a held state with Y at 1 fall, and 1 us later RST rises. Where that state sets Y, RST falls again 1 us later (the release) |
-| delay and slew | from a straight ramp, delays at 50 % of VDD and slews from 20 % to 80 % |
+| delay and slew | from a straight ramp drawn through collinear points, delays at 50 % of VDD and slews from 20 % to 80 % |
 | energy | supply charge over the window times VDD, less the cell's mean leakage and, on the edge where Y rises, the load's CV² |
 | pin capacitance | charge over swing of the pin's source, rising and falling alone with the other inputs low |
 | leakage | each input vector with each value of Y that it can hold, read after 1 ms at the gmin of `[leakage]` (1e-16 S). Y at 0 is reached from all inputs low, Y at 1 from every data input high with the reset pin low, and a combinational cell starts in the vector |
@@ -95,16 +95,16 @@ The figures come from these checks, run once in the development checkout on the 
 
 | cell | corner | set delay (ns) | reset delay (ns) | set energy (pJ) | reset energy (pJ) | pin capacitance (fF) |
 |---|---|---|---|---|---|---|
-| `ufncl_th22_1` | `tt_025C_3v30` | 0.365 to 0.376 | 0.428 to 0.430 | 0.064 to 0.078 | 0.168 to 0.176 | A 7.0, B 7.9 |
-| `ufncl_th22_1` | `ss_100C_3v00` | 0.518 to 0.529 | 0.600 to 0.602 | 0.055 to 0.066 | 0.139 to 0.145 | A 6.9, B 7.9 |
-| `ufncl_th23_1` | `tt_025C_3v30` | 0.469 to 0.507 | 0.667 to 0.707 | 0.073 to 0.101 | 0.224 to 0.232 | A 10.8, B 11.5, C 11.8 |
-| `ufncl_th23_1` | `ss_100C_3v00` | 0.674 to 0.722 | 0.950 to 1.011 | 0.063 to 0.085 | 0.183 to 0.191 | A 10.6, B 11.3, C 11.6 |
-| `ufncl_th34w2_1` | `tt_025C_3v30` | 0.586 to 0.842 | 0.962 to 1.156 | 0.082 to 0.095 | 0.355 to 0.402 | A 7.8, B 11.1, C 10.3, D 10.8 |
-| `ufncl_th34w2_1` | `ss_100C_3v00` | 0.842 to 1.244 | 1.405 to 1.664 | 0.069 to 0.081 | 0.289 to 0.326 | A 7.7, B 11.0, C 10.3, D 10.7 |
-| `ufncl_th24comp_1` | `tt_025C_3v30` | 0.519 to 0.585 | 0.736 to 0.868 | 0.091 to 0.105 | 0.203 to 0.235 | A 7.2, B 6.7, C 7.5, D 8.1 |
-| `ufncl_th24comp_1` | `ss_100C_3v00` | 0.745 to 0.844 | 1.065 to 1.262 | 0.076 to 0.089 | 0.167 to 0.194 | A 7.2, B 6.7, C 7.4, D 8.0 |
+| `ufncl_th22_1` | `tt_025C_3v30` | 0.364 to 0.375 | 0.428 to 0.431 | 0.063 to 0.077 | 0.172 to 0.180 | A 7.2, B 8.1 |
+| `ufncl_th22_1` | `ss_100C_3v00` | 0.518 to 0.529 | 0.600 to 0.603 | 0.054 to 0.065 | 0.142 to 0.148 | A 7.1, B 8.0 |
+| `ufncl_th23_1` | `tt_025C_3v30` | 0.469 to 0.507 | 0.667 to 0.708 | 0.070 to 0.099 | 0.231 to 0.238 | A 11.0, B 11.7, C 12.0 |
+| `ufncl_th23_1` | `ss_100C_3v00` | 0.674 to 0.722 | 0.951 to 1.012 | 0.061 to 0.084 | 0.188 to 0.196 | A 10.8, B 11.5, C 11.8 |
+| `ufncl_th34w2_1` | `tt_025C_3v30` | 0.586 to 0.842 | 0.962 to 1.156 | 0.081 to 0.094 | 0.357 to 0.410 | A 8.0, B 11.3, C 10.7, D 11.0 |
+| `ufncl_th34w2_1` | `ss_100C_3v00` | 0.842 to 1.244 | 1.405 to 1.663 | 0.067 to 0.080 | 0.293 to 0.332 | A 7.9, B 11.2, C 10.6, D 10.9 |
+| `ufncl_th24comp_1` | `tt_025C_3v30` | 0.519 to 0.586 | 0.738 to 0.869 | 0.090 to 0.104 | 0.208 to 0.240 | A 7.4, B 6.9, C 7.6, D 8.2 |
+| `ufncl_th24comp_1` | `ss_100C_3v00` | 0.745 to 0.844 | 1.067 to 1.264 | 0.076 to 0.088 | 0.171 to 0.198 | A 7.3, B 6.8, C 7.5, D 8.1 |
 
-Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range over the cell's input pins, and the capacitance is the mean of rise and fall. They come from `build/char/<corner>/results.json` of the `make characterise` stage of `.ci/run` on a clean clone of the change that added the characteriser, run on two cores (`taskset -c 0,1`). Each deck then held 1,035 transient runs, 62 of them for leakage states. In the two clean-clone runs of that change, the two corners ran in parallel in 87 and 91 s (typical) and 84 and 89 s (slow), within a stage of 94 and 98 s, and the figures were the same in both. The liberty, arcs and logic checks of signoff passed for every logic cell at both corners in the same run.
+Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range over the cell's input pins, and the capacitance is the mean of rise and fall. They come from `build/char/<corner>/results.json` of the `make characterise` run, made in the development checkout, of the change that drew every measured edge through collinear points (review row K2), which gave the committed Liberty files.
 
 The reset pin has one timing group for each held state of the data inputs in which Y is 1, under a `when` that names that state (`A&B`, `!A&B` and `A&!B` for TH22n), with `timing_type : combinational` and `timing_sense : negative_unate`, because our RST is active high. Each holds RST rising to Y falling, and the group of a state that sets Y (`A&B`) also holds the release, RST falling to Y rising. The kit writes RESET_B of `sky130_fd_sc_hd__dlrtp_1` as one `clear` group with both edges, but OpenSTA builds only the arc of RST rising from such a group, so the timing of a block would not see the release (review row E6).
 
@@ -112,20 +112,33 @@ RST also carries a `min_pulse_width` timing group, and TH22n's Verilog model the
 
 The reset pulse bench (`python3 -m ufncl.reset_pulse`, a command bench of `signoff/ufncl.toml`) applies the Liberty's width of each corner from every held state with Y at 1, at every load of the index below the output's `max_capacitance` and at `max_capacitance` itself. The row `reset_pulse_loaded` requires Y to end within the settled band (2 % of VDD) of 0 V after every such pulse. The bench reads the width and the limit from the committed Liberty and takes the held states, edges and timeline from the characteriser. In a scan of widths in 10 ps steps on the extracted netlist, made once in the development checkout, the shortest pulse that left Y at 0 was 0.24 ns at 1 fF and 0.23 ns at 10 fF, 50 fF and `max_capacitance` at the typical corner, and 0.33 and 0.32 ns at the slow one, so the lightest load needs the longest pulse.
 
-An input edge that leaves Y as it is moves little charge, and most of it flows through the gate overlap of the devices that the input drives. The rising edge of a PMOS gate pushes charge back into VPWR, so a rising figure can be negative, and the sum of both edges is the energy spent. With ngspice's own steps, TH22's A edges with B and Y low read −38.4 and 42.8 fJ, against −43.6 and 46.8 fJ at a 5 ps step (runs made once in the development checkout). The characteriser therefore draws each such edge through 20 collinear points with breakpoints after it, which gave −43.5 and 47.1 fJ, as the typical Liberty of the `.ci/run` of commit 7d37ed7 does. `tests/flow/test_input_energy.py` toggles that input, and TH34w2's A with B and C high, D low and Y at 1, in decks written in the test with a 5 ps step, and holds both edges of the typical Liberty to them within 5 %. The energies of the output edges in the arcs are still read under ngspice's own steps and have not been compared with a fine-step run (review row J7).
+An input edge that leaves Y as it is moves little charge, and most of it flows through the gate overlap of the devices that the input drives. The rising edge of a PMOS gate pushes charge back into VPWR, so a rising figure can be negative, and the sum of both edges is the energy spent. With ngspice's own steps, TH22's A edges with B and Y low read −38.4 and 42.8 fJ, against −43.6 and 46.8 fJ at a 5 ps step (runs made once in the development checkout). The characteriser therefore draws each such edge through 20 collinear points with breakpoints after it, which gave −43.5 and 47.1 fJ, as the typical Liberty of the `.ci/run` of commit 7d37ed7 does. `tests/flow/test_input_energy.py` toggles that input, and TH34w2's A with B and C high, D low and Y at 1, in decks written in the test with a 5 ps step, and holds both edges of the typical Liberty to them within 5 %. The arcs draw their measured edges the same way (see below).
 
 | cell | corner | arc | Y rise (ns) | Y fall (ns) | pin capacitance (fF) |
 |---|---|---|---|---|---|
-| `ufncl_th22n_1` | `tt_025C_3v30` | A and B, `when !RST` | 0.505 to 0.522 | 0.527 to 0.535 | A 7.3, B 7.6, RST 4.4 |
-| `ufncl_th22n_1` | `tt_025C_3v30` | RST | 0.642 (release) | 0.426, 0.429, 0.450 (A B = 10, 01, 11) | |
-| `ufncl_th22n_1` | `ss_100C_3v00` | A and B, `when !RST` | 0.743 to 0.764 | 0.742 to 0.753 | A 7.1, B 7.5, RST 4.3 |
+| `ufncl_th22n_1` | `tt_025C_3v30` | A and B, `when !RST` | 0.505 to 0.522 | 0.528 to 0.537 | A 7.4, B 7.8, RST 4.5 |
+| `ufncl_th22n_1` | `tt_025C_3v30` | RST | 0.641 (release) | 0.426, 0.429, 0.450 (A B = 10, 01, 11) | |
+| `ufncl_th22n_1` | `ss_100C_3v00` | A and B, `when !RST` | 0.743 to 0.765 | 0.743 to 0.755 | A 7.3, B 7.7, RST 4.4 |
 | `ufncl_th22n_1` | `ss_100C_3v00` | RST | 0.931 (release) | 0.588, 0.593, 0.621 (A B = 10, 01, 11) | |
-| `ufncl_nor2_1` | `tt_025C_3v30` | A and B | 0.266 to 0.287 | 0.108 to 0.118 | A 4.2, B 4.3 |
-| `ufncl_nor2_1` | `ss_100C_3v00` | A and B | 0.366 to 0.396 | 0.143 to 0.157 | A 4.1, B 4.2 |
-| `ufncl_inv_1` | `tt_025C_3v30` | A | 0.145 | 0.101 | A 4.2 |
-| `ufncl_inv_1` | `ss_100C_3v00` | A | 0.190 | 0.133 | A 4.1 |
+| `ufncl_nor2_1` | `tt_025C_3v30` | A and B | 0.266 to 0.287 | 0.109 to 0.119 | A 4.2, B 4.4 |
+| `ufncl_nor2_1` | `ss_100C_3v00` | A and B | 0.366 to 0.396 | 0.143 to 0.157 | A 4.2, B 4.3 |
+| `ufncl_inv_1` | `tt_025C_3v30` | A | 0.145 | 0.101 | A 4.3 |
+| `ufncl_inv_1` | `ss_100C_3v00` | A | 0.190 | 0.134 | A 4.2 |
 
-These figures, at the same grid point, come from `build/char/<corner>/results.json` of the `make characterise` stage of the `.ci/run` of commit 17d4f8c on a clean clone, run on two cores (`taskset -c 0,1`), and a run in the development checkout gave the same files. The TH22n rows come from the development checkout's run of the change that gave it its feedback inverter. The inverter loads ZN, so A and B now set and reset Y 6 to 13 % later than before. Each deck now holds 1,297 transient runs, 78 of them for leakage states, and in that run the two corners took 132 s (typical) and 134 s (slow) in parallel, within a stage of 138 s. The Liberty of the four older cells came out byte for byte as committed before, and the liberty, arcs and logic checks of signoff passed every item for every logic cell at both corners in the same run. With the loads to 0.2 pF, the input energies and the reset pulse, each deck holds 2,421 transient runs: 1,680 for the arcs, 19 for pin capacitance, 78 for leakage states, 618 for input energies and two pulse searches of 13 runs each. In the `.ci/run` of commit 7d37ed7 on a clean clone, on two cores, the corners took 188 s (typical) and 187 s (slow) in parallel, within a stage of 192 s, against 138 s before. The delays, slews, energies and capacitances at the grid point of the tables above came out the same, and the liberty and logic checks passed every item. The arcs check passed 309 of 313 items, and the four open items are the input energies of row J9.
+These figures, at the same grid point, come from the same run. The feedback inverter of TH22n loads ZN, so A and B set and reset Y 6 to 13 % later than they did without it. Each deck holds 2,421 transient runs: 1,680 for the arcs, 19 for pin capacitance, 78 for leakage states, 618 for input energies and two pulse searches of 13 runs each. In that run the corners took 507 s (typical) and 510 s (slow) in parallel, with six reference simulations running beside them on the same machine. Timed in pairs on this machine, three runs each, TH22 alone at the slow corner took a median of 12.7 s of processor time against 7.2 s before the measured edges were drawn through points and `chgtol` was lowered, 1.70 times as long.
+
+Every measured input edge, in the arcs as in the input energies, is drawn through 20 collinear points with breakpoints after it, and the step control runs at a `chgtol` of 1e-15 C, a tenth of ngspice's default. With a plain ramp and the default, ngspice's steps grow to about 120 ps over a 2.5 ns edge into the smallest load, whose nodes hold a few femtocoulombs, so a delay there can be several picoseconds off, and the supply charge of an edge comes out up to 13 % small. The fine-step bench (`python3 -m ufncl.fine_step`, a command bench of `signoff/ufncl.toml`) runs the characteriser's own arc runs in which the output falls, at 2.5 ns and 0.001 pF, with a flat source whose breakpoints hold ngspice to the 1 ps step of `[fine_step]` through each falling edge. The rows `fine_step_inv` and `fine_step_nor2` hold the Liberty's `cell_fall` of each pin to the larger of 5 % and 2 ps of that run.
+
+| bench run | corner | Liberty (ps) | 1 ps step (ps) | share of the bound |
+|---|---|---|---|---|
+| INV, A | `tt_025C_3v30` | −103.365 | −103.109 | 0.050 |
+| INV, A | `ss_100C_3v00` | 8.787 | 9.002 | 0.107 |
+| NOR2, A | `tt_025C_3v30` | −55.166 | −54.711 | 0.166 |
+| NOR2, B | `tt_025C_3v30` | −183.493 | −183.034 | 0.050 |
+| NOR2, A | `ss_100C_3v00` | 86.729 | 87.455 | 0.166 |
+| NOR2, B | `ss_100C_3v00` | −44.864 | −44.248 | 0.278 |
+
+These come from `signoff sim` of the two benches in the development checkout on that Liberty. Runs of INV and NOR2 held to a 1 ps step through both edges, at every input slew and at 0.001, 0.01 and 0.2 pF, made once in the development checkout, put every delay and slew of the Liberty within 0.28 of that bound at both corners, where the Liberty made with ngspice's own steps reached 1.17 (INV's fall at 1.296 ns and 0.001 pF, −8.32 against −5.97 ps at the typical corner). INV's energy with Y falling at 0.072 ns and 10 fF now lies within 0.5 % of such a run, −6.868 against −6.900 fJ at the typical corner and −4.851 against −4.874 fJ at the slow one. The same study of TH22 was stopped unfinished after 40 minutes, because a 1 ps step through the long windows of its heaviest loads is slow.
 
 | output `max_capacitance` (pF) | `tt_025C_3v30` | `ss_100C_3v00` |
 |---|---|---|
@@ -333,10 +346,11 @@ A `set` that is not a weighted count (TH24comp's) stands without `threshold` and
 | `ufncl/mag.py` | the kit's Magic start-up file, the read-back of each GDS into a .mag and the check of that .mag |
 | `ufncl/characterise/` | arcs and states from the behaviour tables, the ngspice session of a corner and the reader of its printout |
 | `ufncl/liberty.py` | the Liberty writer |
-| `rules/characterisation.toml` | the characterisation grid, thresholds, tolerances, timeline, leakage gmin, output limit, reset pulse search and the hold bench's bounds |
+| `rules/characterisation.toml` | the characterisation grid, thresholds, tolerances, timeline, leakage gmin, output limit, reset pulse search, the hold bench's bounds and the fine-step bench's step and bound |
 | `benches/` | the TH23 hold bench, and in `hold/` the generated hold and quiescent bench of every threshold gate |
 | `ufncl/hold.py` | the hold bench's deck from the behaviour files and cell sources, and the summary that signoff runs on its printout |
 | `ufncl/reset_pulse.py` | the reset pulse bench, which signoff runs as a command at each CI corner |
+| `ufncl/fine_step.py` | the fine-step bench, which signoff runs as a command at each CI corner |
 | `ufncl/block/loads.py` | the load check of the routed block at both CI corners |
 | `tests/flow/` | the checks of the built Liberty against the hold bench, hand decks and INV's off devices, run by `make liberty-check` |
 | `block/` | the block's hand netlist, its flow settings and its README |
