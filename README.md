@@ -80,7 +80,7 @@ Every gate and S/D column lies on a vertical track (x = 0.24 + 0.48 j), at a gat
 | pin capacitance | charge over swing of the pin's source, rising and falling alone with the other inputs low |
 | leakage | each input vector with each value of Y that it can hold, read after 1 ms at the gmin of `[leakage]` (1e-16 S). Y at 0 is reached from all inputs low, Y at 1 from every data input high with the reset pin low, and a combinational cell starts in the vector |
 | input energy | every input with every side state in which both its edges leave Y as it is, rising and then falling 1 us apart at each input slew. The supply charge of each edge times VDD, less the cell's mean leakage, is written as `internal_power` of the input pin under that side state's `when`, one group a side state |
-| reset pulse | from every held state with Y at 1, a long RST pulse gives Y's delay, then 12 halvings between one ramp and 5 ns find the shortest pulse after which Y falls with at most 1 % more delay and stays at 0 |
+| reset pulse | from every held state with Y at 1, with RST edges of 0.072 ns (20 to 80 %) and 0.001 pF on Y, a long RST pulse gives Y's delay, then 12 halvings between one ramp and 5 ns find the shortest pulse after which Y falls with at most 1 % more delay and stays at 0. The width written resets the cell at every load of the index, 0.001 to 0.2 pF |
 
 A set arc runs from every data input with every side state that lets exactly that input complete the threshold. A combinational arc runs from every input with every side state in which that input moves Y, and its timing sense comes from the function, so NOR2's A is measured with B low and is negative unate. An input that moves Y up in one side state and down in another is refused as not unate, and so is a combinational cell with more than one output. At each grid point the timing group of a data pin holds the side state with the longest delay, so no `when` is written, except that the data pins of a gate with a reset pin carry `when` and `sdf_cond` `!RST` in their timing and internal power groups. The reset pin's groups are written one per held state, as described below. `results.json` also keeps the tables of each side state under `states`. A slow edge into an inverting cell can move Y past 50 % before the input gets there, so a delay may be negative (Y falling in INV and NOR2 at the two slowest slews and the smallest loads), and only the slews must be positive. The grid is six input slews (0.026 to 2.5 ns) by seven loads (0.001 to 0.2 pF) at both corners, so that the nets of a routed block lie inside the tables. Every output carries `max_transition` 2.5 ns, the library's one limit in `[limits]` of `rules/characterisation.toml`, and each corner's own `max_capacitance`, the largest load at which no arc's output slew passes that limit. Between two loads of the index the slew is taken as linear in the load, and input slews past the limit are left out. A hotter corner reaches the same slew at a smaller load, so no corner takes another's limit. Each state-holding output is modelled by a `statetable` with the internal node `IQ`, whose inputs include the reset pin, a combinational output by its `function`, and the tap and the fill appear with their area and supply pins only. The tables come from states that have settled for 1 us, because the floating nodes of the networks keep charging for hundreds of ns and a 1 ns hold made TH34w2's reset 12 % faster at the slow corner (review row E1).
 
@@ -108,9 +108,9 @@ Each figure is at an input slew of 0.072 ns and a load of 0.010 pF, as the range
 
 The reset pin has one timing group for each held state of the data inputs in which Y is 1, under a `when` that names that state (`A&B`, `!A&B` and `A&!B` for TH22n), with `timing_type : combinational` and `timing_sense : negative_unate`, because our RST is active high. Each holds RST rising to Y falling, and the group of a state that sets Y (`A&B`) also holds the release, RST falling to Y rising. The kit writes RESET_B of `sky130_fd_sc_hd__dlrtp_1` as one `clear` group with both edges, but OpenSTA builds only the arc of RST rising from such a group, so the timing of a block would not see the release (review row E6).
 
-RST also carries a `min_pulse_width` timing group, and TH22n's Verilog model the matching `$width` check. The width written is the longest of the shortest pulses over the held states, with a 5 % margin, rounded up to 1 ps. Signoff's arcs check runs the cell at that width and 30 % short of it, so the margin must stay well under 43 %. A state with A = B = 1 is left out, because the set network sets Y again as RST falls, so no pulse there can leave Y at 0. In the `make characterise` run of the change that gave TH22n its feedback inverter, made in the development checkout, the shortest working pulses were 0.236 ns (A held) and 0.234 ns (B held) at the typical corner and 0.330 and 0.326 ns at the slow one, so the Liberty gives 0.248 and 0.347 ns. In the signoff run that followed, the arcs check found the cell working at 263.1 ps and disturbed at 173.6 ps at the typical corner, and working at 369.2 ps and disturbed at 242.9 ps at the slow one.
+RST also carries a `min_pulse_width` timing group, and TH22n's Verilog model the matching `$width` check. The width written is the longest of the shortest pulses over the held states, with a 5 % margin, rounded up to 1 ps. Signoff's arcs check runs the cell at that width and 30 % short of it, so the margin must stay well under 43 %. A state with A = B = 1 is left out, because the set network sets Y again as RST falls, so no pulse there can leave Y at 0. In the `make characterise` run of the change that gave TH22n its feedback inverter, made in the development checkout, the shortest working pulses were 0.236 ns (A held) and 0.234 ns (B held) at the typical corner and 0.330 and 0.326 ns at the slow one, so the Liberty gives 0.248 and 0.347 ns. Each width resets the cell with any load of the index on Y, from 0.001 to 0.2 pF, when RST rises and falls in 0.072 ns. In the signoff run that followed, the arcs check found the cell working at 263.1 ps and disturbed at 173.6 ps at the typical corner, and working at 369.2 ps and disturbed at 242.9 ps at the slow one.
 
-The reset pulse bench (`python3 -m ufncl.reset_pulse`, a command bench of `signoff/ufncl.toml`) applies the Liberty's width of each corner from every held state with Y at 1, at every load of the index below the output's `max_capacitance` and at `max_capacitance` itself. The row `reset_pulse_loaded` requires Y to end within the settled band (2 % of VDD) of 0 V after every such pulse. The bench reads the width and the limit from the committed Liberty and takes the held states, edges and timeline from the characteriser. In a scan of widths in 10 ps steps on the extracted netlist, made once in the development checkout, the shortest pulse that left Y at 0 was 0.24 ns at 1 fF and 0.23 ns at 10 fF, 50 fF and `max_capacitance` at the typical corner, and 0.33 and 0.32 ns at the slow one, so the lightest load needs the longest pulse.
+The reset pulse bench (`python3 -m ufncl.reset_pulse`, a command bench of `signoff/ufncl.toml`) applies the Liberty's width of each corner from every held state with Y at 1, at every load of the index below the output's `max_capacitance` and at `max_capacitance` itself. The row `reset_pulse_loaded` requires Y to end within the settled band (2 % of VDD) of 0 V after every such pulse. The bench reads the width and the limit from the committed Liberty and takes the held states, edges and timeline from the characteriser. In a scan of widths in 10 ps steps on the extracted netlist, made once in the development checkout, the shortest pulse that left Y at 0 was 0.24 ns at 1 fF and 0.23 ns at 10 fF, 50 fF, `max_capacitance` and 0.2 pF at the typical corner, and 0.33 and 0.32 ns at the slow one, so the lightest load needs the longest pulse.
 
 An input edge that leaves Y as it is moves little charge, and most of it flows through the gate overlap of the devices that the input drives. The rising edge of a PMOS gate pushes charge back into VPWR, so a rising figure can be negative, and the sum of both edges is the energy spent. With ngspice's own steps, TH22's A edges with B and Y low read −38.4 and 42.8 fJ, against −43.6 and 46.8 fJ at a 5 ps step (runs made once in the development checkout). The characteriser therefore draws each such edge through 20 collinear points with breakpoints after it, which gave −43.5 and 47.1 fJ, as the typical Liberty of the `.ci/run` of commit 7d37ed7 does. `tests/flow/test_input_energy.py` toggles that input, and TH34w2's A with B and C high, D low and Y at 1, in decks written in the test with a 5 ps step, and holds both edges of the typical Liberty to them within 5 %. The arcs draw their measured edges the same way (see below).
 
