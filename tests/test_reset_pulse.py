@@ -1,6 +1,5 @@
 """Tests of the reset pulse bench: the Liberty it reads, its loads and stimulus, and the reader of its printout."""
 
-import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -8,10 +7,10 @@ import pytest
 
 from ufncl import reset_pulse
 from ufncl.behaviour import load
-from ufncl.characterise.__main__ import run_ngspice
 from ufncl.characterise.arcs import pulse_runs
 from ufncl.characterise.deck import pulse_timing
 from ufncl.characterise.setup import find_corner, kit_model_lines, load_settings
+from ufncl.command_bench import simulate
 
 from test_characterise import _schematic_netlist
 
@@ -178,8 +177,12 @@ def test_stimulus_resets_with_a_long_pulse_and_not_with_a_ramp(tmp_path):
     # One deck with both runs, the second renumbered
     body = [line.replace("@reset 0", "@reset 1") for line in short[short.index("set noaskquit") + 1:short.index(".endc")]]
     lines = lines[:lines.index(".endc")] + body + lines[lines.index(".endc"):]
-    (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    long_output, short_output = reset_pulse.parse(run_ngspice(tmp_path / "deck.sp"), 2)
+    long_output, short_output = reset_pulse.parse(simulate(tmp_path, "deck.sp", lines, (header, netlist)), 2)
     assert abs(long_output) < 0.02 * corner.vdd
     assert short_output > 0.98 * corner.vdd
+
+
+def test_simulate_needs_every_included_file(tmp_path):
+    with pytest.raises(ValueError, match="none.spice: file not found"):
+        simulate(tmp_path / "run", "deck.sp", ["* empty", ".end"], (tmp_path / "none.spice",))
+    assert not (tmp_path / "run").exists()

@@ -2,21 +2,19 @@
 
 from __future__ import annotations
 
-import argparse
 import math
-import os
 import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ufncl import libread
+from ufncl import command_bench, libread
 from ufncl.behaviour import Behaviour, load
-from ufncl.characterise.__main__ import run_ngspice
 from ufncl.characterise.arcs import FALL, arc_runs
 from ufncl.characterise.deck import Point, Timing, arc_lines, arc_timing, circuit_lines, spice_number
-from ufncl.characterise.setup import ROOT, Corner, Settings, find_corner, load_settings
+from ufncl.characterise.setup import ROOT, Corner, Settings, load_settings
+from ufncl.command_bench import simulate
 from ufncl.liberty import library_name
 
 RESULT = re.compile(r"^@arc\s+(\d+)\s+(.*)$")
@@ -210,38 +208,14 @@ def run(cell: str, corner: Corner, header: Path, netlist: Path, folder: Path, ro
     fine = load_fine_step(root / "rules" / "characterisation.toml")
     behaviour = load(root / "cells" / f"{cell}.behaviour.toml")
     found = cases(behaviour, settings)
-    for path in (header, netlist):
-        if not path.is_file():
-            raise FineStepError(f"{path}: file not found")
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "fine_step.sp"
-    deck.write_text("\n".join(deck_lines(behaviour, found, corner, settings, fine, header, netlist)) + "\n",
-                    encoding="utf-8")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n", encoding="utf-8")
-    delays = parse(run_ngspice(deck), found)
+    lines = deck_lines(behaviour, found, corner, settings, fine, header, netlist)
+    delays = parse(simulate(folder, "fine_step.sp", lines, (header, netlist)), found)
     comparisons = compare(behaviour, found, delays, root / "lib" / f"{library_name(corner)}.lib", fine)
     return report(found, comparisons)
 
 
 def main(arguments: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m ufncl.fine_step")
-    parser.add_argument("cell", help="a cell whose output falls in some arc")
-    options = parser.parse_args(arguments)
-    root = Path.cwd()
-    try:
-        names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise FineStepError(f"{', '.join(missing)} not set (signoff runs this bench)")
-        corner = find_corner(os.environ["SIGNOFF_CORNER"], root / "signoff" / "ufncl.limits.toml")
-        lines = run(options.cell, corner, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                    Path(os.environ["SIGNOFF_DIR"]), root)
-    except ValueError as error:
-        print(f"fine_step: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return command_bench.main("fine_step", "a cell whose output falls in some arc", run, arguments)
 
 
 if __name__ == "__main__":

@@ -2,20 +2,18 @@
 
 from __future__ import annotations
 
-import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ufncl import libread
+from ufncl import command_bench, libread
 from ufncl.behaviour import Behaviour, load
-from ufncl.characterise.__main__ import run_ngspice
 from ufncl.characterise.arcs import PulseRun, pulse_runs
 from ufncl.characterise.deck import alter_inputs, circuit_lines, pulse_timing, pulse_waves, spice_number
-from ufncl.characterise.setup import ROOT, Corner, Settings, find_corner, load_settings
+from ufncl.characterise.setup import ROOT, Corner, Settings, load_settings
+from ufncl.command_bench import simulate
 from ufncl.liberty import library_name
 
 RESULT = re.compile(r"^@reset\s+(\d+)\s+(\S+)\s*$")
@@ -162,37 +160,13 @@ def run(cell: str, corner: Corner, header: Path, netlist: Path, folder: Path, ro
         raise PulseBenchError(f"{cell} has no reset pin")
     limits = written(root / "lib" / f"{library_name(corner)}.lib", behaviour)
     found = cases(behaviour, settings, limits.max_capacitance_pf)
-    for path in (header, netlist):
-        if not path.is_file():
-            raise PulseBenchError(f"{path}: file not found")
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "reset_pulse.sp"
-    deck.write_text("\n".join(deck_lines(behaviour, found, limits.width_ns, corner, settings, header, netlist)) + "\n",
-                    encoding="utf-8")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n", encoding="utf-8")
-    outputs = parse(run_ngspice(deck), len(found))
+    lines = deck_lines(behaviour, found, limits.width_ns, corner, settings, header, netlist)
+    outputs = parse(simulate(folder, "reset_pulse.sp", lines, (header, netlist)), len(found))
     return report(found, outputs, limits.width_ns, corner.vdd, settings)
 
 
 def main(arguments: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m ufncl.reset_pulse")
-    parser.add_argument("cell", help="a cell with a reset pin")
-    options = parser.parse_args(arguments)
-    root = Path.cwd()
-    try:
-        names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise PulseBenchError(f"{', '.join(missing)} not set (signoff runs this bench)")
-        corner = find_corner(os.environ["SIGNOFF_CORNER"], root / "signoff" / "ufncl.limits.toml")
-        lines = run(options.cell, corner, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                    Path(os.environ["SIGNOFF_DIR"]), root)
-    except ValueError as error:
-        print(f"reset_pulse: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return command_bench.main("reset_pulse", "a cell with a reset pin", run, arguments)
 
 
 if __name__ == "__main__":

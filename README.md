@@ -351,6 +351,7 @@ A `set` that is not a weighted count (TH24comp's) stands without `threshold` and
 | `ufncl/hold.py` | the hold bench's deck from the behaviour files and cell sources, and the summary that signoff runs on its printout |
 | `ufncl/reset_pulse.py` | the reset pulse bench, which signoff runs as a command at each CI corner |
 | `ufncl/fine_step.py` | the fine-step bench, which signoff runs as a command at each CI corner |
+| `ufncl/command_bench.py` | the entry, environment and ngspice run that the command benches share |
 | `ufncl/block/loads.py` | the load check of the routed block at both CI corners |
 | `tests/flow/` | the checks of the built Liberty against the hold bench, hand decks and INV's off devices, run by `make liberty-check` |
 | `block/` | the block's hand netlist, its flow settings and its README |
