@@ -142,15 +142,15 @@ These come from `signoff sim` of the two benches in the development checkout on 
 
 | output `max_capacitance` (pF) | `tt_025C_3v30` | `ss_100C_3v00` |
 |---|---|---|
-| `ufncl_th22_1` | 0.189 | 0.137 |
-| `ufncl_th23_1` | 0.188 | 0.136 |
-| `ufncl_th34w2_1` | 0.186 | 0.133 |
-| `ufncl_th24comp_1` | 0.189 | 0.137 |
-| `ufncl_th22n_1` | 0.193 | 0.141 |
-| `ufncl_nor2_1` | 0.095 | 0.066 |
-| `ufncl_inv_1` | 0.186 | 0.135 |
+| `ufncl_th22_1` | 0.190 | 0.138 |
+| `ufncl_th23_1` | 0.189 | 0.137 |
+| `ufncl_th34w2_1` | 0.187 | 0.133 |
+| `ufncl_th24comp_1` | 0.190 | 0.137 |
+| `ufncl_th22n_1` | 0.194 | 0.141 |
+| `ufncl_nor2_1` | 0.095 | 0.067 |
+| `ufncl_inv_1` | 0.187 | 0.136 |
 
-These limits come from the Liberty files of that run, and TH22n's from the development checkout's run of its feedback inverter. NOR2's pull-up is two PMOS in series, so its output reaches 2.5 ns at about half the load of the other cells.
+These limits come from the committed Liberty files, which the `make characterise` run of the figures above wrote. NOR2's pull-up is two PMOS in series, so its output reaches 2.5 ns at about half the load of the other cells.
 
 ## Verilog views
 
