@@ -125,7 +125,7 @@ An input edge that leaves Y as it is moves little charge, and most of it flows t
 | `ufncl_inv_1` | `tt_025C_3v30` | A | 0.145 | 0.101 | A 4.3 |
 | `ufncl_inv_1` | `ss_100C_3v00` | A | 0.190 | 0.134 | A 4.2 |
 
-These figures, at the same grid point, come from the same run. The feedback inverter of TH22n loads ZN, so A and B set and reset Y 6 to 13 % later than they did without it. Each deck holds 2,421 transient runs: 1,680 for the arcs, 19 for pin capacitance, 78 for leakage states, 618 for input energies and two pulse searches of 13 runs each. In that run the corners took 507 s (typical) and 510 s (slow) in parallel, with six reference simulations running beside them on the same machine. Timed in pairs on this machine, three runs each, TH22 alone at the slow corner took a median of 12.7 s of processor time against 7.2 s before the measured edges were drawn through points and `chgtol` was lowered, 1.70 times as long.
+These figures, at the same grid point, come from the same run. The feedback inverter of TH22n loads ZN, so A and B set and reset Y 6 to 13 % later than they did without it. Each deck holds 2,421 transient runs: 1,680 for the arcs, 19 for pin capacitance, 78 for leakage states, 618 for input energies and two pulse searches of 13 runs each. In the `.ci/run` of commit 4496fdf on a clean clone, on two cores (`taskset -c 0,1`), the corners took 533 s (typical) and 522 s (slow) in parallel, within a stage of 539 s, over the plan's budget of 5 minutes a corner, and the whole run took 20 minutes. Timed in pairs on this machine, three runs each, TH22 alone at the slow corner took a median of 12.7 s of processor time against 7.2 s before the measured edges were drawn through points and `chgtol` was lowered, 1.70 times as long.
 
 Every measured input edge, in the arcs as in the input energies, is drawn through 20 collinear points with breakpoints after it, and the step control runs at a `chgtol` of 1e-15 C, a tenth of ngspice's default. With a plain ramp and the default, ngspice's steps grow to about 120 ps over a 2.5 ns edge into the smallest load, whose nodes hold a few femtocoulombs, so a delay there can be several picoseconds off, and the supply charge of an edge comes out up to 13 % small. The fine-step bench (`python3 -m ufncl.fine_step`, a command bench of `signoff/ufncl.toml`) runs the characteriser's own arc runs in which the output falls, at 2.5 ns and 0.001 pF, with a flat source whose breakpoints hold ngspice to the 1 ps step of `[fine_step]` through each falling edge. The rows `fine_step_inv` and `fine_step_nor2` hold the Liberty's `cell_fall` of each pin to the larger of 5 % and 2 ps of that run.
 
