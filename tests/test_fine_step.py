@@ -7,6 +7,7 @@ import pytest
 
 from ufncl import fine_step, libread
 from ufncl.behaviour import load
+from ufncl.characterise.deck import SPICEINIT
 from ufncl.characterise.setup import find_corner, kit_model_lines, load_settings
 
 from test_characterise import _schematic_netlist
@@ -238,7 +239,7 @@ def test_guide_holds_ngspice_to_the_step(tmp_path):
     start, stop = found[0].window
     lines.insert(lines.index("destroy all"), f"wrdata {tmp_path / 'times.txt'} v(in_a)")
     (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:]
     times = [float(row.split()[0]) for row in (tmp_path / "times.txt").read_text().splitlines() if row.strip()]

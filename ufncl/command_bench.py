@@ -9,9 +9,9 @@ from pathlib import Path
 from typing import Callable
 
 from ufncl.characterise.__main__ import run_ngspice
+from ufncl.characterise.deck import SPICEINIT
 from ufncl.characterise.setup import Corner, find_corner
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
 # cell, corner, header, netlist, folder and project root to the lines printed

@@ -14,6 +14,7 @@ from ufncl.characterise.arcs import (
 from ufncl.characterise.setup import Corner, Settings, kit_model_lines
 
 GROUNDS = ("VGND", "VNB")
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 SUPPLY_NODE = "vdd"
 
 # Values that each kind of run echoes, in order
@@ -518,9 +519,7 @@ def write_session(session: Session, folder: Path) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in session.circuits.items():
         (folder / name).write_text(text, encoding="utf-8")
-    (folder / ".spiceinit").write_text(
-        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n", encoding="utf-8"
-    )
+    (folder / ".spiceinit").write_text(SPICEINIT, encoding="utf-8")
     deck = folder / "deck.sp"
     deck.write_text("\n".join(session.lines) + "\n", encoding="utf-8")
     return deck
